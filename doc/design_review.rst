@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification and the plan. Each finding was worked by hand with the kit's model files, and no simulation was run for it. The table keeps every finding with the fix that was taken and the bench or run that now covers it. A run marked pending has not been built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A PMOS input with its source at vdd and its gate near 0.3 V reaches only about 4.7 /V of gm/Id and leaves saturation above 0.77 V, so the LNA gain stays near 3 and the channel near 28 dB.
+     - serious
+     - Long-L NMOS common-source input in moderate inversion with its gate at bb, biased from the constant-gm reference.
+     - ``lna`` bench at the four corners (a0, rin_ohm, bb_dc_v)
+   * - R2
+     - The switches put at least 1 pF on rf. Its susceptance acts like 24 pF more Cbb at +5 MHz and takes S11 from -15.6 to -10.1 dB.
+     - serious
+     - Cross feedback Rx from the follower of path k-2 into bb[k] cancels the susceptance at every offset.
+     - ``channel`` s11_5mhz_db at every corner, ``stability`` with Rx in place
+   * - R3
+     - Q = 0.55 and f0 = 27 MHz from cmim and rppd alone spend 1.96 dB of the 2 dB window for the 20 MHz gain across the corners.
+     - serious
+     - Part of Cbb is PMOS inversion capacitance, the LNA pole is set by gate capacitance, and the source conductance includes the 50 ohm antenna. The hand table in the design notes shows at least 0.3 dB of margin.
+     - ``channel`` gain_20mhz_rel_db at every corner, hand table
+   * - R4
+     - With 40 to 50 ps gate edges at slow_hot the gaps between pulses push the switch resistance to 11 ohm or more and the 200 MHz reflection under -4 dB.
+     - serious
+     - Switch resistance including gaps at most 7.5 ohm at slow_hot, gate edges at most 25 ps at tt, a conduction-integral rule.
+     - ``channel`` reflection_200mhz_db at every corner, ``conduction`` bench (cond_ratio)
+   * - R5
+     - A 40 pF cmim Cbb a path breaks the kit's per-device and per-chip MIM rules.
+     - serious
+     - At most 85,000 um2 of MIM a channel in devices of at most 75 by 75 um, the rest as PMOS inversion capacitance.
+     - pending: DRC of the drawn mixer_core and the area printed by its layout script
+   * - R6
+     - A search in park with only Rf on each node nulls an offset that returns about four times larger in receive mode.
+     - serious
+     - Park-gated 460 ohm star load on every bb node, and the offset row measured after the search in receive mode.
+     - ``offset`` bench, 30 seeds at tt
+   * - R7
+     - The divider's own delay spreads by more than the retiming window over the corners, which gives split pulses at 4 GHz.
+     - serious
+     - Retiming clocks through a replica of the divider path, so the offset d is a difference of tracking delays. TSPC latches that toggle at 4.4 GHz at slow_cold.
+     - ``phase_gen`` bench at every corner at 3 and 4 GHz (d, width, overlap), ``channel`` at slow_cold
+   * - R8
+     - The obvious pairing of the recombiner puts the wanted tone in the image.
+     - moderate
+     - The pair table of the recombiner, written into its netlist.
+     - ``channel`` sideband_rejection_db (rows function_typical and function)
+   * - R9
+     - A search that keeps a bit while the comparator reads P above N ends up to one LSB away.
+     - moderate
+     - DAC levels at (k + 1/2) LSB.
+     - ``trim`` bench, ``offset`` bench, pending logic bench
+   * - R10
+     - With bb near 0.4 V the switch at slow_cold has almost no overdrive.
+     - moderate
+     - bb DC between 0.15 and 0.25 V at every corner.
+     - ``lna`` bench (bb_dc_v)
+   * - R11
+     - Sixteen long transients and 30 offset samples take 40 to 70 minutes of CI.
+     - moderate
+     - The blocker is the second window of the channel transient, the receive part of an offset sample is 60 ns, weights are single wide devices.
+     - channel run time in the README, CI's printed wall time

@@ -1,0 +1,110 @@
+"""Channel figures on synthetic waveforms with known answers."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import channel_post  # noqa: E402
+
+STEP = 10e-12
+STOP = 490e-9
+
+
+def synthetic(z_load=75 + 10j, gain_db=30.0, rel20_db=-3.0, image_db=40.0, drop_db=0.5, supply_a=5e-3):
+    """Waveforms of a channel with a known load, gain, image and compression."""
+    t = np.arange(0.0, STOP + STEP / 2, STEP)
+    emf_amplitude = 6.325e-3
+    second = t >= 260e-9
+    emf = np.zeros_like(t)
+    v_rf = np.zeros_like(t)
+    i_rf = np.zeros_like(t)
+    for offset in (5e6, 20e6, 200e6):
+        w = 2 * math.pi * (1e9 + offset)
+        emf += emf_amplitude * np.cos(w * t)
+        v_phasor = emf_amplitude * z_load / (z_load + 50)
+        v_rf += np.real(v_phasor * np.exp(1j * w * t))
+        i_rf += np.real(v_phasor / z_load * np.exp(1j * w * t))
+    antenna = emf_amplitude / 2
+    g5 = 10 ** (gain_db / 20) * antenna * np.where(second, 10 ** (-drop_db / 20), 1.0)
+    g20 = 10 ** ((gain_db + rel20_db) / 20) * antenna
+    image = 10 ** (-image_db / 20)
+    w5, w20 = 2 * math.pi * 5e6, 2 * math.pi * 20e6
+    complex_out = g5 * (np.exp(1j * w5 * t) + image * np.exp(-1j * w5 * t)) + g20 * np.exp(1j * w20 * t)
+    out_i, out_q = complex_out.real, complex_out.imag
+    columns = [t, emf, v_rf, i_rf, 0.6 + out_i / 2, 0.6 - out_i / 2, 0.6 + out_q / 2, 0.6 - out_q / 2,
+               np.full_like(t, -supply_a)]
+    return {name: column for name, column in zip(channel_post.COLUMNS, columns)}
+
+
+def write(path, table):
+    with open(path, "w") as handle:
+        handle.write(" ".join(channel_post.COLUMNS) + "\n")
+        np.savetxt(handle, np.column_stack([table[name] for name in channel_post.COLUMNS]))
+
+
+def test_known_channel():
+    print("checking figures of a known channel")
+    result = channel_post.figures(synthetic(), 1.2)
+    expected_s11 = 20 * math.log10(abs((75 + 10j - 50) / (75 + 10j + 50)))
+    assert result["s11_5mhz_db"] == pytest.approx(expected_s11, abs=0.05)
+    assert result["reflection_200mhz_db"] == pytest.approx(expected_s11, abs=0.05)
+    # the image adds to I alone, 1 % at 40 dB
+    assert result["gain_5mhz_db"] == pytest.approx(30.0 + 20 * math.log10(1.01), abs=0.02)
+    assert result["gain_20mhz_rel_db"] == pytest.approx(-3.0 - 20 * math.log10(1.01), abs=0.02)
+    assert result["sideband_rejection_db"] == pytest.approx(40.0, abs=0.2)
+    assert result["power_mw"] == pytest.approx(6.0, rel=1e-3)
+    assert result["blocker_drop_db"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_image_and_gain_signs():
+    print("checking that a swapped sideband and an expansion read negative")
+    result = channel_post.figures(synthetic(image_db=-40.0, drop_db=-0.7), 1.2)
+    assert result["sideband_rejection_db"] == pytest.approx(-40.0, abs=0.2)
+    assert result["blocker_drop_db"] == pytest.approx(-0.7, abs=0.02)
+
+
+def test_reflective_load():
+    print("checking a 10 ohm load")
+    result = channel_post.figures(synthetic(z_load=10.0), 1.2)
+    assert result["reflection_200mhz_db"] == pytest.approx(20 * math.log10(40 / 60), abs=0.05)
+
+
+def test_file_round_trip(tmp_path):
+    print("checking the table reader")
+    write(tmp_path / "channel.txt", synthetic())
+    table = channel_post.read_table(tmp_path / "channel.txt")
+    assert channel_post.figures(table, 1.2)["gain_5mhz_db"] == pytest.approx(30.086, abs=0.02)
+
+
+def test_missing_file(tmp_path):
+    print("checking a missing table")
+    with pytest.raises(OSError):
+        channel_post.read_table(tmp_path / "channel.txt")
+
+
+def test_garbled_file(tmp_path):
+    print("checking a garbled table")
+    path = tmp_path / "channel.txt"
+    path.write_text(" ".join(channel_post.COLUMNS) + "\n1 2 3\nnot numbers\n")
+    with pytest.raises((channel_post.PostError, ValueError)):
+        channel_post.read_table(path)
+
+
+def test_wrong_columns(tmp_path):
+    print("checking a table with other columns")
+    path = tmp_path / "channel.txt"
+    path.write_text("time v(rf)\n0 1\n")
+    with pytest.raises(channel_post.PostError):
+        channel_post.read_table(path)
+
+
+def test_short_run():
+    print("checking a run that ends before the second window")
+    table = synthetic()
+    short = {name: column[:30000] for name, column in table.items()}
+    with pytest.raises(channel_post.PostError):
+        channel_post.figures(short, 1.2)
