@@ -39,11 +39,6 @@ vrepd repd 0 0.25
 vreps reps 0 0.2
 vrepg repg 0 0.6
 
-* Start the divider ring in a valid state. Its two rails of each latch are
-* symmetric, and an operating point with both rails equal also solves the ring.
-.nodeset v(xpg.qa)=0 v(xpg.qab)={vdd} v(xpg.qb)=0 v(xpg.qbb)={vdd}
-.nodeset v(xpg.qc)={vdd} v(xpg.qcb)=0 v(xpg.qd)=0 v(xpg.qdb)={vdd}
-
 .control
 set num_threads=1
 let failed = 0

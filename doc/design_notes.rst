@@ -56,3 +56,41 @@ Design failures
 ---------------
 
 Each entry gives what failed, its cause and the fix.
+
+LNA and bias
+~~~~~~~~~~~~
+
+- A0 followed the supply. With an rppd load from x to vdd and the input current set by the loop, A0 ran from 5.2 to 11.3 over the corners, because the gain tracks (vdd - x) times gm/Id. The input device now runs on a current mirrored from the constant-gm bias, and the 4.5 kohm load returns to a node one PMOS Vsg above bb, so the load carries almost no DC current and the gain is a ratio of the load to the bias resistor.
+- bb DC left its window at slow_cold. The long-L threshold is about 0.28 V at slow_cold against 0.19 V elsewhere, so denser input devices put bb at 0.26 to 0.32 V. The input runs at 0.25 uA a square (700u/2u) with the bias current falling when cold, which gives bb from 0.160 to 0.241 V. Only about 10 mV of room is left at either end, so a denser, quieter input cannot hold the window.
+- The start-up device never switched off. With the core in weak inversion it kept injecting 7 to 20 uA. The sense device now matches the core's density and the pull-up is under 1 uA.
+- The bias current moved 5% with vdd through the output conductance of the K device in weak inversion. An NMOS cascode gated by vbn brings the spread to 0.6%.
+- The per-path mirror ratio moved 7% with vdd through its drain voltage. A cascode gated from the quiet node fixes it.
+- The input device's output resistance, about 15 kohm, took 25% of the load. A cascode on the input raises it above 300 kohm.
+- The follower sink was in triode at fb = 0.16 V. It is now mirrored from a local low-density diode at 15 times the unit.
+- About 15% of the input current flowed through the load resistor when the follower had L of 0.2 um or more, because its Vgs no longer matched the PMOS Vsg. The follower uses L = 0.13 um.
+
+LO path
+~~~~~~~
+
+- Wide single-finger devices halved the swing at 4 GHz through gate resistance. Logic devices use fingers of 2.5 um and the switches fingers of 5 um.
+- The two-rail clocked-inverter ring can settle with both rails of every latch equal and stay there. Cross-coupled keepers, a weak leak device and a nodeset of a legal ring state in every testbench start it.
+- A cross-coupled pair on the weak LO buffer nodes froze the buffer. It was moved behind the strong clock drivers.
+- A NOR2 park gate inside the LO buffer could not drive at 4 GHz. A park NMOS now pulls the AC-coupled input low instead, so every clock and window is held low.
+- Window edges split by 15 ps depending on which PMOS of the stack switched. The rail that opens each window now drives the inner PMOS of every window gate.
+- The retiming offset d grows at the slow corners, because the replica clock path is lighter loaded than the ring and does not track it. A 1 kohm rppd on each latch rail centres d at tt and fast_cold, but at slow_cold and slow_hot the window rises 145 to 165 ps after the clock edge, more than one slot, and no pulse reaches the switches at 4 GHz. This failure is open.
+
+Offset trim
+~~~~~~~~~~~
+
+- DAC weights built from plain wide devices suffered the narrow-width effect, which made the LSB 5.2 mV instead of 3.5 mV and left a 25 mV step at the bit-4 carry. Every weight is now built from identical 0.5u/2u fingers.
+- A mirror reference with a different finger geometry made the LSB fall 43% at slow_cold. The reference uses the same finger.
+- A StrongARM wired straight to the output pins kicked them through its input capacitance when the tail turned on, and only one pin carries the DAC's summing node, so decisions failed at 1 to 2 mV. A static preamplifier now isolates the pins.
+- A NAND set-reset latch after the StrongARM loaded its two outputs unequally depending on the held state, so the comparator repeated its previous decision with 15 mV at the preamplifier output. Both outputs now drive identical inverters into a NOR latch.
+- One preamplifier stage left the comparator at 1.0 mV sigma. A second stage brings it to 0.72 mV (20 comparators in the ``trim`` bench's mismatch run at tt).
+- Levels at (k + 1/2) LSB do not give a half-LSB end point. Every level and so every comparison sits on the same grid, so the search brackets the offset within one LSB and the residual lies between -1 LSB and 0 plus the comparator offset. The budget is one LSB plus the comparator plus settling.
+- The preamplifier adds about 0.27 pF to each output pin, which moves the output pole from about 150 MHz to about 117 MHz.
+
+Channel testbench
+~~~~~~~~~~~~~~~~~
+
+- The direct operating point of the whole channel does not converge (gmin and source stepping fail), and the transient operating point with the default ramp failed too. The channel testbenches start from a transient operating point with a 50 ps step over 5 ns (``optran``). In the offset testbench, where the calibration logic runs under d_cosim, the operating point is repeated after the first event iteration and only a transient operating point with the direct iteration and both stepping methods skipped converges.

@@ -67,3 +67,33 @@ The plan was reviewed before any design work by reading the specification and th
      - moderate
      - The blocker is the second window of the channel transient, the receive part of an offset sample is 60 ns, weights are single wide devices.
      - channel run time in the README, CI's printed wall time
+
+Second review
+-------------
+
+A second reading of the plan and the specification, again without simulation, raised three more cases. Each is kept here with what the project now does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Every tone of the channel testbench sits above the LO. Rx shifts the passband to one side, so too much Rx improves S11 at +5 MHz while S11 at -5 MHz misses -10 dB, and no figure shows it.
+     - serious
+     - A second testbench drives tones at -5 and -20 MHz, and the project's own rows hold S11, gain and the 20 MHz gain below the LO to the same limits at every corner.
+     - ``channel_lsb`` (rows s11_inband_lsb, gain_lsb, gain_20mhz_lsb)
+   * - S2
+     - The star load omits C_rf, which Rx cancels in receive mode only. About 13% of the LNA offset that the parked search nulls returns in receive mode, mostly on the other output, which leaves 7.5 to 12 mV at 3 sigma against 10 mV. A search at its own DAC levels also ends up to one LSB away, not half.
+     - serious
+     - The search residual is budgeted at one full LSB. If the receive-mode residual of the offset testbench misses, cal_logic corrects each code by a fixed signed fraction (about 1/8) of the other after the search, with the fraction set from the extracted C_rf and Rx.
+     - pending: ``offset`` testbench in the configuration (offset_parked_mv against offset_after_mv)
+   * - S3
+     - The channel rows could pass on the schematic core while the drawn core, with 4.5 ohm more in its rf trunk and contacts, reflects -4.2 dB at 200 MHz.
+     - serious
+     - Once mixer_core is drawn, its cell entry names the layout, so every testbench that includes it (channel, channel_lsb, offset and the model's runs) simulates the extracted core, and a missing extraction fails the run.
+     - pending: drawn mixer_core

@@ -53,23 +53,25 @@ def db(x):
     return 20 * math.log10(abs(x))
 
 
-def window_figures(table, start):
-    """S11, gains and sideband rejection over one 200 ns window."""
+def window_figures(table, start, side=1):
+    """S11, gains and sideband rejection over one 200 ns window, side -1 for tones below the LO."""
     t = table["time"]
     length = WINDOW_NS * 1e-9
     out_i = table["v(out_ip)"] - table["v(out_in)"]
     out_q = table["v(out_qp)"] - table["v(out_qn)"]
     figures = {}
     for name, offset in OFFSETS.items():
-        f_rf = F_LO + offset
+        if side < 0 and offset > 100e6:
+            continue
+        f_rf = F_LO + side * offset
         v = phasor(t, table["v(rf)"], f_rf, start, length)
         i = phasor(t, table["i(vamm)"], f_rf, start, length)
         antenna = abs(phasor(t, table["v(emf)"], f_rf, start, length)) / 2
         figures[f"s11_{name}"] = db(reflection(v / i))
         if offset < 100e6:
             figures[f"gain_{name}"] = db(abs(phasor(t, out_i, offset, start, length)) / antenna)
-    wanted = phasor(t, out_i + 1j * out_q, 5e6, start, length)
-    image = phasor(t, out_i + 1j * out_q, -5e6, start, length)
+    wanted = phasor(t, out_i + 1j * out_q, side * 5e6, start, length)
+    image = phasor(t, out_i + 1j * out_q, -side * 5e6, start, length)
     figures["sideband"] = db(wanted / image)
     return figures
 
@@ -95,13 +97,29 @@ def figures(table, vdd):
     }
 
 
+def lower_figures(table):
+    """Figures of the tones below the LO, one window."""
+    first = window_figures(table, FIRST_NS * 1e-9, side=-1)
+    return {
+        "s11_lsb_5mhz_db": first["s11_5mhz"],
+        "gain_lsb_5mhz_db": first["gain_5mhz"],
+        "gain_lsb_20mhz_rel_db": first["gain_20mhz"] - first["gain_5mhz"],
+        "sideband_rejection_lsb_db": first["sideband"],
+    }
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"channel_post: reading {folder}/channel.txt", file=sys.stderr)
-    table = read_table(os.path.join(folder, "channel.txt"))
-    for name, value in figures(table, vdd).items():
-        print(f"{name} = {value:.4f}")
+    lower = "--lower" in sys.argv[1:]
+    name = "channel_lsb.txt" if lower else "channel.txt"
+    print(f"channel_post: reading {folder}/{name}", file=sys.stderr)
+    table = read_table(os.path.join(folder, name))
+    if lower:
+        result = lower_figures(table)
+    else:
+        result = figures(table, float(os.environ["SIGNOFF_VDD"]))
+    for figure, value in result.items():
+        print(f"{figure} = {value:.4f}")
 
 
 if __name__ == "__main__":

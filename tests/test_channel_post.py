@@ -108,3 +108,45 @@ def test_short_run():
     short = {name: column[:30000] for name, column in table.items()}
     with pytest.raises(channel_post.PostError):
         channel_post.figures(short, 1.2)
+
+
+def lower_side(gain_db=31.0, rel20_db=-3.5, image_db=30.0):
+    """Waveforms of tones below the LO, wanted at negative frequency in I + jQ."""
+    t = np.arange(0.0, 260e-9 + STEP / 2, STEP)
+    emf_amplitude = 6.325e-3
+    z_load = 60 - 20j
+    emf = np.zeros_like(t)
+    v_rf = np.zeros_like(t)
+    i_rf = np.zeros_like(t)
+    for offset in (-5e6, -20e6):
+        w = 2 * math.pi * (1e9 + offset)
+        emf += emf_amplitude * np.cos(w * t)
+        v_phasor = emf_amplitude * z_load / (z_load + 50)
+        v_rf += np.real(v_phasor * np.exp(1j * w * t))
+        i_rf += np.real(v_phasor / z_load * np.exp(1j * w * t))
+    antenna = emf_amplitude / 2
+    g5 = 10 ** (gain_db / 20) * antenna
+    g20 = 10 ** ((gain_db + rel20_db) / 20) * antenna
+    image = 10 ** (-image_db / 20)
+    w5, w20 = 2 * math.pi * 5e6, 2 * math.pi * 20e6
+    complex_out = g5 * (np.exp(-1j * w5 * t) + image * np.exp(1j * w5 * t)) + g20 * np.exp(-1j * w20 * t)
+    columns = [t, emf, v_rf, i_rf, 0.6 + complex_out.real / 2, 0.6 - complex_out.real / 2,
+               0.6 + complex_out.imag / 2, 0.6 - complex_out.imag / 2, np.full_like(t, -5e-3)]
+    return {name: column for name, column in zip(channel_post.COLUMNS, columns)}
+
+
+def test_lower_side():
+    print("checking tones below the LO")
+    result = channel_post.lower_figures(lower_side())
+    expected_s11 = 20 * math.log10(abs((60 - 20j - 50) / (60 - 20j + 50)))
+    image = 10 ** (-30 / 20)
+    assert result["s11_lsb_5mhz_db"] == pytest.approx(expected_s11, abs=0.05)
+    assert result["gain_lsb_5mhz_db"] == pytest.approx(31.0 + 20 * math.log10(1 + image), abs=0.02)
+    assert result["gain_lsb_20mhz_rel_db"] == pytest.approx(-3.5 - 20 * math.log10(1 + image), abs=0.02)
+    assert result["sideband_rejection_lsb_db"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_lower_side_read_as_upper():
+    print("checking that upper-side analysis of lower tones shows the image")
+    result = channel_post.window_figures(lower_side(), 60e-9)
+    assert result["sideband"] == pytest.approx(-30.0, abs=0.2)
