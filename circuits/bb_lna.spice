@@ -42,8 +42,8 @@ cwire fb vss 30f
 * feedback
 * Rf, 3.4 kohm sets Rin = Rf/(1 + A0) = 400 ohm at tt
 xrf fb bb vss rppd w=2u l=25.8u
-* Rx from fb of path k-2, 9 kohm, cancels about 1 pF on rf
-xrx rx bb vss rppd w=1u l=34.6u
+* Rx from fb of path k-2, 6.2 kohm, cancels about 1.7 pF on rf (channel and channel_lsb at tt)
+xrx rx bb vss rppd w=1u l=23.8u
 
 * park star load
 * 430 ohm plus 20 to 30 ohm of switch make the 460 ohm antenna load

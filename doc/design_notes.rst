@@ -79,6 +79,18 @@ LO path
 - Window edges split by 15 ps depending on which PMOS of the stack switched. The rail that opens each window now drives the inner PMOS of every window gate.
 - The retiming offset d grows at the slow corners, because the replica clock path is lighter loaded than the ring and does not track it. A 1 kohm rppd on each latch rail centres d at tt and fast_cold, but at slow_cold and slow_hot the window rises 145 to 165 ps after the clock edge, more than one slot, and no pulse reaches the switches at 4 GHz. This failure is open.
 
+Second LO path
+~~~~~~~~~~~~~~
+
+The LO path was reworked to start by itself and to reach the slow corners. It starts without a nodeset, d is in its window at tt at 3 and 4 GHz, and phase_gen power fell by about 35%, but the slow corners still give no pulse at 4 GHz.
+
+- At slow_cold the self-biased first buffer stage had almost no gain at 4 GHz and the cross-coupled pair on ck latched. The bias resistor now spans three stages, which also sets the duty cycle, and a lightly loaded stage follows the first one.
+- Tapping the replica clocks inside that three-stage loop stops ck again at slow_cold with a 4 GHz input. This failure is open and is the main reason the slow corners fail.
+- The fanout-4 delay is 70 ps at tt, 105 ps at the slow corners and 48 ps at fast_cold, so a latch with PMOS stacks takes 70 to 85 ps at slow_cold and the ring skipped cycles. The window NOR gates on the latch outputs were replaced by a NAND and an inverter with park on one shared header, and the ring divides correctly at slow_cold at 4 GHz.
+- A replica that toggles every 125 ps cannot reach the rails at the slow corners with the full latch load, so it carries only part of the load. d is then no longer a difference of tracking delays and drifts from about 30 ps at fast_cold to about 100 ps at the slow corners. This failure is open.
+- In the retiming NAND a weak clock PMOS stretched the pulses and a weak window NMOS shrank them. The clock PMOS and both NMOS are 8 um and the window PMOS 0.5 um.
+- With ck at mid-rail the operating point often failed or landed on a latch state with equal rails. One buffer stage is skewed by 10% so ck and ckb sit at defined levels, and latch a has asymmetric keepers.
+
 Offset trim
 ~~~~~~~~~~~
 
@@ -93,4 +105,5 @@ Offset trim
 Channel testbench
 ~~~~~~~~~~~~~~~~~
 
-- The direct operating point of the whole channel does not converge (gmin and source stepping fail), and the transient operating point with the default ramp failed too. The channel testbenches start from a transient operating point with a 50 ps step over 5 ns (``optran``). In the offset testbench, where the calibration logic runs under d_cosim, the operating point is repeated after the first event iteration and only a transient operating point with the direct iteration and both stepping methods skipped converges.
+- The direct operating point of the whole channel did not converge (gmin and source stepping failed) with the first LO path. A transient operating point converged but left the bias in its zero-current state, because the start-up device charges its sense node with under 1 uA and needs about a microsecond, so the channel ran with every current source off and a gain of -22 dB. The testbenches now give the bias core and the divider ring nodesets of their on state, and with the second LO path the direct operating point converges by dynamic gmin stepping with vbn at 0.454 V. Initial conditions with ``uic`` were tried and do not hold on nodes that only PSP devices load. The start-up itself is shown by the ``startup`` testbench with a 1 us supply ramp.
+- The offset testbench (``benches/offset.sp``) runs the search with cal_logic under d_cosim, but its operating point fails with the logic attached, and a parked 200 ns section took 9 minutes of one core. It is therefore not yet part of the configuration, and the offset row stays pending.
