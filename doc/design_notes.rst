@@ -52,6 +52,44 @@ A search over the inversion part of Cbb and the LNA pole gave the widest margin 
 
 The 20 MHz window keeps 0.38 dB of margin at fast_cold and 0.39 dB at slow_hot, which meets the 0.3 dB that the plan asks for. The plan's pole of 39 MHz left only 0.15 dB at fast_cold, so the LNA pole was moved to 30 MHz. With C_rf = 1.3 pF and Rx left at 9 kohm, the lower side gains 0.4 dB of S11 and the two sides of the 20 MHz figure split by 0.2 dB. Rx = 6.9 kohm restores the balance, so Rx follows the extracted C_rf.
 
+First channel runs
+------------------
+
+The first complete channel runs at tt (``signoff sim signoff/channel.toml channel --corner tt`` and the same for ``channel_lsb``, schematic, Rx = 9 kohm) gave the figures below beside the hand table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand table, tt
+     - Schematic, tt
+   * - S11 at +5 MHz (dB)
+     - -14.8
+     - -9.84
+   * - S11 at -5 MHz (dB)
+     - -14.8
+     - -18.55
+   * - Reflection at +200 MHz (dB)
+     - -1.41
+     - -1.23
+   * - Gain at +5 MHz (dB)
+     - 31.9
+     - 33.69
+   * - Gain at 20 MHz relative, upper / lower (dB)
+     - -2.99 / -3.05
+     - -3.49 / -3.06
+   * - Sideband rejection (dB)
+     -
+     - 63.5
+   * - Blocker drop (dB)
+     -
+     - 0.34
+   * - Power (mW)
+     - 61 (budget)
+     - 36.6
+
+The split between the two sides shows that Rx under-cancels C_rf. The drawn switches put about 1.7 pF on rf instead of the 1 pF in the hand table, which the hand model matches with S11 of -10.0 dB above and -22 dB below the LO. The gain is 1.8 dB above the table because the recombiner is driven from x, ahead of the follower's loss. Rx was therefore lowered to 6.2 kohm, which the hand model puts at -12.4 dB above and -16.5 dB below the LO at tt (first recorded attempt on s11_inband).
+
 Design failures
 ---------------
 
@@ -106,4 +144,5 @@ Channel testbench
 ~~~~~~~~~~~~~~~~~
 
 - The direct operating point of the whole channel did not converge (gmin and source stepping failed) with the first LO path. A transient operating point converged but left the bias in its zero-current state, because the start-up device charges its sense node with under 1 uA and needs about a microsecond, so the channel ran with every current source off and a gain of -22 dB. The testbenches now give the bias core and the divider ring nodesets of their on state, and with the second LO path the direct operating point converges by dynamic gmin stepping with vbn at 0.454 V. Initial conditions with ``uic`` were tried and do not hold on nodes that only PSP devices load. The start-up itself is shown by the ``startup`` testbench with a 1 us supply ramp.
+- At slow_cold the operating point of the whole channel still fails (gmin and source stepping, then the transient operating point), so every channel row has no value there. At tt the direct operating point now converges by source stepping.
 - The offset testbench (``benches/offset.sp``) runs the search with cal_logic under d_cosim, but its operating point fails with the logic attached, and a parked 200 ns section took 9 minutes of one core. It is therefore not yet part of the configuration, and the offset row stays pending.

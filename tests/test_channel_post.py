@@ -12,23 +12,29 @@ import channel_post  # noqa: E402
 
 STEP = 10e-12
 STOP = 490e-9
+EMF = 6.325e-3
+
+
+def antenna_port(t, offsets, z_load):
+    """Source EMF, pin voltage and pin current of tones at the given offsets into a known load."""
+    emf = np.zeros_like(t)
+    v_rf = np.zeros_like(t)
+    i_rf = np.zeros_like(t)
+    for offset in offsets:
+        w = 2 * math.pi * (1e9 + offset)
+        emf += EMF * np.cos(w * t)
+        v_phasor = EMF * z_load / (z_load + 50)
+        v_rf += np.real(v_phasor * np.exp(1j * w * t))
+        i_rf += np.real(v_phasor / z_load * np.exp(1j * w * t))
+    return emf, v_rf, i_rf
 
 
 def synthetic(z_load=75 + 10j, gain_db=30.0, rel20_db=-3.0, image_db=40.0, drop_db=0.5, supply_a=5e-3):
     """Waveforms of a channel with a known load, gain, image and compression."""
     t = np.arange(0.0, STOP + STEP / 2, STEP)
-    emf_amplitude = 6.325e-3
     second = t >= 260e-9
-    emf = np.zeros_like(t)
-    v_rf = np.zeros_like(t)
-    i_rf = np.zeros_like(t)
-    for offset in (5e6, 20e6, 200e6):
-        w = 2 * math.pi * (1e9 + offset)
-        emf += emf_amplitude * np.cos(w * t)
-        v_phasor = emf_amplitude * z_load / (z_load + 50)
-        v_rf += np.real(v_phasor * np.exp(1j * w * t))
-        i_rf += np.real(v_phasor / z_load * np.exp(1j * w * t))
-    antenna = emf_amplitude / 2
+    emf, v_rf, i_rf = antenna_port(t, (5e6, 20e6, 200e6), z_load)
+    antenna = EMF / 2
     g5 = 10 ** (gain_db / 20) * antenna * np.where(second, 10 ** (-drop_db / 20), 1.0)
     g20 = 10 ** ((gain_db + rel20_db) / 20) * antenna
     image = 10 ** (-image_db / 20)
@@ -113,18 +119,8 @@ def test_short_run():
 def lower_side(gain_db=31.0, rel20_db=-3.5, image_db=30.0):
     """Waveforms of tones below the LO, wanted at negative frequency in I + jQ."""
     t = np.arange(0.0, 260e-9 + STEP / 2, STEP)
-    emf_amplitude = 6.325e-3
-    z_load = 60 - 20j
-    emf = np.zeros_like(t)
-    v_rf = np.zeros_like(t)
-    i_rf = np.zeros_like(t)
-    for offset in (-5e6, -20e6):
-        w = 2 * math.pi * (1e9 + offset)
-        emf += emf_amplitude * np.cos(w * t)
-        v_phasor = emf_amplitude * z_load / (z_load + 50)
-        v_rf += np.real(v_phasor * np.exp(1j * w * t))
-        i_rf += np.real(v_phasor / z_load * np.exp(1j * w * t))
-    antenna = emf_amplitude / 2
+    emf, v_rf, i_rf = antenna_port(t, (-5e6, -20e6), 60 - 20j)
+    antenna = EMF / 2
     g5 = 10 ** (gain_db / 20) * antenna
     g20 = 10 ** ((gain_db + rel20_db) / 20) * antenna
     image = 10 ** (-image_db / 20)
