@@ -88,7 +88,7 @@ The first complete channel runs at tt (``signoff sim signoff/channel.toml channe
      - 61 (budget)
      - 36.6
 
-The split between the two sides shows that Rx under-cancels C_rf. The drawn switches put about 1.7 pF on rf instead of the 1 pF in the hand table, which the hand model matches with S11 of -10.0 dB above and -22 dB below the LO. The gain is 1.8 dB above the table because the recombiner is driven from x, ahead of the follower's loss. Rx was therefore lowered to 6.2 kohm, which the hand model puts at -12.4 dB above and -16.5 dB below the LO at tt (first recorded attempt on s11_inband).
+The split between the two sides shows that Rx under-cancels C_rf. The drawn switches put about 1.7 pF on rf instead of the 1 pF in the hand table, which the hand model matches with S11 of -10.0 dB above and -22 dB below the LO. The gain is 1.8 dB above the table because the recombiner is driven from x, ahead of the follower's loss. Rx was therefore lowered to 6.2 kohm, which the hand model puts at -12.4 dB above and -16.5 dB below the LO at tt (first recorded attempt on s11_inband). The clean-clone ``signoff run`` then gave -11.35 dB above and -16.41 dB below the LO at tt, and -12.24 and -12.48 dB at fast_cold, so the row is met wherever the channel switches.
 
 Design failures
 ---------------
