@@ -143,6 +143,6 @@ Offset trim
 Channel testbench
 ~~~~~~~~~~~~~~~~~
 
-- The direct operating point of the whole channel did not converge (gmin and source stepping failed) with the first LO path. A transient operating point converged but left the bias in its zero-current state, because the start-up device charges its sense node with under 1 uA and needs about a microsecond, so the channel ran with every current source off and a gain of -22 dB. The testbenches now give the bias core and the divider ring nodesets of their on state, and with the second LO path the direct operating point converges by dynamic gmin stepping with vbn at 0.454 V. Initial conditions with ``uic`` were tried and do not hold on nodes that only PSP devices load. The start-up itself is shown by the ``startup`` testbench with a 1 us supply ramp.
+- The direct operating point of the whole channel did not converge (gmin and source stepping failed) with the first LO path. A transient operating point converged but left the bias in its zero-current state, because the start-up device charges its sense node with under 1 uA and needs about a microsecond, so the channel ran with every current source off and a gain of -22 dB. The testbenches now give the bias core and the divider ring nodesets of their on state, and with the second LO path the direct operating point converges by dynamic gmin stepping with vbn at 0.454 V. Initial conditions with ``uic`` were tried, but vbn started at about 0.1 V instead of the 0.45 V given, and the cause was not found. The start-up itself is shown by the ``startup`` testbench with a 1 us supply ramp.
 - At slow_cold the operating point of the whole channel still fails (gmin and source stepping, then the transient operating point), so every channel row has no value there. At tt the direct operating point now converges by source stepping.
 - The offset testbench (``benches/offset.sp``) runs the search with cal_logic under d_cosim, but its operating point fails with the logic attached, and a parked 200 ns section took 9 minutes of one core. It is therefore not yet part of the configuration, and the offset row stays pending.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Channel figures from the two-window transient."""
 
+import argparse
 import math
 import os
 import sys
@@ -109,8 +110,10 @@ def lower_figures(table):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lower", action="store_true", help="tones below the LO (channel_lsb.txt)")
+    lower = parser.parse_args().lower
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    lower = "--lower" in sys.argv[1:]
     name = "channel_lsb.txt" if lower else "channel.txt"
     print(f"channel_post: reading {folder}/{name}", file=sys.stderr)
     table = read_table(os.path.join(folder, name))
