@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+import start_state
+
 F_LO = 1.0e9
 OFFSETS = {"5mhz": 5e6, "20mhz": 20e6, "200mhz": 200e6}
 WINDOW_NS = 200.0
@@ -114,6 +116,15 @@ def main():
     parser.add_argument("--lower", action="store_true", help="tones below the LO (channel_lsb.txt)")
     lower = parser.parse_args().lower
     folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    # Check the bias and the ring at the start of the run
+    log = os.path.join(folder, "run.log")
+    print(f"channel_post: reading the start state in {log}", file=sys.stderr)
+    with open(log) as handle:
+        start = start_state.check(handle.read())
+    for figure, value in start.items():
+        print(f"{figure} = {value}")
+
     name = "channel_lsb.txt" if lower else "channel.txt"
     print(f"channel_post: reading {folder}/{name}", file=sys.stderr)
     table = read_table(os.path.join(folder, name))
@@ -128,6 +139,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PostError, OSError, KeyError, ValueError) as error:
+    except (PostError, start_state.StartError, OSError, KeyError, ValueError) as error:
         print(f"channel_post: {error}", file=sys.stderr)
         sys.exit(1)
