@@ -97,3 +97,58 @@ A second reading of the plan and the specification, again without simulation, ra
      - serious
      - Once mixer_core is drawn, its cell entry names the layout, so every testbench that includes it (channel, channel_lsb, offset and the model's runs) simulates the extracted core, and a missing extraction fails the run.
      - pending: drawn mixer_core
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut, working at tt and fast_cold, was read netlist by netlist with its testbenches, logs and design notes, and the changed plan was given with the specification to one more reader. Each case below is kept with the fix that the project took and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The kit's inverter FO4 runs from 44 ps at fast_cold to 104 ps at the slow corners, and the first cut's retiming offset, a difference of two gate-delay paths, followed it from about 30 to about 100 ps. At 4 GHz no pulse reached the switches at slow_cold and slow_hot.
+     - serious
+     - No replica and no window gate. Each retiming gate is a NAND3 of the clock and the two latch rails that bound its window, so the window only has to be open before the clock edge that starts the pulse.
+     - ``phase_gen`` setup and hold at 3 and 4 GHz at every corner (rows retime_setup_4g, retime_setup_3g, retime_hold_4g, retime_hold_3g), every ``channel`` row at the slow corners
+   * - C2
+     - With the window centred, the setup at 4 GHz at the slow corners is 42 ps against 40 ps, and wire on the latch rails comes straight out of it.
+     - serious
+     - The latches take their clock about half a latch delay ahead of the NAND3 clock. The ring sits beside the NAND3 gates at the core's centre and the pulses go out on lines of equal length.
+     - ``phase_gen`` setup rows, smallest over the eight paths, at every corner
+   * - C3
+     - A ring of four flip-flops with one high bit can be left empty, full or divided by two after park and its release.
+     - serious
+     - The divider stays a ring of two flip-flops, whose four states are all legal. Park holds clk and clkb low, so every switch is off whatever the ring holds.
+     - ``offset`` testbench fails when two switch gates do not pulse 20 ns after park falls, ``phase_gen`` parked run (row parked_gates)
+   * - C4
+     - The channel's operating point ends in NaN at slow_cold, and a failed operating point can fall silently into a transient one with the bias off.
+     - serious
+     - Every channel-level testbench starts from the on state, prints the bias node and the eight ring rails at the start of its transient, and fails when the bias is off or the ring is illegal.
+     - ``scripts/start_state.py`` in the ``channel`` and ``channel_lsb`` post scripts and in ``offset``, with its unit tests
+   * - C5
+     - About 6 s of one core per simulated ns and an offset sample of about 55 core-minutes do not fit a CI run of 240 core-minutes.
+     - serious
+     - Fewer instances in the LO path and the trim, tolerances shown harmless at tt, no forced maximum step, a parked circuit that stands still, cal_clk near 100 MHz.
+     - CPU time printed by ``.ci/run``, core-minutes per testbench in the README
+   * - C6
+     - Setup and hold add up to T/2, so the first rows for d (40 to 85 ps for the smaller of the two) need a latch delay that the kit's 2.36 times spread cannot hold.
+     - moderate
+     - Those rows stay printed and unmet on the out-of-reach route. The setup and hold rows judge what the pulse needs.
+     - ``phase_gen`` rows retime_offset_4g, retime_offset_3g and their maxima
+   * - C7
+     - Switch gate edges of 36.5 and 30.6 ps at tt against 25 ps, and an overlap of 4.4 ps between adjacent gates above threshold.
+     - moderate
+     - Driver taper and switch width traded for edge rate while the slow corners keep their reflection margin.
+     - ``conduction`` rows gate_edge_rise, gate_edge_fall and conduction, ``phase_gen`` row pulse_overlap_4g
+   * - C8
+     - A NAND3 loads each rail with two gate inputs and the next latch, about 31% more than a one-hot ring, which puts the latch delay near one FO4.
+     - moderate
+     - The latch delay is budgeted at one FO4 with the NAND3 load.
+     - ``phase_gen`` setup rows
