@@ -6,16 +6,16 @@ import pya
 
 # Device table (w, l, fingers), one entry per drawn device of a path
 DEVICES = {
-    "nand_clk_n": ("8u", "0.13u", 4),    # clock nmos, nearest the output
-    "nand_win_n": ("8u", "0.13u", 4),    # each window nmos of the stack
-    "nand_clk_p": ("8u", "0.13u", 4),    # as wide as the clock nmos
+    "nand_clk_n": ("8u", "0.13u", 4),    # clock, next to the output
+    "nand_win_n": ("6u", "0.13u", 3),    # each rail nmos of the stack
+    "nand_clk_p": ("8u", "0.13u", 4),    # ends the pulse alone
     "nand_win_p": ("0.5u", "0.13u", 1),  # only holds n high between pulses
-    "a_n": ("9u", "0.13u", 4),
+    "a_n": ("10u", "0.13u", 4),          # beside the nand, drives the pulse line
     "a_p": ("20u", "0.13u", 8),
-    "b_n": ("25u", "0.13u", 10),
-    "b_p": ("55u", "0.13u", 22),
-    "d_n": ("70u", "0.13u", 28),
-    "d_p": ("150u", "0.13u", 60),
+    "b_n": ("27.5u", "0.13u", 11),
+    "b_p": ("60u", "0.13u", 24),
+    "d_n": ("90u", "0.13u", 36),         # last stage near fanout 1 for 25 ps edges
+    "d_p": ("190u", "0.13u", 76),
     "switch": ("300u", "0.13u", 60),
     "cinv": ("50u", "10u", 5),           # one of four parallel parts of the inversion capacitor
 }
@@ -25,8 +25,8 @@ CMIM_PER_PATH = 2
 
 # Floorplan (um)
 SLICE_PITCH = 78.0
-CENTRE_HALF = 30.0
-NAND_X = (5.5, 17.5)
+CENTRE_HALF = 40.0
+NAND_X = (5.5, 22.5)
 SPINE_PITCH = 0.9
 SPINES = ["r5", "r6", "r7", "r3", "r4", "clk", "clkb", "r0", "r1", "r2"]
 GAP_END = 25.5
@@ -41,7 +41,7 @@ VDD_RAIL = (23.6, 24.8)
 TRACK_Y0 = 16.95
 TRACK_PITCH = 0.55
 LAND_Y = 18.4
-PULSE_Y = (15.3, 20.75)
+PULSE_Y = (15.75, 21.05)
 RETURN_Y = 14.5
 CAP_Y0 = 25.4
 CAP_PITCH = 13.0
@@ -195,7 +195,7 @@ def inverter(cell, keys, x, next_gate_x):
 
 
 def build_nand3():
-    """Retiming NAND3: window stack below the clock nmos, output link at the right."""
+    """Retiming NAND3 and the first inverter, which drives the pulse line."""
     cell = layout.create_cell("nand3")
     pitch = 3.54
     columns = []
@@ -225,7 +225,13 @@ def build_nand3():
     box(cell, "Metal2", far_p.x1, py - 0.15, link + 0.4, py + 0.15)
     box(cell, "Metal2", link, high - 0.15, link + 0.4, py + 0.15)
     inputs = [c[2][0] + 0.6 for c in columns]
-    return cell, inputs, link + 0.2
+
+    # First inverter beside the gate, its output link starts the pulse line
+    first_x = link + 0.9
+    box(cell, "Metal2", link, LAND_Y - 0.15, first_x + 0.65, LAND_Y + 0.15)
+    via(cell, "Metal1", "Metal2", first_x + 0.45, LAND_Y)
+    _, _, (_, first_right), _ = inverter(cell, ("a_n", "a_p"), first_x, None)
+    return cell, inputs, first_right + 0.5
 
 
 def build_slice():
@@ -250,13 +256,12 @@ def build_slice():
     box(cell, "Metal1", switch.x1, 10.85, switch.x2, 11.35)
 
     # Tapered drivers, last stage centred over the switch
-    b_x = -width / 2 - 1.5 - active_width("pmos", "b_p")
-    a_x = b_x - 1.5 - active_width("pmos", "a_p")
+    d_p_width = active_width("pmos", "d_p")
+    b_x = -d_p_width / 2 - 1.5 - active_width("pmos", "b_p")
     d_n_width = active_width("nmos", "d_n")
-    inverter(cell, ("a_n", "a_p"), a_x, b_x + 0.45)
-    inverter(cell, ("b_n", "b_p"), b_x, -width / 2 + 0.45)
+    inverter(cell, ("b_n", "b_p"), b_x, -d_p_width / 2 + 0.45)
     d_n = Mos(cell, "nmos", "d_n", -d_n_width / 2, NMOS_BOTTOM)
-    d_p = Mos(cell, "pmos", "d_p", -width / 2, PMOS_BOTTOM)
+    d_p = Mos(cell, "pmos", "d_p", -d_p_width / 2, PMOS_BOTTOM)
     gate_bar(cell, [d_n, d_p], (d_n.y2 + 0.1, d_p.y1 - 0.1), GATE_BAR, sum(BAND) / 2)
     d_n.extend(cell, 0, VSS_RAIL[1] - 0.1)
     d_p.extend(cell, 0, VDD_RAIL[0] + 0.1)
@@ -271,7 +276,7 @@ def build_slice():
     # Gate line from the last stage straight down to the switch gate bar
     box(cell, "Metal2", d_n.x1, 10.85, d_n.x2, ny + 0.4)
     via(cell, "Metal1", "Metal2", 0, 11.1, int((d_n.x2 - d_n.x1 - 0.4) / 0.41), 1)
-    via(cell, "Metal1", "Metal4", a_x + 0.75, LAND_Y)
+    via(cell, "Metal1", "Metal4", b_x + 0.75, LAND_Y)
 
     # Rails, ties and the well
     box(cell, "Metal1", -half, VSS_RAIL[0], half, VSS_RAIL[1])
@@ -316,7 +321,7 @@ def build_slice():
         via(cell, "Metal1", "Metal2", vdd_x, CAP_Y0 + part * CAP_PITCH - 1.2, 4, 2)
     box(cell, "Metal5", CMIM_SIDE / 2 - 1, MIM_Y, vss_x + 1, MIM_Y + 3)
     via(cell, "Metal2", "Metal5", vss_x, MIM_Y + 1.5, 2, 4)
-    return cell, a_x + 0.75
+    return cell, b_x + 0.75
 
 
 def draw_pin(cell, name, metal, x, y):
