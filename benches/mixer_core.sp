@@ -87,15 +87,20 @@ if vrfm < 0 or irf <= 0
   echo "error: rf average or current missing"
   let failed = 1
 end
-if vrfm < 0.15 or vrfm > 0.25 or vbbm < 0.15 or vbbm > 0.25
-  echo "error: rf or bb away from the 0.2 V bias"
-  let failed = 1
-end
 let rsw = (vbbm - vrfm)/irf
 let vrfmv = vrfm*1e3
 let vbbmv = vbbm*1e3
 echo "rf_mv = $&vrfmv"
 echo "bb_mv = $&vbbmv"
+
+* Off bias, the switches hardly conduct; the figure is kept under another name
+if vrfm < 0.15 or vrfm > 0.25 or vbbm < 0.15 or vbbm > 0.25
+  echo "error: rf or bb away from the 0.2 V bias"
+  if failed = 0
+    echo "rsw_off_bias_ohm = $&rsw"
+  end
+  let failed = 1
+end
 if failed = 0
   echo "rsw_ohm = $&rsw"
 else
