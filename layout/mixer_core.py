@@ -54,12 +54,18 @@ LAYERS = {
 }
 PINS = {"Metal1": (8, 2), "Metal4": (50, 2), "TopMetal1": (126, 2)}
 
+def fail(message):
+    # KLayout drops the text of sys.exit("..."), so print it and exit with a number
+    print(f"error: {message}", file=sys.stderr)
+    raise SystemExit(1)
+
+
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 device_library = "SG13_dev"
 if pya.Library.library_by_name(device_library) is None:
-    sys.exit("error: the kit's PCell library SG13_dev is not loaded (set KLAYOUT_PATH)")
+    fail("the kit's PCell library SG13_dev is not loaded (set KLAYOUT_PATH)")
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 pin_layer = {name: layout.layer(*spec) for name, spec in PINS.items()}
 variants = {}
@@ -70,7 +76,7 @@ def pcell(name, **params):
     if key not in variants:
         cell = layout.create_cell(name, device_library, params)
         if cell is None:
-            sys.exit(f"error: PCell {name} {params} was not created")
+            fail(f"PCell {name} {params} was not created")
         variants[key] = cell
     return variants[key]
 
@@ -128,7 +134,7 @@ class Mos:
         self.x2 = x + max(b.right for b in shapes_of(self.device, "Activ"))
         self.y2 = y + self.height
         if len(self.strips) != fingers + 1:
-            sys.exit(f"error: {key} has {len(self.strips)} source and drain strips, expected {fingers + 1}")
+            fail(f"{key} has {len(self.strips)} source and drain strips, expected {fingers + 1}")
 
     def centre(self, index):
         a, b = self.strips[index]
@@ -430,13 +436,15 @@ def main():
             lengths[row[(side, 1)]] = route(top, outer_points, half)
             lengths[row[(side, 0)]] = route(top, inner_points, half)
 
-    # Report and write
-    mim_area = 8 * CMIM_PER_PATH * CMIM_SIDE ** 2
-    print(f"MIM area: {mim_area:.0f} um2 in {8 * CMIM_PER_PATH} devices of {CMIM_SIDE:g} by {CMIM_SIDE:g} um")
+    # MIM area and the largest device, from the drawn layer
+    mim = pya.Region(top.begin_shapes_rec(layout.layer(36, 0))).merged()
+    mim_area = mim.area() * layout.dbu ** 2
+    largest = max(max(p.bbox().width(), p.bbox().height()) for p in mim.each()) * layout.dbu
+    print(f"MIM area: {mim_area:.0f} um2 in {mim.count()} devices, the largest {largest:g} um on a side")
     for path in sorted(lengths):
         print(f"pulse line {path}: {lengths[path]:.2f} um")
-    if mim_area > 85000 or CMIM_SIDE > 75:
-        sys.exit("error: MIM area or device size over the kit's limit")
+    if mim_area > 85000 or largest > 75:
+        fail("MIM area over 85,000 um2 or a device over 75 um")
     box_size = top.dbbox()
     print(f"core: {box_size.width():.1f} by {box_size.height():.1f} um")
     os.makedirs("build/layout", exist_ok=True)
