@@ -164,6 +164,15 @@ def gate_bar(cell, devices, poly_y, metal_y, contact_y):
     return left, right
 
 
+def supply_bands(cell, x1, x2, vss_points, vdd_points):
+    """Metal5 bands over the row rails, which alone are too thin for the driver current."""
+    for rail, points in ((VSS_RAIL, vss_points), (VDD_RAIL, vdd_points)):
+        middle = sum(rail) / 2
+        box(cell, "Metal5", x1, middle - 1.5, x2, middle + 1.5)
+        for x in points:
+            via(cell, "Metal1", "Metal5", x, middle, 4, 2)
+
+
 def tap(cell, kind, x1, x2, y1, y2):
     """Substrate (p) or well (n) tie under a Metal1 rail."""
     box(cell, "Activ", x1, y1, x2, y2)
@@ -285,6 +294,7 @@ def build_slice():
     via(cell, "Metal1", "Metal4", b_x + 0.75, LAND_Y)
 
     # Rails, ties and the well
+    supply_bands(cell, -half, half, [x for x in range(-32, 33, 5) if abs(x) > 11], range(-32, 33, 4))
     box(cell, "Metal1", -half, VSS_RAIL[0], half, VSS_RAIL[1])
     tap(cell, "p", -half + 3.5, half - 3.5, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
     box(cell, "Metal1", -half, VDD_RAIL[0], half, VDD_RAIL[1])
@@ -376,6 +386,8 @@ def main():
 
     # Centre rows: rails, ties and the well of the retiming gates
     ties = layout.create_cell("centre_ties")
+    points = [x for x in range(6, int(CENTRE_HALF) - 1, 4)]
+    supply_bands(ties, 0, CENTRE_HALF, points, points)
     tap(ties, "p", 6.0, CENTRE_HALF - 1.0, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
     tap(ties, "n", 6.0, CENTRE_HALF - 1.0, VDD_RAIL[0] + 0.2, VDD_RAIL[1] - 0.2)
     for half in (+1, -1):
