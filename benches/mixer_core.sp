@@ -10,17 +10,17 @@
 .param dbb=0.1125
 .param drf=0.1
 
-* Supply through the package
+* Feed the supply through the package
 vsup esup 0 {vdd}
 rsup esup vdd 0.1
 
-* Clocks from 50 ohm buffers, clkb half a period later
+* Drive the clocks from 50 ohm buffers
 vclk eclk 0 pulse(0 {vdd} {toff-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 vclkb eclkb 0 pulse(0 {vdd} {toff+tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk eclk clk 50
 rclkb eclkb clkb 50
 
-* Window rails from 300 ohm latch outputs, a latch delay after their clock edge
+* Drive the rails from 300 ohm latch outputs, a latch delay after their clock edge
 vr0 er0 0 pulse(0 {vdd} {toff+tlatch+0*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
 vr1 er1 0 pulse(0 {vdd} {toff+tlatch+1*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
 vr2 er2 0 pulse(0 {vdd} {toff+tlatch+2*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
@@ -40,9 +40,9 @@ rr7 er7 r7 300
 
 xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd 0 mixer_core
 
-* Antenna and LNA inputs at 0.2 V. The sources are offset in opposite
-* directions, so that about 10 mV lies across the switches while every node
-* stays within 10 mV of 0.2 V.
+* Bias rf and bb at 0.2 V. The sources are offset in opposite directions,
+* so that about 10 mV lies across the switches while every node stays within
+* 10 mV of 0.2 V.
 vrf erf 0 {vcm-drf}
 rrf erf rf 50
 vbb ebb 0 {vcm+dbb}
@@ -60,7 +60,7 @@ rb7 ebb bb7 450
 set num_threads=1
 let failed = 0
 
-* Three periods at the switches to settle, then two whole periods
+* Settle for three periods at the switches, then measure two
 save v(rf) i(vrf) v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7)
 tran 2p 5.1n 0 2p
 let t0 = 3.1n
@@ -82,7 +82,7 @@ foreach k 0 1 2 3 4 5 6 7
 end
 let vbbm = vbbsum/8
 
-* The switches deliver into rf what the 50 ohm source takes back
+* Take the switch current from the 50 ohm source
 if vrfm < 0 or irf <= 0
   echo "error: rf average or current missing"
   let failed = 1
@@ -93,7 +93,7 @@ let vbbmv = vbbm*1e3
 echo "rf_mv = $&vrfmv"
 echo "bb_mv = $&vbbmv"
 
-* Off bias, the switches hardly conduct; the figure is kept under another name
+* Keep an off-bias figure under another name, since the switches then hardly conduct
 if vrfm < 0.15 or vrfm > 0.25 or vbbm < 0.15 or vbbm > 0.25
   echo "error: rf or bb away from the 0.2 V bias"
   if failed = 0

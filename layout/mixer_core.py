@@ -4,7 +4,7 @@ import sys
 
 import pya
 
-# Device table (w, l, fingers), one entry per drawn device of a path
+# Device sizes of one path (w, l, fingers)
 DEVICES = {
     "nand_clk_n": ("8u", "0.13u", 4),    # clock, next to the output
     "nand_win_n": ("6u", "0.13u", 3),    # each rail nmos of the stack
@@ -23,7 +23,7 @@ CINV_PARTS = 4
 CMIM_SIDE = 72.0
 CMIM_PER_PATH = 2
 
-# Floorplan (um)
+# Floorplan in um
 SLICE_PITCH = 78.0
 CENTRE_HALF = 40.0
 NAND_X = (5.5, 22.5)
@@ -31,7 +31,7 @@ SPINE_PITCH = 0.9
 SPINES = ["r5", "r6", "r7", "r3", "r4", "clk", "clkb", "r0", "r1", "r2"]
 GAP_END = 25.5
 
-# Row heights shared by the drivers and the retiming gates
+# Row heights of drivers and gates
 VSS_RAIL = (11.9, 13.1)
 NMOS_BOTTOM = 13.8
 BAND = (16.3, 20.5)
@@ -221,7 +221,7 @@ def build_nand3():
     low, high = NMOS_BOTTOM + 0.5, NMOS_BOTTOM + 1.5
     link = right + 0.3
 
-    # Stack: vss, far window, near window, clock, output
+    # Wire the stack from vss to the output
     far_n.extend(cell, 0, VSS_RAIL[1] - 0.1)
     far_n.strap(cell, 1, high, 1)
     near_n.strap(cell, 0, high, 1)
@@ -232,7 +232,7 @@ def build_nand3():
     box(cell, "Metal2", near_n.x1, low - 0.15, clk_n.x2, low + 0.15)
     box(cell, "Metal2", clk_n.x1, high - 0.15, link + 0.4, high + 0.15)
 
-    # Pull-ups in parallel onto the output
+    # Join the pull-ups onto the output
     py = PMOS_BOTTOM + 0.25
     for _, pmos, _ in columns:
         pmos.extend(cell, 0, VDD_RAIL[0] + 0.1)
@@ -241,7 +241,7 @@ def build_nand3():
     box(cell, "Metal2", link, high - 0.15, link + 0.4, py + 0.15)
     inputs = [c[2][0] + 0.6 for c in columns]
 
-    # First inverter beside the gate, its output link starts the pulse line
+    # Add the first inverter beside the gate
     first_x = link + 0.9
     box(cell, "Metal2", link, LAND_Y - 0.15, first_x + 0.65, LAND_Y + 0.15)
     via(cell, "Metal1", "Metal2", first_x + 0.45, LAND_Y)
@@ -254,7 +254,7 @@ def build_slice():
     cell = layout.create_cell("path_slice")
     half = SLICE_PITCH / 2
 
-    # Switch, rf strips down to the trunk, bb strips up on Metal2
+    # Draw the switch and its straps
     width = active_width("nmos", "switch")
     switch = Mos(cell, "nmos", "switch", -width / 2, 5.6)
     box(cell, "Metal1", switch.x1, 3.4, switch.x2, 5.0)
@@ -270,7 +270,7 @@ def build_slice():
     via(cell, "GatPoly", "Metal1", 0, 11.1, int((switch.poly[1] - switch.poly[0] - 0.3) / 0.34) + 1, 1)
     box(cell, "Metal1", switch.x1, 10.85, switch.x2, 11.35)
 
-    # Tapered drivers, last stage centred over the switch
+    # Taper the drivers toward the switch
     d_p_width = active_width("pmos", "d_p")
     b_x = -d_p_width / 2 - 1.5 - active_width("pmos", "b_p")
     d_n_width = active_width("nmos", "d_n")
@@ -288,19 +288,19 @@ def build_slice():
     for x in (d_n.x1 - 0.7, d_n.x2 + 0.3):
         box(cell, "Metal2", x, ny - 0.4, x + 0.4, py + 0.4)
 
-    # Gate line from the last stage straight down to the switch gate bar
+    # Run the gate line down to the switch
     box(cell, "Metal2", d_n.x1, 10.85, d_n.x2, ny + 0.4)
     via(cell, "Metal1", "Metal2", 0, 11.1, int((d_n.x2 - d_n.x1 - 0.4) / 0.41), 1)
     via(cell, "Metal1", "Metal4", b_x + 0.75, LAND_Y)
 
-    # Rails, ties and the well
+    # Lay the rails, ties and well
     supply_bands(cell, -half, half, [x for x in range(-32, 33, 5) if abs(x) > 11], range(-32, 33, 4))
     box(cell, "Metal1", -half, VSS_RAIL[0], half, VSS_RAIL[1])
     tap(cell, "p", -half + 3.5, half - 3.5, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
     box(cell, "Metal1", -half, VDD_RAIL[0], half, VDD_RAIL[1])
     tap(cell, "n", -half + 3.5, half - 3.5, VDD_RAIL[0] + 0.2, VDD_RAIL[1] - 0.2)
 
-    # Inversion capacitor parts, gates on bb, everything else on vdd
+    # Split the inversion capacitor in four
     cap_top = 0
     for part in range(CINV_PARTS):
         y = CAP_Y0 + part * CAP_PITCH
@@ -318,7 +318,7 @@ def build_slice():
         cap_top = y + cap.height + 0.9
     box(cell, "NWell", -half, PMOS_BOTTOM - 0.4, half, cap_top + 0.6)
 
-    # MIM bank on vss, top plates joined on TopMetal1 to the bb riser
+    # Place the MIM bank on vss
     mim = pcell("cmim", w=f"{CMIM_SIDE:g}u", l=f"{CMIM_SIDE:g}u")
     for index in range(CMIM_PER_PATH):
         place(cell, mim, -CMIM_SIDE / 2, MIM_Y + 0.6 + index * (CMIM_SIDE + 1.0))
@@ -327,7 +327,7 @@ def build_slice():
             box(cell, "TopMetal1", -CMIM_SIDE / 2 + 0.09, y - 1.1, CMIM_SIDE / 2 - 0.09, y + 0.1)
     box(cell, "TopMetal1", -2, 8.3, 2, MIM_Y + 1.0)
 
-    # Supply straps at the slice edges, joined to the mirrored slice below
+    # Strap the supplies at the slice edges
     vdd_x, vss_x = -half + 1.5, half - 1.5
     box(cell, "Metal2", vdd_x - 1, -1, vdd_x + 1, CAP_Y0 + (CINV_PARTS - 1) * CAP_PITCH - 0.6)
     box(cell, "Metal2", vss_x - 1, -1, vss_x + 1, MIM_Y + 3)
@@ -363,10 +363,10 @@ def main():
     slice_cell, land_x = build_slice()
     nand, nand_inputs, nand_out = build_nand3()
 
-    # Slices: inner and outer on each side, mirrored left to right and about the trunk
+    # Place the slices mirrored both ways
     inner = CENTRE_HALF + SLICE_PITCH / 2
     outer = inner + SLICE_PITCH
-    # path numbers by (side, position, half)
+    # Number the paths by side, position and half
     paths = {(+1, 0, +1): 2, (+1, 1, +1): 3, (-1, 0, +1): 1, (-1, 1, +1): 0,
              (+1, 0, -1): 4, (+1, 1, -1): 5, (-1, 0, -1): 7, (-1, 1, -1): 6}
     codes = {(+1, +1): pya.DTrans.R0, (-1, +1): pya.DTrans.M90,
@@ -376,7 +376,7 @@ def main():
         place(top, slice_cell, x, 0, codes[(side, half)])
         draw_pin(top, f"bb{path}", "TopMetal1", x, half * 50.0)
 
-    # rf trunk: Metal3 under each pair of slices, TopMetal1 from the centre
+    # Build the rf trunk as an H tree
     tap_x = (inner + outer) / 2
     for side in (+1, -1):
         box(top, "Metal3", side * (inner - 16), -5, side * (outer + 16), 5)
@@ -384,7 +384,7 @@ def main():
     box(top, "TopMetal1", -tap_x - 1, -2.5, tap_x + 1, 2.5)
     draw_pin(top, "rf", "TopMetal1", 0, 0)
 
-    # Centre rows: rails, ties and the well of the retiming gates
+    # Draw the centre rows for the gates
     ties = layout.create_cell("centre_ties")
     points = [x for x in range(6, int(CENTRE_HALF) - 1, 4)]
     supply_bands(ties, 0, CENTRE_HALF, points, points)
@@ -399,13 +399,13 @@ def main():
     draw_pin(top, "vss", "Metal1", 0, sum(VSS_RAIL) / 2)
     draw_pin(top, "vdd", "Metal1", 0, sum(VDD_RAIL) / 2)
 
-    # Spines for the clocks and window rails
+    # Run the clock and rail spines
     spine_x = {name: (index - (len(SPINES) - 1) / 2) * SPINE_PITCH for index, name in enumerate(SPINES)}
     for name, x in spine_x.items():
         box(top, "Metal4", x - 0.2, -GAP_END, x + 0.2, GAP_END)
         draw_pin(top, name, "Metal4", x, GAP_END - 0.3)
 
-    # Retiming gates: inputs (clock, r[k+7], r[k+5]) tapped on Metal3 tracks
+    # Tap the gate inputs on Metal3 tracks
     lengths = {}
     for half in (+1, -1):
         row = {}
@@ -432,7 +432,7 @@ def main():
             for position in (0, 1):
                 place(top, nand, side * NAND_X[position], 0, code)
 
-            # Pulse lines of equal length to the two slices of this side
+            # Route pulse lines of equal length
             start_inner = side * (NAND_X[0] + nand_out)
             start_outer = side * (NAND_X[1] + nand_out)
             land_inner = side * (inner + land_x)
@@ -448,7 +448,7 @@ def main():
             lengths[row[(side, 1)]] = route(top, outer_points, half)
             lengths[row[(side, 0)]] = route(top, inner_points, half)
 
-    # MIM area and the largest device, from the drawn layer
+    # Measure the MIM on the drawn layer
     mim = pya.Region(top.begin_shapes_rec(layout.layer(36, 0))).merged()
     mim_area = mim.area() * layout.dbu ** 2
     largest = max(max(p.bbox().width(), p.bbox().height()) for p in mim.each()) * layout.dbu
