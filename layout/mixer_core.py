@@ -6,17 +6,17 @@ import pya
 
 # Device sizes of one path (w, l, fingers)
 DEVICES = {
-    "nand_clk_n": ("8u", "0.13u", 4),    # clock, next to the output
-    "nand_win_n": ("6u", "0.13u", 3),    # each rail nmos of the stack
-    "nand_clk_p": ("8u", "0.13u", 4),    # ends the pulse alone
+    "nand_clk_n": ("16u", "0.13u", 8),   # clock, next to the output
+    "nand_win_n": ("8u", "0.13u", 4),    # each rail nmos of the stack
+    "nand_clk_p": ("10u", "0.13u", 5),   # ends the pulse alone
     "nand_win_p": ("0.5u", "0.13u", 1),  # only holds n high between pulses
-    "a_n": ("10u", "0.13u", 4),          # beside the nand, drives the pulse line
-    "a_p": ("20u", "0.13u", 8),
-    "b_n": ("27.5u", "0.13u", 11),
-    "b_p": ("60u", "0.13u", 24),
+    "a_n": ("12.5u", "0.13u", 5),        # beside the nand, drives the pulse line
+    "a_p": ("30u", "0.13u", 12),
+    "b_n": ("50u", "0.13u", 20),
+    "b_p": ("80u", "0.13u", 32),
     "d_n": ("90u", "0.13u", 36),         # last stage near fanout 1 for 25 ps edges
-    "d_p": ("190u", "0.13u", 76),
-    "switch": ("300u", "0.13u", 60),
+    "d_p": ("220u", "0.13u", 88),
+    "switch": ("250u", "0.13u", 50),
     "cinv": ("50u", "10u", 5),           # one of four parallel parts of the inversion capacitor
 }
 CINV_PARTS = 4
@@ -24,9 +24,9 @@ CMIM_SIDE = 72.0
 CMIM_PER_PATH = 2
 
 # Floorplan in um
-SLICE_PITCH = 78.0
-CENTRE_HALF = 40.0
-NAND_X = (5.5, 22.5)
+SLICE_PITCH = 92.0
+CENTRE_HALF = 48.5
+NAND_X = (5.5, 27.0)
 SPINE_PITCH = 0.9
 SPINES = ["r5", "r6", "r7", "r3", "r4", "clk", "clkb", "r0", "r1", "r2"]
 GAP_END = 25.5
@@ -259,12 +259,13 @@ def build_slice():
     switch = Mos(cell, "nmos", "switch", -width / 2, 5.6)
     box(cell, "Metal1", switch.x1, 3.4, switch.x2, 5.0)
     switch.extend(cell, 0, 4.9)
-    for x in range(-13, 14, 2):
+    reach = int(width / 2 - 1)
+    for x in range(-reach, reach + 1, 2):
         via(cell, "Metal1", "Metal3", x, 4.2, 4, 2)
     switch.strap(cell, 1, 9.3, 3)
     box(cell, "Metal2", switch.x1, 8.6, switch.x2, 10.0)
     box(cell, "TopMetal1", switch.x1, 8.3, switch.x2, 10.3)
-    for x in range(-14, 15, 2):
+    for x in range(-reach, reach + 1, 2):
         via(cell, "Metal2", "TopMetal1", x, 9.3)
     box(cell, "GatPoly", switch.poly[0], 10.7, switch.poly[1], 11.5)
     via(cell, "GatPoly", "Metal1", 0, 11.1, int((switch.poly[1] - switch.poly[0] - 0.3) / 0.34) + 1, 1)
@@ -294,7 +295,9 @@ def build_slice():
     via(cell, "Metal1", "Metal4", b_x + 0.75, LAND_Y)
 
     # Lay the rails, ties and well
-    supply_bands(cell, -half, half, [x for x in range(-32, 33, 5) if abs(x) > 11], range(-32, 33, 4))
+    edge = int(half - 7)
+    supply_bands(cell, -half, half, [x for x in range(-edge, edge + 1, 5) if abs(x) > d_n_width / 2 + 1.7],
+                 range(-edge, edge + 1, 4))
     box(cell, "Metal1", -half, VSS_RAIL[0], half, VSS_RAIL[1])
     tap(cell, "p", -half + 3.5, half - 3.5, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
     box(cell, "Metal1", -half, VDD_RAIL[0], half, VDD_RAIL[1])
