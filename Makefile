@@ -1,21 +1,34 @@
 # ikat-mixfirst
 SHELL := /bin/bash
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build sim test unit deps signoff hand clean
+.PHONY: all build layout extract picture sim test unit deps signoff crossed hand clean
 
 all: build
 
-build: build/cal_logic.vvp
+build: build/cal_logic.vvp extract
 
 build/cal_logic.vvp: rtl/cal_logic.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/mixer_core.py
+
+# Extract the drawn core and merge its fingers for the channel testbenches
+extract: layout
+	signoff extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_merged.spice
+
+picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/picture.py
+
 sim: build
-	@echo "signoff sim: channel testbench at tt, about 20 minutes of one core, prints its figures at the end"
+	@echo "signoff sim: channel testbench at tt, about 50 minutes of one core, prints its figures at the end"
 	signoff sim signoff/channel.toml channel --corner tt
 
 deps:
@@ -36,6 +49,10 @@ signoff: build
 	exit $$status
 
 test: unit signoff
+
+# Block testbenches at the crossed corners, outside CI
+crossed: build
+	signoff run corners/crossed.toml
 
 hand:
 	$(PYTHON) scripts/hand_calc.py
