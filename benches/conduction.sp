@@ -18,8 +18,8 @@ rlop elop lo_p 50
 rlon elon lo_n 50
 
 * Phase generator and mixer core
-xpg lo_p lo_n park w0 w1 w2 w3 w4 w5 w6 w7 clk clkb vdd_pg 0 phase_gen
-xmx rf w0 w1 w2 w3 w4 w5 w6 w7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0 mixer_core
+xpg lo_p lo_n park r0 r1 r2 r3 r4 r5 r6 r7 clk clkb vdd_pg 0 phase_gen
+xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0 mixer_core
 
 * Hold rf and baseband at 0.2 V, as antenna and LNA inputs do
 vcm cm 0 0.2

@@ -5,11 +5,12 @@
 
 .param flo=4g
 .param alo=0.3
+.param parked=0
 
 * Supplies, one per block for power
 vpg vdd_pg 0 {vdd}
 vmx vdd_mx 0 {vdd}
-vpark park 0 0
+vpark park 0 {parked*vdd}
 
 * LO from two 50 ohm sources, antiphase
 vlop elop 0 dc 0 sin(0 {alo} {flo} 0 0 0)
@@ -18,8 +19,8 @@ rlop elop lo_p 50
 rlon elon lo_n 50
 
 * Phase generator and mixer core
-xpg lo_p lo_n park w0 w1 w2 w3 w4 w5 w6 w7 clk clkb vdd_pg 0 phase_gen
-xmx rf w0 w1 w2 w3 w4 w5 w6 w7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0 mixer_core
+xpg lo_p lo_n park r0 r1 r2 r3 r4 r5 r6 r7 clk clkb vdd_pg 0 phase_gen
+xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0 mixer_core
 
 * Hold rf and baseband at 0.2 V, as antenna and LNA inputs do
 vcm cm 0 0.2
@@ -58,9 +59,10 @@ end
 let vtn = (vthg - 0.2)*1e3
 echo "vtn_mv = $&vtn"
 set vthgate = "$&vthg"
+set dcfail = "$&failed"
 destroy all
 
-save v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(clk) v(clkb) i(vpg) v(vdd_pg)
+save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(clk) v(clkb) i(vpg) v(vdd_pg)
 save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7)
 
 foreach tag 4g 3g
@@ -69,7 +71,7 @@ foreach tag 4g 3g
   else
     set fin = 3e9
   end
-  let failed = 0
+  let failed = $dcfail
   alterparam flo=$fin
   reset
   let tin = 1/$fin
@@ -82,57 +84,66 @@ foreach tag 4g 3g
   let vsup = v(vdd_pg)[0]
   let vh = vsup/2
   let vg = $vthgate
-  if vg < 0
-    let failed = 1
-  end
+  let smin = 1
+  let hmin = 1
   let dmin = 1
   let dmax = -1
   let wmin = 1
   let ovmax = -1
   let tfe = 0
 
-  * Retiming offset, both window edges against the last falling clock edge
+  * Setup and hold at each retiming gate
+  * The clock edge that opens the pulse is the rise nearest a quarter period
+  * ahead of the window centre, so a rail that arrives after its clock edge
+  * reads as a negative setup instead of a slot late.
   foreach k 0 1 2 3 4 5 6 7
     if $k = 0 or $k = 2 or $k = 4 or $k = 6
       set ck = clk
     else
       set ck = clkb
     end
-    let tw = -1
-    let tc = -1
-    meas tran tw when v(w$k)=vh fall=1 td=$&t0
-    let tx = tw - tin + 1e-12
+    let ko = ($k + 7) % 8
+    let kc = ($k + 5) % 8
+    let topen = -1
+    let tclose = -1
+    let tce = -1
+    let tcf = -1
+    meas tran topen when v(r$&ko)=vh rise=1 td=$&t0
+    meas tran tclose when v(r$&kc)=vh fall=1 td=$&topen
+    let tx = (topen + tclose)/2 - tin/4 - tin/2
     if tx < 0
       let tx = 0
     end
-    meas tran tc when v($ck)=vh fall=1 td=$&tx
-    if tw < 0 or tc < 0
-      echo "error: window $k fall or its clock edge missing"
+    meas tran tce when v($ck)=vh rise=1 td=$&tx
+    meas tran tcf when v($ck)=vh fall=1 td=$&tce
+    let span = tclose - topen
+    if topen < 0 or tclose < 0 or tce < 0 or tcf < 0
+      echo "error: path $k window or clock edge missing"
       let failed = 1
     else
-      let dd = tw - tc
-      if dd < dmin
-        let dmin = dd
+      if span < 0.75*tin or span > 1.25*tin
+        echo "error: path $k window is not two slots long"
+        let failed = 1
       end
-      if dd > dmax
-        let dmax = dd
+      let su = tce - topen
+      let ho = tclose - tcf
+      let lo = su
+      let hi = ho
+      if ho < su
+        let lo = ho
+        let hi = su
       end
-    end
-    let tw = -1
-    let tc = -1
-    meas tran tw when v(w$k)=vh rise=1 td=$&t0
-    let tx = tw - tin + 1e-12
-    meas tran tc when v($ck)=vh fall=1 td=$&tx
-    if tw < 0 or tc < 0
-      echo "error: window $k rise or its clock edge missing"
-      let failed = 1
-    else
-      let dd = tw - tc
-      if dd < dmin
-        let dmin = dd
+      if su < smin
+        let smin = su
       end
-      if dd > dmax
-        let dmax = dd
+      if ho < hmin
+        let hmin = ho
+      end
+      if lo < dmin
+        let dmin = lo
+      end
+      if hi > dmax
+        let dmax = hi
       end
     end
   end
@@ -165,28 +176,65 @@ foreach tag 4g 3g
     end
   end
 
-  let pavg = -1
+  let pavg = 1
   let t1 = t0 + 2*tlo
   meas tran pavg avg i(vpg) from=$&t0 to=$&t1
+  if pavg >= 0
+    echo "error: phase_gen supply current missing"
+    let failed = 1
+  end
   let ppg = -pavg*vsup*1e3
 
+  let sminp = smin*1e12
+  let hminp = hmin*1e12
   let dminp = dmin*1e12
   let dmaxp = dmax*1e12
   let wminp = wmin*1e12
   let ovp = ovmax*1e12
   let tfep = tfe*1e12
   if failed = 0
+    echo "setup_{$tag}_ps = $&sminp"
+    echo "hold_{$tag}_ps = $&hminp"
     echo "d_{$tag}_ps = $&dminp"
     echo "d_{$tag}_max_ps = $&dmaxp"
     echo "width_{$tag}_ps = $&wminp"
     echo "overlap_{$tag}_ps = $&ovp"
     echo "slot_error_{$tag}_ps = $&tfep"
     echo "power_{$tag}_mw = $&ppg"
-  end
-  if failed = 1
+  else
     echo "error: phase_gen measurements incomplete at $tag"
   end
   destroy all
+end
+
+* Park high with the LO running at 4 GHz
+save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7) v(vdd_pg)
+alterparam flo=4e9
+alterparam parked=1
+reset
+tran 2p 4n 0 2p
+let failed = $dcfail
+let vsup = v(vdd_pg)[0]
+let vg = $vthgate
+let gmax = -1
+foreach k 0 1 2 3 4 5 6 7
+  let gk = -1
+  meas tran gk max v(xmx.g$k) from=0 to=4n
+  if gk = -1
+    echo "error: parked gate $k missing"
+    let failed = 1
+  end
+  if gk > gmax
+    let gmax = gk
+  end
+end
+let gmaxm = gmax*1e3
+let margin = (vg/2 - gmax)*1e3
+if failed = 0
+  echo "parked_gate_max_mv = $&gmaxm"
+  echo "parked_margin_mv = $&margin"
+else
+  echo "error: parked measurements incomplete"
 end
 .endc
 
