@@ -3,8 +3,8 @@
 + ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq4 cq5 cq6 cmp_clk cmp_i cmp_q vdd vss
 
 * LO path
-xphase lo_p lo_n park w0 w1 w2 w3 w4 w5 w6 w7 clk clkb vdd vss phase_gen
-xcore rf w0 w1 w2 w3 w4 w5 w6 w7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd vss mixer_core
+xphase lo_p lo_n park r0 r1 r2 r3 r4 r5 r6 r7 clk clkb vdd vss phase_gen
+xcore rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd vss mixer_core
 
 * baseband paths, Rx from path k-2
 xlna0 bb0 x0 fb0 fb6 star park vbn vdd vss bb_lna
