@@ -21,8 +21,8 @@ xdut rf lo_p lo_n out_ip out_in out_qp out_qn park
 * start the bias in its on state and the divider ring in a legal state
 .nodeset v(xdut.vbn)=0.45 v(xdut.xbias.n1)=0.19 v(xdut.xbias.n2)=0.37 v(xdut.xbias.c2)=0.24
 + v(xdut.xbias.s2)=0.047 v(xdut.xbias.su)=0
-.nodeset v(xdut.r0)=0 v(xdut.r1)={vdd} v(xdut.r2)={vdd} v(xdut.r3)={vdd}
-.nodeset v(xdut.r4)={vdd} v(xdut.r5)=0 v(xdut.r6)=0 v(xdut.r7)=0
+.nodeset v(xdut.r0)={vdd} v(xdut.r1)={vdd} v(xdut.r2)=0 v(xdut.r3)=0 v(xdut.r4)=0
+.nodeset v(xdut.r5)=0 v(xdut.r6)={vdd} v(xdut.r7)={vdd} v(xdut.xphase.ck)=0 v(xdut.xphase.ckb)={vdd}
 
 * output loads
 rlip out_ip 0 10k

@@ -7,7 +7,7 @@
 .param alo=0.3
 
 * Supplies, one per block for power
-vpg vdd_pg 0 {vdd}
+vpg vdd_pg 0 pwl(0 0 200p {vdd})
 vmx vdd_mx 0 {vdd}
 vpark park 0 0
 
@@ -20,6 +20,19 @@ rlon elon lo_n 50
 * Phase generator and mixer core
 xpg lo_p lo_n park r0 r1 r2 r3 r4 r5 r6 r7 clk clkb vdd_pg 0 phase_gen
 xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0 mixer_core
+
+* Start from a supply ramp with the bias nodes charged
+* The operating point of the ring with the core attached ends in NaN at
+* slow_cold, so the phase generator supply ramps from zero and the ring
+* starts by itself. The core supply stays on, because a ramp would kick bb
+* through the inversion capacitors. The baseband, rf and LO input nodes start
+* at their bias to skip the slow RC settling.
+.ic v(bb0)=0.2 v(bb1)=0.2 v(bb2)=0.2 v(bb3)=0.2 v(bb4)=0.2 v(bb5)=0.2 v(bb6)=0.2 v(bb7)=0.2
+.ic v(xmx.xcm0a.1)=0.2 v(xmx.xcm1a.1)=0.2 v(xmx.xcm2a.1)=0.2 v(xmx.xcm3a.1)=0.2
+.ic v(xmx.xcm4a.1)=0.2 v(xmx.xcm5a.1)=0.2 v(xmx.xcm6a.1)=0.2 v(xmx.xcm7a.1)=0.2
+.ic v(xmx.xcm0b.1)=0.2 v(xmx.xcm1b.1)=0.2 v(xmx.xcm2b.1)=0.2 v(xmx.xcm3b.1)=0.2
+.ic v(xmx.xcm4b.1)=0.2 v(xmx.xcm5b.1)=0.2 v(xmx.xcm6b.1)=0.2 v(xmx.xcm7b.1)=0.2
+.ic v(rf)=0.2 v(xpg.ip)={vdd/2} v(xpg.in)={vdd/2} v(xpg.cp)={vdd/2} v(xpg.cn)={vdd/2}
 
 * Hold rf and baseband at 0.2 V, as antenna and LNA inputs do
 vcm cm 0 0.2
@@ -61,10 +74,10 @@ set vthgate = "$&vthg"
 set dcfail = "$&failed"
 destroy all
 
-* Run five LO periods, measure the last one
+* Run five LO periods and a half, measure the fifth
 save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7)
 save i(vmx) v(vdd_mx) v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7)
-tran 2p 5n 0 2p
+tran 2p 5.5n 0 2p
 
 let failed = $dcfail
 let vsup = v(vdd_mx)[0]
@@ -79,7 +92,7 @@ let trmax = 0
 let tfmax = 0
 
 * Overdrive integral per path. The integral runs over one whole LO period,
-* which holds exactly one pulse of the path.
+* which holds one pulse of the path, whole or split across its ends.
 foreach k 0 1 2 3 4 5 6 7
   let gk = v(xmx.g$k)
   let bk = v(bb$k)
@@ -88,11 +101,17 @@ foreach k 0 1 2 3 4 5 6 7
   meas tran ci integ ovd from=$&t0 to=$&t1
   let bbm = -1
   meas tran bbm avg v(bb$k) from=$&t0 to=$&t1
-  let tr = -1
-  let tf = -1
-  meas tran tr trig v(xmx.g$k) val=$&vlo rise=1 td=$&t0 targ v(xmx.g$k) val=$&vhi rise=1 td=$&t0
-  meas tran tf trig v(xmx.g$k) val=$&vhi fall=1 td=$&t0 targ v(xmx.g$k) val=$&vlo fall=1 td=$&t0
-  if ci <= 0 or tr <= 0 or tf <= 0
+  let tr10 = -1
+  let tr90 = -1
+  let tf90 = -1
+  let tf10 = -1
+  meas tran tr10 when v(xmx.g$k)=$&vlo rise=1 td=$&t0
+  meas tran tr90 when v(xmx.g$k)=$&vhi rise=1 td=$&tr10
+  meas tran tf90 when v(xmx.g$k)=$&vhi fall=1 td=$&t0
+  meas tran tf10 when v(xmx.g$k)=$&vlo fall=1 td=$&tf90
+  let tr = tr90 - tr10
+  let tf = tf10 - tf90
+  if ci <= 0 or tr10 < 0 or tr90 < 0 or tf90 < 0 or tf10 < 0
     echo "error: path $k has no complete gate pulse"
     let failed = 1
   else

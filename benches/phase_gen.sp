@@ -8,7 +8,7 @@
 .param parked=0
 
 * Supplies, one per block for power
-vpg vdd_pg 0 {vdd}
+vpg vdd_pg 0 pwl(0 0 200p {vdd})
 vmx vdd_mx 0 {vdd}
 vpark park 0 {parked*vdd}
 
@@ -21,6 +21,19 @@ rlon elon lo_n 50
 * Phase generator and mixer core
 xpg lo_p lo_n park r0 r1 r2 r3 r4 r5 r6 r7 clk clkb vdd_pg 0 phase_gen
 xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0 mixer_core
+
+* Start from a supply ramp with the bias nodes charged
+* The operating point of the ring with the core attached ends in NaN at
+* slow_cold, so the phase generator supply ramps from zero and the ring
+* starts by itself. The core supply stays on, because a ramp would kick bb
+* through the inversion capacitors. The baseband, rf and LO input nodes start
+* at their bias to skip the slow RC settling.
+.ic v(bb0)=0.2 v(bb1)=0.2 v(bb2)=0.2 v(bb3)=0.2 v(bb4)=0.2 v(bb5)=0.2 v(bb6)=0.2 v(bb7)=0.2
+.ic v(xmx.xcm0a.1)=0.2 v(xmx.xcm1a.1)=0.2 v(xmx.xcm2a.1)=0.2 v(xmx.xcm3a.1)=0.2
+.ic v(xmx.xcm4a.1)=0.2 v(xmx.xcm5a.1)=0.2 v(xmx.xcm6a.1)=0.2 v(xmx.xcm7a.1)=0.2
+.ic v(xmx.xcm0b.1)=0.2 v(xmx.xcm1b.1)=0.2 v(xmx.xcm2b.1)=0.2 v(xmx.xcm3b.1)=0.2
+.ic v(xmx.xcm4b.1)=0.2 v(xmx.xcm5b.1)=0.2 v(xmx.xcm6b.1)=0.2 v(xmx.xcm7b.1)=0.2
+.ic v(rf)=0.2 v(xpg.ip)={vdd/2} v(xpg.in)={vdd/2} v(xpg.cp)={vdd/2} v(xpg.cn)={vdd/2}
 
 * Hold rf and baseband at 0.2 V, as antenna and LNA inputs do
 vcm cm 0 0.2
@@ -81,7 +94,8 @@ foreach tag 4g 3g
   let tmax = 2e-12
   tran $&tmax $&tstop 0 $&tmax
 
-  let vsup = v(vdd_pg)[0]
+  let nlast = length(v(vdd_pg)) - 1
+  let vsup = v(vdd_pg)[nlast]
   let vh = vsup/2
   let vg = $vthgate
   let smin = 1
@@ -208,18 +222,20 @@ foreach tag 4g 3g
 end
 
 * Park high with the LO running at 4 GHz
+* The first nanosecond holds the supply ramp and is left out.
 save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7) v(vdd_pg)
 alterparam flo=4e9
 alterparam parked=1
 reset
 tran 2p 4n 0 2p
 let failed = $dcfail
-let vsup = v(vdd_pg)[0]
+let nlast = length(v(vdd_pg)) - 1
+let vsup = v(vdd_pg)[nlast]
 let vg = $vthgate
 let gmax = -1
 foreach k 0 1 2 3 4 5 6 7
   let gk = -1
-  meas tran gk max v(xmx.g$k) from=0 to=4n
+  meas tran gk max v(xmx.g$k) from=1n to=4n
   if gk = -1
     echo "error: parked gate $k missing"
     let failed = 1
