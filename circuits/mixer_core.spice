@@ -32,7 +32,7 @@ xmb0p b0 a0 vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76
 xmd0n g0 b0 vss vss sg13_lv_nmos w=90u l=0.13u ng=36 as=17.85p ad=17.1p ps=109.28u pd=103.68u   $ last stage near fanout 1 for 25 ps edges
 xmd0p g0 b0 vdd vdd sg13_lv_pmos w=220u l=0.13u ng=88 as=42.55p ad=41.8p ps=259.04u pd=253.44u   $ about twice the nmos for equal edges
 cwg0 g0 vss 25f   $ driver to switch gate
-xmsw0 rf g0 bb0 vss sg13_lv_nmos w=250u l=0.13u ng=50 as=49p ad=47.5p ps=279.6u pd=269u   $ Ron 2.8 ohm at tt, 4.4 ohm at slow_hot
+xmsw0 rf g0 bb0 vss sg13_lv_nmos w=250u l=0.13u ng=50 as=49p ad=47.5p ps=279.6u pd=269u   $ Ron about 3.4 ohm at tt, 5.3 ohm at slow_hot
 xcm0a bb0 vss cap_cmim w=72u l=72u   $ two 72 um plates, 15.6 pF
 xcm0b bb0 vss cap_cmim w=72u l=72u
 xmcinv0 vdd bb0 vdd vdd sg13_lv_pmos w=200u l=10u ng=20 as=41p ad=38p ps=228.2u pd=207.6u   $ Cbb inversion part, 24.4 pF at tt
