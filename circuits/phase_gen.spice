@@ -2,11 +2,13 @@
 .subckt phase_gen lo_p lo_n park r0 r1 r2 r3 r4 r5 r6 r7 clk clkb vdd vss
 
 * Buffer lo_p
-* The bias resistor closes around three stages, so the mean of cp, a square
-* wave, sets the duty cycle. The fourth stage is skewed by ten percent to give
-* the clocks defined levels at the operating point.
+* The bias resistor closes around the first stage only. Around three stages
+* the loop relaxed at about 270 MHz at slow_cold and broke up the 4 GHz clock.
+* Every stage up to the clocks has the same n to p ratio, so each sits at the
+* trip point of the next and the duty cycle holds. The fourth stage is skewed
+* by ten percent to give the clocks defined levels at the operating point.
 xcinp lo_p ip cap_cmim w=16u l=16u   $ 0.38 pF, ten times the input gate
-xrbp ip cp vss rppd w=0.5u l=38.5u   $ 20 kohm bias around three stages
+xrbp ip ap vss rppd w=0.5u l=38.5u   $ 20 kohm bias around the first stage
 xmipp ip park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ holds the input low in park
 xms1pn ap ip vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u   $ self-biased gain stage
 xms1pp ap ip vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
@@ -24,7 +26,7 @@ xms6pp clk ckb vdd vdd sg13_lv_pmos w=45u l=0.13u ng=18 as=9.3p ad=8.55p ps=57.4
 
 * Buffer lo_n
 xcinn lo_n in cap_cmim w=16u l=16u
-xrbn in cn vss rppd w=0.5u l=38.5u
+xrbn in an vss rppd w=0.5u l=38.5u
 xmipn in park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xms1nn an in vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 xms1np an in vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
@@ -83,7 +85,7 @@ xmlp7d u7 r2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u 
 xmlp7c r7 ck u7 vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 xmln7c r7 ckb v7 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmln7d v7 r2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmk4n r4 r0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ weak, about a sixth of the stack
+xmk4n r4 r0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ a fifth to a third of the stack
 xmk4p r4 r0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmk0n r0 r4 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u   $ start-up bias
 xmk0p r0 r4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
