@@ -14,6 +14,10 @@ set wr_singlescale
 set wr_vecnames
 save v(emf) v(rf) i(vamm) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
 save v(vdd) v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
+
+* Reach the operating point by a transient with the sources held. The direct
+* solution fails at slow_cold, and this one is checked below.
+optran 0 0 0 1n 2u 0
 tran 5p 490n 0 10p
 
 * print the start state

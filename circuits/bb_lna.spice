@@ -31,6 +31,12 @@ xmps vf pg vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=1
 * low-density diode, so the sink stays saturated with fb down at 0.16 V
 xmnf vf vf vss vss sg13_lv_nmos w=40u l=1u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
+* path start-up
+* The cascode above takes its gate from n, which only rises once the path carries current, so
+* the path has a second state with every current off. This device lifts n while pg sits near vdd
+* and is cut off in the running state, where pg lies below n + Vtn.
+xmsl vdd pg n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * output follower
 * output resistance near 200 ohm, well under Rf
 xmf vdd x fb vss sg13_lv_nmos w=80u l=0.13u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u

@@ -107,6 +107,8 @@ LNA and bias
 - The follower sink was in triode at fb = 0.16 V. It is now mirrored from a local low-density diode at 15 times the unit.
 - About 15% of the input current flowed through the load resistor when the follower had L of 0.2 um or more, because its Vgs no longer matched the PMOS Vsg. The follower uses L = 0.13 um.
 
+- Every LNA path had a second state with all of its currents off. The cascode of its mirror takes its gate from n, and n only rises once the path carries current, so after a supply ramp the path stayed off at tt, slow_cold and slow_hot (``startup`` testbench: 0.00003 to 0.00008 of the running current without a start-up device). The channel had only ever been started from a direct operating point, which found the running state at tt. A 2u/0.5u NMOS from vdd to n, gated by pg, now lifts n while pg sits near vdd and is cut off in the running state. The ``lna`` figures at the four corners did not change in their fifth digit, and the ``startup`` testbench now ramps one LNA path beside the bias (row lna_startup).
+
 LO path
 ~~~~~~~
 
@@ -146,3 +148,21 @@ Channel testbench
 - The direct operating point of the whole channel did not converge (gmin and source stepping failed) with the first LO path. A transient operating point converged but left the bias in its zero-current state, because the start-up device charges its sense node with under 1 uA and needs about a microsecond, so the channel ran with every current source off and a gain of -22 dB. The testbenches now give the bias core and the divider ring nodesets of their on state, and with the second LO path the direct operating point converges by dynamic gmin stepping with vbn at 0.454 V. Initial conditions with ``uic`` were tried, but vbn started at about 0.1 V instead of the 0.45 V given, and the cause was not found. The start-up itself is shown by the ``startup`` testbench with a 1 us supply ramp.
 - At slow_cold the operating point of the whole channel still fails (gmin and source stepping, then the transient operating point), so every channel row has no value there. At tt the direct operating point now converges by source stepping.
 - The offset testbench (``benches/offset.sp``) runs the search with cal_logic under d_cosim, but its operating point fails with the logic attached, and a parked 200 ns section took 9 minutes of one core. It is therefore not yet part of the configuration, and the offset row stays pending.
+
+Simulation time
+~~~~~~~~~~~~~~~
+
+- Loosening the tolerances did not shorten the channel run. The channel testbench at tt on the first LO path took 49 minutes of one core with ``reltol=1e-3`` and no maximum step (``signoff sim``, schematic), against 50 minutes with ``reltol=1e-4`` and a 10 ps maximum step in the clean-clone run. S11, reflection, gain, the 20 MHz ratio, power and the blocker drop moved by at most 0.02 dB (0.007 mW), and the sideband rejection moved from 63.3 to 66.9 dB, where the image sits below the simulator's own error. The testbenches therefore keep ``reltol=1e-4`` and the 10 ps maximum step.
+- KLU does not help. The first 30 ns of the channel at tt spend 87% of their time loading the matrix (about 10.6 us per device and iteration) and 8% factoring it, and with KLU the operating point fails at tt. The step count, about 400 accepted and 170 rejected points a ns in the first 30 ns, is set by the 4 GHz edges. Fewer device instances are the lever, so the LO path was cut from 261 to 190 MOS.
+- Magic extracts every finger of the drawn core as a device of its own, 2,304 devices against 128 in the schematic, and the core's testbench ran about 18 times slower on it. ``make extract`` therefore merges the parallel fingers of Magic's extraction back into one device each (``scripts/merge_fingers.py``), keeping every extracted capacitor, and the configurations name the merged netlist. On the mixer_core testbench at tt the switch resistance reads 2.87 ohm from the merged netlist and 3.03 ohm from Magic's own, and the run takes 27 s instead of 4 to 5 minutes.
+
+Drawn core
+~~~~~~~~~~
+
+- Pulse lines drawn right to left or downward shrank at their ends instead of growing, which left 5 nm notches (M3.b, M4.b). The script sorts each segment's coordinates before it extends the ends.
+- The middle pads of single-via stacks were 0.058 um2, under the 0.144 um2 minimum (M2.d to M4.d). Small stacks get 0.4 by 0.4 um patches on their inner metals.
+- KLayout drops the text of ``sys.exit("...")`` and exits 0, so a run without the PDK wrote no GDS and still looked like a pass. Errors now go to stderr with exit status 1, and ``tests/test_layout.py`` covers the case.
+- The 1.2 um Metal1 row rails alone are too thin for the driver current, so Metal5 bands run over them. Only capacitance is extracted, so the supply resistance is not simulated.
+- The switch resistance of the mixer_core row rewards overlap. At fast_cold the gate pulses are about 132 ps wide and overlap by about 7 ps at mid-swing, which gives 0.91 ohm, so the row is read beside pulse_overlap_4g.
+- The extracted wire loads were larger than the schematic's estimates on rf (361 fF against 200 fF), the clock spines (55 fF against 20 fF), the rails (20 to 27 fF against 10 fF) and the switch gate lines (69 to 72 fF against 25 fF), and smaller on the pulse lines (31 to 35 fF against 40 fF).
+- The direct operating point of the channel with the NAND3 LO path still fails at slow_cold (gmin and source stepping, then ngspice's own transient operating point, about 4 minutes). Nodesets on the comparator latches did not help, and neither did holding park high. A transient operating point of 2 us in 1 ns steps with the sources held (``optran 0 0 0 1n 2u 0``) converges in about 1.5 minutes and gives vbn = 0.454 V and a legal ring. It first showed every LNA path at x = 0.14 V, which led to the start-up device above, and with that device every path sits at the ``lna`` testbench's values (bb = 0.241 V, x = 0.740 V). The channel testbenches now take their operating point this way at every corner and check it (``scripts/start_state.py``).
