@@ -21,7 +21,7 @@ layout:
 
 # Extract the drawn core and merge its fingers for the channel testbenches
 extract: layout
-	signoff extract signoff/mixer_core.toml mixer_core
+	signoff extract signoff/mixer_core.toml mixer_core -D merged=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_merged.spice
 
 picture: layout
