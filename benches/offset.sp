@@ -4,16 +4,24 @@
 * antenna terminated
 vemf emf 0 0
 
-* LO absent while parked, running once the search is done
+* LO static while parked, 4 GHz once the search is done
 blop nlop 0 v = 0.4 * sin(8 * pi * 1e9 * time) * (v(cal_done) > {vdd / 2} ? 1 : 0)
 blon nlon 0 v = -0.4 * sin(8 * pi * 1e9 * time) * (v(cal_done) > {vdd / 2} ? 1 : 0)
 rlop nlop lo_p 50
 rlon nlon lo_n 50
 
-* calibration clock, reset and start
-vclk clk_src 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
-vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})
-vstart start_src 0 pwl(0 0 40n 0 40.2n {vdd} 140n {vdd} 140.2n 0)
+* start the ring in the state that the parked clocks hold
+* With ck low and ckb high, latches b and d are transparent and copy the
+* inverse of a and c, and the keepers of a and c hold their state.
+.ic v(xdut.xphase.qa)=0 v(xdut.xphase.qab)={vdd} v(xdut.xphase.qb)={vdd} v(xdut.xphase.qbb)=0
++ v(xdut.xphase.qc)={vdd} v(xdut.xphase.qcb)=0 v(xdut.xphase.qd)=0 v(xdut.xphase.qdb)={vdd}
+
+* calibration clock at 100 MHz, reset pulse and start
+* Icarus sees no edge on an input that starts low, so rst_n starts high and
+* pulses low to reset the logic.
+vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
+vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 2n 0 2.2n {vdd})
+vstart start_src 0 pwl(0 0 3n 0 3.2n {vdd})
 rclk clk_src cal_clk 100
 rrst rst_src rst_n 100
 rstart start_src cal_start 100
@@ -54,40 +62,16 @@ cdone cal_done 0 10f
 
 .control
 set num_threads=1
-save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(cmp_clk) v(cal_done) v(park) v(vdd)
-tran 50p 1220n 0 1n
-let off_i = v(out_ip) - v(out_in)
-let off_q = v(out_qp) - v(out_qn)
-let half = v(vdd)[0] / 2
+set wr_singlescale
+set wr_vecnames
 
-* untrimmed, parked, before the first strobe
-meas tran t_strobe when v(cmp_clk)=$&half rise=1
-meas tran t_done when v(cal_done)=$&half rise=1
-if t_strobe > 0
-  let b0 = t_strobe - 25n
-  let b1 = t_strobe - 5n
-  meas tran before_i avg off_i from=$&b0 to=$&b1
-  meas tran before_q avg off_q from=$&b0 to=$&b1
-  let before = 1e3 * max(abs(before_i), abs(before_q))
-  echo "offset_before_mv = $&before"
-end
+* start state: bias node, then the ring rails in pairs of one latch
+set start_nodes = ( xdut.vbn xdut.xphase.qa xdut.xphase.qab xdut.xphase.qb xdut.xphase.qbb xdut.xphase.qc xdut.xphase.qcb xdut.xphase.qd xdut.xphase.qdb )
 
-* parked residual in the hold cycle, receive mode after 40 ns of LO
-if t_done > 0
-  let p0 = t_done - 40n
-  let p1 = t_done - 5n
-  meas tran parked_i avg off_i from=$&p0 to=$&p1
-  meas tran parked_q avg off_q from=$&p0 to=$&p1
-  let parked = 1e3 * max(abs(parked_i), abs(parked_q))
-  echo "offset_parked_mv = $&parked"
-  let a0 = t_done + 40n
-  let a1 = t_done + 60n
-  if a1 < 1220n
-    meas tran after_i avg off_i from=$&a0 to=$&a1
-    meas tran after_q avg off_q from=$&a0 to=$&a1
-    let after = 1e3 * max(abs(after_i), abs(after_q))
-    echo "offset_after_mv = $&after"
-  end
-end
+save v(vdd) v(park) v(cmp_clk) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1) $start_nodes
+tran 5n 256n
+rusage all
+wrdata offset.txt v(vdd) v(park) v(cmp_clk) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1)
+wrdata start.txt $start_nodes
 .endc
 .end

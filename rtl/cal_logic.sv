@@ -50,12 +50,14 @@ module cal_logic #(
     end
 
     // Run the search on both outputs
+    // Park is held from reset until the first search ends, so the switches stay
+    // off while the trim is unknown and the LO path starts from a defined state.
     // The comparator decision is taken at the edge that ends its strobe cycle,
     // so a level set here has a whole settle cycle before it is strobed.
     always_ff @(posedge cal_clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
-            park       <= 1'b0;
+            park       <= 1'b1;
             cmp_clk    <= 1'b0;
             cal_done   <= 1'b0;
             bit_index  <= 3'd6;

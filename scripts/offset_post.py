@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Offset figures from the parked search and the receive-mode window."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = (
+    "time", "v(vdd)", "v(park)", "v(cmp_clk)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
+    "v(xdut.xcore.g0)", "v(xdut.xcore.g1)",
+)
+GATES = ("v(xdut.xcore.g0)", "v(xdut.xcore.g1)")
+BEFORE_NS = (-10.0, -0.5)
+PARKED_NS = (-5.0, -0.5)
+RECEIVE_NS = (30.0, 40.0)
+LATE_NS = (70.0, 80.0)
+PULSE_NS = (20.0, 22.0)
+BIAS_MIN_V = 0.3
+RAIL_FRACTION = 0.2
+
+
+class PostError(Exception):
+    pass
+
+
+def read_table(path, columns=None, min_rows=2):
+    """Read a wrdata table with one time column and vector names."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if columns is not None and tuple(header) != columns:
+            raise PostError(f"{path}: unexpected columns {header}")
+        if len(header) < 2 or header[0] != "time":
+            raise PostError(f"{path}: no time column")
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[1] != len(header) or len(data) < min_rows:
+        raise PostError(f"{path}: table is empty or garbled")
+    if np.any(np.diff(data[:, 0]) <= 0) or not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: time does not increase or a value is not finite")
+    return {name: data[:, i] for i, name in enumerate(header)}
+
+
+def crossing(time, value, level, rising, after=0.0):
+    """Time of the first crossing of level in one direction after a given time."""
+    above = value > level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    for k in edges:
+        if time[k + 1] <= after:
+            continue
+        t0, t1, v0, v1 = time[k], time[k + 1], value[k], value[k + 1]
+        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise PostError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after {after:.3g} s")
+
+
+def mean(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal on the raw points."""
+    if not stop > start:
+        raise PostError(f"empty window {start:.4g} to {stop:.4g} s")
+    if time[0] > start or time[-1] < stop:
+        raise PostError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(t, time, value), t) / (stop - start)
+
+
+def worse_offset_mv(table, start, stop):
+    """Magnitude of the mean of out_p - out_n, worse of I and Q, in mV."""
+    t = table["time"]
+    off_i = mean(t, table["v(out_ip)"] - table["v(out_in)"], start, stop)
+    off_q = mean(t, table["v(out_qp)"] - table["v(out_qn)"], start, stop)
+    return 1e3 * max(abs(off_i), abs(off_q))
+
+
+def check_pulses(table, park_fall, vdd):
+    """Every listed switch gate must swing rail to rail in the pulse window."""
+    t = table["time"]
+    start, stop = park_fall + 1e-9 * PULSE_NS[0], park_fall + 1e-9 * PULSE_NS[1]
+    if t[-1] < stop:
+        raise PostError("the run ends before the switch pulse check")
+    inside = (t >= start) & (t <= stop)
+    for gate in GATES:
+        value = table[gate][inside]
+        if value.size < 4 or value.max() < 0.8 * vdd or value.min() > 0.2 * vdd:
+            raise PostError(f"{gate} does not pulse {PULSE_NS[0]:.0f} ns after park falls")
+
+
+def start_state(table, vdd):
+    """Bias node and ring rails at the start of the transient."""
+    names = list(table)[1:]
+    if len(names) < 3 or len(names) % 2 != 1:
+        raise PostError("the start table needs the bias node and rail pairs")
+    state = {"start_vbn_v": table[names[0]][0]}
+    if state["start_vbn_v"] < BIAS_MIN_V:
+        raise PostError(f"bias off at the start, {names[0]} = {state['start_vbn_v']:.3f} V")
+    for k in range(1, len(names), 2):
+        rail, other = table[names[k]][0], table[names[k + 1]][0]
+        state[f"start_{names[k].split('.')[-1].strip(')')}_v"] = rail
+        state[f"start_{names[k + 1].split('.')[-1].strip(')')}_v"] = other
+        low, high = sorted((rail, other))
+        if low > RAIL_FRACTION * vdd or high < (1 - RAIL_FRACTION) * vdd:
+            raise PostError(f"ring illegal at the start, {names[k]} = {rail:.3f} V, {names[k + 1]} = {other:.3f} V")
+    return state
+
+
+def figures(table, start_table, late=False):
+    t = table["time"]
+    vdd = table["v(vdd)"][0]
+    half = vdd / 2
+    result = start_state(start_table, vdd)
+
+    # search parked from the first point
+    strobe = crossing(t, table["v(cmp_clk)"], half, rising=True)
+    if np.any(table["v(park)"][t <= strobe] < half):
+        raise PostError("park is low before the first strobe")
+    park_fall = crossing(t, table["v(park)"], half, rising=False, after=strobe)
+    check_pulses(table, park_fall, vdd)
+
+    # offsets before, parked and in receive mode
+    result["offset_before_mv"] = worse_offset_mv(table, strobe + 1e-9 * BEFORE_NS[0], strobe + 1e-9 * BEFORE_NS[1])
+    result["offset_parked_mv"] = worse_offset_mv(table, park_fall + 1e-9 * PARKED_NS[0], park_fall + 1e-9 * PARKED_NS[1])
+    result["offset_after_mv"] = worse_offset_mv(table, park_fall + 1e-9 * RECEIVE_NS[0], park_fall + 1e-9 * RECEIVE_NS[1])
+    if late:
+        result["offset_late_mv"] = worse_offset_mv(table, park_fall + 1e-9 * LATE_NS[0], park_fall + 1e-9 * LATE_NS[1])
+    result["park_fall_ns"] = 1e9 * park_fall
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--late", action="store_true", help="also average a window 40 ns after the receive window")
+    late = parser.parse_args().late
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"offset_post: reading {folder}/offset.txt and {folder}/start.txt", file=sys.stderr)
+    table = read_table(os.path.join(folder, "offset.txt"), COLUMNS, min_rows=100)
+    start_table = read_table(os.path.join(folder, "start.txt"))
+    for figure, value in figures(table, start_table, late).items():
+        print(f"{figure} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PostError, OSError, KeyError, ValueError) as error:
+        print(f"offset_post: error: {error}", file=sys.stderr)
+        print(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,134 @@
+"""Offset figures on synthetic waveforms with known answers."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+import offset_post  # noqa: E402
+
+VDD = 1.2
+STROBE = 75e-9
+PARK_FALL = 215e-9
+STOP = 300e-9
+START_NODES = ("xdut.vbn", "xdut.xphase.qa", "xdut.xphase.qab", "xdut.xphase.qc", "xdut.xphase.qcb")
+
+
+def make_run(before=(5e-3, -3e-3), parked=(1e-3, -2e-3), after=(4e-3, -7e-3), late=None, ripple=20e-3,
+             pulsing=("v(xdut.xcore.g0)", "v(xdut.xcore.g1)")):
+    """A parked search and a receive window, each offset a step held over its window."""
+    late = after if late is None else late
+    t = np.linspace(0, STOP, 30001)
+    ones = np.ones_like(t)
+    park = np.where(t < PARK_FALL, VDD, 0.0)
+    cmp_clk = np.where((t > STROBE) & (t < STROBE + 10e-9), VDD, 0.0)
+    off_i = np.select([t < STROBE, t < PARK_FALL, t < PARK_FALL + 60e-9], [before[0], parked[0], after[0]], late[0])
+    off_q = np.select([t < STROBE, t < PARK_FALL, t < PARK_FALL + 60e-9], [before[1], parked[1], after[1]], late[1])
+
+    # receive mode adds LO ripple at 1 GHz, which whole periods remove
+    lo = np.where(t > PARK_FALL, ripple * np.sin(2 * np.pi * 1e9 * (t - PARK_FALL)), 0.0)
+    table = {"time": t, "v(vdd)": VDD * ones, "v(park)": park, "v(cmp_clk)": cmp_clk,
+             "v(out_ip)": 0.7 + off_i / 2 + lo, "v(out_in)": 0.7 - off_i / 2,
+             "v(out_qp)": 0.7 + off_q / 2 - lo, "v(out_qn)": 0.7 - off_q / 2}
+    for k, gate in enumerate(("v(xdut.xcore.g0)", "v(xdut.xcore.g1)")):
+        pulse = (np.sin(2 * np.pi * 1e9 * t - k * np.pi / 4) > 0.7) & (t > PARK_FALL + 5e-9)
+        table[gate] = np.where(pulse, VDD, 0.0) if gate in pulsing else 0.0 * ones
+    return table
+
+
+def make_start(vbn=0.454, rails=(0.0, VDD, VDD, 0.0)):
+    t = np.array([0.0, 1e-9])
+    table = {"time": t, START_NODES[0]: np.full(2, vbn)}
+    for name, value in zip(START_NODES[1:], rails):
+        table[name] = np.full(2, value)
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{x:.10e}" for x in row) + "\n")
+
+
+def test_known_offsets():
+    result = offset_post.figures(make_run(), make_start())
+    assert result["offset_before_mv"] == pytest.approx(5.0, abs=0.01)
+    assert result["offset_parked_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["offset_after_mv"] == pytest.approx(7.0, abs=0.01)
+    assert result["park_fall_ns"] == pytest.approx(215.0, abs=0.02)
+    assert result["start_vbn_v"] == pytest.approx(0.454)
+
+
+@pytest.mark.parametrize("after, worse", [((9e-3, -2e-3), 9.0), ((-2e-3, 9e-3), 9.0), ((-6e-3, 3e-3), 6.0)])
+def test_worse_of_i_and_q_in_both_orders(after, worse):
+    assert offset_post.figures(make_run(after=after), make_start())["offset_after_mv"] == pytest.approx(worse, abs=0.01)
+
+
+def test_late_window():
+    result = offset_post.figures(make_run(after=(4e-3, 0.0), late=(4.3e-3, 0.0)), make_start(), late=True)
+    assert result["offset_after_mv"] == pytest.approx(4.0, abs=0.01)
+    assert result["offset_late_mv"] == pytest.approx(4.3, abs=0.01)
+
+
+@pytest.mark.parametrize("pulsing", [("v(xdut.xcore.g0)",), ("v(xdut.xcore.g1)",), ()])
+def test_dead_gate_fails(pulsing):
+    with pytest.raises(offset_post.PostError, match="does not pulse"):
+        offset_post.figures(make_run(pulsing=pulsing), make_start())
+
+
+def test_bias_off_fails():
+    with pytest.raises(offset_post.PostError, match="bias off"):
+        offset_post.figures(make_run(), make_start(vbn=0.1))
+
+
+@pytest.mark.parametrize("rails", [(0.62, 0.54, VDD, 0.0), (0.0, VDD, 0.0, 0.0), (VDD, VDD, VDD, 0.0)])
+def test_illegal_ring_fails(rails):
+    with pytest.raises(offset_post.PostError, match="ring illegal"):
+        offset_post.figures(make_run(), make_start(rails=rails))
+
+
+def test_park_low_before_strobe_fails():
+    table = make_run()
+    table["v(park)"] = np.where(table["time"] < 20e-9, 0.0, table["v(park)"])
+    with pytest.raises(offset_post.PostError, match="park is low"):
+        offset_post.figures(table, make_start())
+
+
+def test_short_run_fails():
+    table = make_run()
+    keep = table["time"] < PARK_FALL + 35e-9
+    with pytest.raises(offset_post.PostError, match="outside the run"):
+        offset_post.figures({name: value[keep] for name, value in table.items()}, make_start())
+
+
+def test_script_prints_figures(tmp_path):
+    write_table(tmp_path / "offset.txt", make_run())
+    write_table(tmp_path / "start.txt", make_start())
+    done = subprocess.run([sys.executable, str(SCRIPTS / "offset_post.py")], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert "offset_after_mv = 7.0" in done.stdout
+
+
+def test_missing_table_fails(tmp_path):
+    write_table(tmp_path / "start.txt", make_start())
+    done = subprocess.run([sys.executable, str(SCRIPTS / "offset_post.py")], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "offset_after_mv" not in done.stdout
+
+
+def test_garbled_table_fails(tmp_path):
+    write_table(tmp_path / "start.txt", make_start())
+    (tmp_path / "offset.txt").write_text(" ".join(offset_post.COLUMNS) + "\n1 2 3\nnan nan\n")
+    done = subprocess.run([sys.executable, str(SCRIPTS / "offset_post.py")], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "offset_after_mv" not in done.stdout
