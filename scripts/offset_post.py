@@ -17,6 +17,7 @@ PARKED_NS = (-5.0, -0.5)
 RECEIVE_NS = (30.0, 40.0)
 LATE_NS = (70.0, 80.0)
 PULSE_NS = (20.0, 22.0)
+STARTUP_NS = 20.0
 BIAS_MIN_V = 0.3
 RAIL_FRACTION = 0.2
 
@@ -49,10 +50,10 @@ def crossing(time, value, level, rising, after=0.0):
     else:
         edges = np.nonzero(above[:-1] & ~above[1:])[0]
     for k in edges:
-        if time[k + 1] <= after:
-            continue
         t0, t1, v0, v1 = time[k], time[k + 1], value[k], value[k + 1]
-        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if at > after:
+            return at
     raise PostError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after {after:.3g} s")
 
 
@@ -112,11 +113,20 @@ def figures(table, start_table, late=False):
     half = vdd / 2
     result = start_state(start_table, vdd)
 
-    # search parked from the first point
+    # search parked from reset to the last strobe
+    park_rise = crossing(t, table["v(park)"], half, rising=True)
+    park_fall = crossing(t, table["v(park)"], half, rising=False, after=park_rise)
     strobe = crossing(t, table["v(cmp_clk)"], half, rising=True)
-    if np.any(table["v(park)"][t <= strobe] < half):
-        raise PostError("park is low before the first strobe")
-    park_fall = crossing(t, table["v(park)"], half, rising=False, after=strobe)
+    if not park_rise + 1e-9 * (STARTUP_NS - BEFORE_NS[0]) < strobe < park_fall:
+        raise PostError("the first strobe is not inside the parked interval")
+    last_strobe = strobe
+    while True:
+        try:
+            last_strobe = crossing(t, table["v(cmp_clk)"], half, rising=True, after=last_strobe)
+        except PostError:
+            break
+    if last_strobe > park_fall:
+        raise PostError("a strobe comes after park falls")
     check_pulses(table, park_fall, vdd)
 
     # offsets before, parked and in receive mode

@@ -14,6 +14,7 @@ import offset_post  # noqa: E402
 
 VDD = 1.2
 STROBE = 75e-9
+PARK_RISE = 1.4e-9
 PARK_FALL = 215e-9
 STOP = 300e-9
 START_NODES = ("xdut.vbn", "xdut.xphase.qa", "xdut.xphase.qab", "xdut.xphase.qc", "xdut.xphase.qcb")
@@ -25,7 +26,7 @@ def make_run(before=(5e-3, -3e-3), parked=(1e-3, -2e-3), after=(4e-3, -7e-3), la
     late = after if late is None else late
     t = np.linspace(0, STOP, 30001)
     ones = np.ones_like(t)
-    park = np.where(t < PARK_FALL, VDD, 0.0)
+    park = np.where((t > PARK_RISE) & (t < PARK_FALL), VDD, 0.0)
     cmp_clk = np.where((t > STROBE) & (t < STROBE + 10e-9), VDD, 0.0)
     off_i = np.select([t < STROBE, t < PARK_FALL, t < PARK_FALL + 60e-9], [before[0], parked[0], after[0]], late[0])
     off_q = np.select([t < STROBE, t < PARK_FALL, t < PARK_FALL + 60e-9], [before[1], parked[1], after[1]], late[1])
@@ -94,10 +95,18 @@ def test_illegal_ring_fails(rails):
         offset_post.figures(make_run(), make_start(rails=rails))
 
 
-def test_park_low_before_strobe_fails():
+def test_park_glitch_before_strobe_fails():
     table = make_run()
-    table["v(park)"] = np.where(table["time"] < 20e-9, 0.0, table["v(park)"])
-    with pytest.raises(offset_post.PostError, match="park is low"):
+    table["v(park)"] = np.where((table["time"] > 40e-9) & (table["time"] < 45e-9), 0.0, table["v(park)"])
+    with pytest.raises(offset_post.PostError, match="not inside the parked interval"):
+        offset_post.figures(table, make_start())
+
+
+def test_strobe_after_park_fails():
+    table = make_run()
+    late = (table["time"] > PARK_FALL + 3e-9) & (table["time"] < PARK_FALL + 4e-9)
+    table["v(cmp_clk)"] = np.where(late, VDD, table["v(cmp_clk)"])
+    with pytest.raises(offset_post.PostError, match="after park falls"):
         offset_post.figures(table, make_start())
 
 
