@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build sim test unit signoff hand clean
+.PHONY: all build sim test unit logic-test signoff hand clean
 
 all: build
 
@@ -16,8 +16,16 @@ build/cal_logic.vvp: rtl/cal_logic.sv
 sim: build
 	signoff sim signoff/channel.toml channel --corner tt
 
-unit:
+unit: logic-test
 	$(PYTHON) -m pytest -v tests
+
+build/cal_logic_cross_tb.vvp: tests/cal_logic_cross_tb.sv rtl/cal_logic.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+logic-test: build/cal_logic_cross_tb.vvp
+	vvp -n $< | tee build/cal_logic_cross_tb.log
+	grep -q '^PASS' build/cal_logic_cross_tb.log
 
 signoff: build
 	@for config in $(CONFIGS); do \

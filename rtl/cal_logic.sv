@@ -2,7 +2,9 @@
 `timescale 1ns / 1ps
 
 module cal_logic #(
-    parameter int PARK_CYCLES = 4
+    parameter int PARK_CYCLES = 4,
+    parameter int CROSS_I     = 0,
+    parameter int CROSS_Q     = 0
 ) (
     input  logic       cal_clk,
     input  logic       rst_n,
@@ -37,6 +39,23 @@ module cal_logic #(
     // Level 64 + m is +(m + 1/2) LSB (sign low), level 63 - m is -(m + 1/2) LSB.
     assign code_i = {~level_i[6], level_i[6] ? level_i[5:0] : ~level_i[5:0]};
     assign code_q = {~level_q[6], level_q[6] ? level_q[5:0] : ~level_q[5:0]};
+
+    // Add a signed eighth of the other output's level
+    // The other level is taken in half LSB (2 level - 127) and rounded to whole
+    // levels, so the step is at most 8 levels either way. The sign comes from
+    // CROSS_I or CROSS_Q, and 0 leaves the searched level as it is.
+    function automatic logic [6:0] cross_corrected(input logic [6:0] own, input logic [6:0] other,
+                                                   input int sign);
+        int step;
+        int level;
+        step  = (2 * int'(other) - 127 + 8) >>> 4;
+        level = int'(own) + sign * step;
+        if (level < 0)
+            return 7'd0;
+        if (level > 127)
+            return 7'd127;
+        return 7'(level);
+    endfunction
 
     // Synchronise the start request
     always_ff @(posedge cal_clk or negedge rst_n) begin
@@ -110,7 +129,11 @@ module cal_logic #(
                 end
 
                 // Keep park for one cycle so the parked residual can be read
+                // The cross-correction is applied as park falls, so the parked
+                // residual shows the plain search.
                 HOLD: begin
+                    level_i  <= cross_corrected(level_i, level_q, CROSS_I);
+                    level_q  <= cross_corrected(level_q, level_i, CROSS_Q);
                     state    <= DONE;
                     park     <= 1'b0;
                     cal_done <= 1'b1;
