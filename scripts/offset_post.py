@@ -136,6 +136,12 @@ def figures(table, start_table, late=False):
     if late:
         result["offset_late_mv"] = worse_offset_mv(table, park_fall + 1e-9 * LATE_NS[0], park_fall + 1e-9 * LATE_NS[1])
     result["park_fall_ns"] = 1e9 * park_fall
+
+    # accepted timepoints per ns, parked after reset and in receive mode
+    parked = (t > park_rise + 1e-9 * STARTUP_NS) & (t < park_fall)
+    receive = t > park_fall
+    result["parked_points_per_ns"] = parked.sum() / (1e9 * (park_fall - park_rise) - STARTUP_NS)
+    result["receive_points_per_ns"] = receive.sum() / (1e9 * (t[-1] - park_fall))
     return result
 
 

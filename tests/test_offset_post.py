@@ -65,6 +65,8 @@ def test_known_offsets():
     assert result["offset_after_mv"] == pytest.approx(7.0, abs=0.01)
     assert result["park_fall_ns"] == pytest.approx(215.0, abs=0.02)
     assert result["start_vbn_v"] == pytest.approx(0.454)
+    assert result["parked_points_per_ns"] == pytest.approx(100.0, rel=0.01)
+    assert result["receive_points_per_ns"] == pytest.approx(100.0, rel=0.01)
 
 
 @pytest.mark.parametrize("after, worse", [((9e-3, -2e-3), 9.0), ((-2e-3, 9e-3), 9.0), ((-6e-3, 3e-3), 6.0)])
