@@ -10,9 +10,10 @@ blon nlon 0 v = -0.4 * sin(8 * pi * 1e9 * time) * (v(cal_done) > {vdd / 2} ? 1 :
 rlop nlop lo_p 50
 rlon nlon lo_n 50
 
-* start the ring in the state that the parked clocks hold
-* With ck low and ckb high, latches b and d are transparent and copy the
-* inverse of a and c, and the keepers of a and c hold their state.
+* start the ring in a legal state
+* The rig's nodesets put qb low next to qa low, which no clock state holds, and
+* the operating point then left latch a near mid-rail. Here qb and qd are the
+* inverse of qa and qc, as latches b and d give them with ck low and ckb high.
 .ic v(xdut.xphase.qa)=0 v(xdut.xphase.qab)={vdd} v(xdut.xphase.qb)={vdd} v(xdut.xphase.qbb)=0
 + v(xdut.xphase.qc)={vdd} v(xdut.xphase.qcb)=0 v(xdut.xphase.qd)=0 v(xdut.xphase.qdb)={vdd}
 
