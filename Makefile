@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim test unit deps signoff crossed hand clean
+.PHONY: all build layout extract picture sim test unit deps logic-test offset signoff crossed hand clean
 
 all: build
 
@@ -34,8 +34,22 @@ sim: build
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 
-unit: deps
+unit: deps logic-test
 	$(PYTHON) -m pytest -v tests
+
+# Check the arithmetic of the code cross-correction in Icarus
+build/cal_logic_cross_tb.vvp: tests/cal_logic_cross_tb.sv rtl/cal_logic.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+logic-test: build/cal_logic_cross_tb.vvp
+	vvp -n $< | tee build/cal_logic_cross_tb.log
+	grep -q '^PASS' build/cal_logic_cross_tb.log
+
+# Run two mismatch samples of the offset testbench at tt, outside CI
+offset: build
+	@echo "offset testbench: two samples at tt, about 35 minutes of one core each"
+	signoff sim extra/offset.toml offset --corner tt --samples 2 -j 2
 
 # Run every configuration, then print the CPU time of its simulations
 signoff: build
@@ -52,7 +66,7 @@ test: unit signoff
 
 # Block testbenches at the crossed corners, outside CI
 crossed: build
-	signoff run corners/crossed.toml
+	signoff run extra/crossed.toml -j 2
 
 hand:
 	$(PYTHON) scripts/hand_calc.py
