@@ -147,7 +147,6 @@ Channel testbench
 
 - The direct operating point of the whole channel did not converge (gmin and source stepping failed) with the first LO path. A transient operating point converged but left the bias in its zero-current state, because the start-up device charges its sense node with under 1 uA and needs about a microsecond, so the channel ran with every current source off and a gain of -22 dB. The testbenches now give the bias core and the divider ring nodesets of their on state, and with the second LO path the direct operating point converges by dynamic gmin stepping with vbn at 0.454 V. Initial conditions with ``uic`` were tried, but vbn started at about 0.1 V instead of the 0.45 V given, and the cause was not found. The start-up itself is shown by the ``startup`` testbench with a 1 us supply ramp.
 - At slow_cold the operating point of the whole channel still fails (gmin and source stepping, then the transient operating point), so every channel row has no value there. At tt the direct operating point now converges by source stepping.
-- The offset testbench (``benches/offset.sp``) runs the search with cal_logic under d_cosim, but its operating point fails with the logic attached, and a parked 200 ns section took 9 minutes of one core. It is therefore not yet part of the configuration, and the offset row stays pending.
 
 Simulation time
 ~~~~~~~~~~~~~~~
@@ -166,3 +165,33 @@ Drawn core
 - The switch resistance of the mixer_core row rewards overlap. At fast_cold the gate pulses are about 132 ps wide and overlap by about 7 ps at mid-swing, which gives 0.91 ohm, so the row is read beside pulse_overlap_4g.
 - The extracted wire loads were larger than the schematic's estimates on rf (361 fF against 200 fF), the clock spines (55 fF against 20 fF), the rails (20 to 27 fF against 10 fF) and the switch gate lines (69 to 72 fF against 25 fF), and smaller on the pulse lines (31 to 35 fF against 40 fF).
 - The direct operating point of the channel with the NAND3 LO path still fails at slow_cold (gmin and source stepping, then ngspice's own transient operating point, about 4 minutes). Nodesets on the comparator latches did not help, and neither did holding park high. A transient operating point of 2 us in 1 ns steps with the sources held (``optran 0 0 0 1n 2u 0``) converges in about 1.5 minutes and gives vbn = 0.454 V and a legal ring. It first showed every LNA path at x = 0.14 V, which led to the start-up device above, and with that device every path sits at the ``lna`` testbench's values (bb = 0.241 V, x = 0.740 V). The channel testbenches now take their operating point this way at every corner and check it (``scripts/start_state.py``).
+
+Offset testbench
+~~~~~~~~~~~~~~~~
+
+``benches/offset.sp`` runs the parked search under cal_logic in d_cosim (Icarus, 100 ps bridge edges, cal_clk at 100 MHz), then lets park fall with the LO running and averages each output 30 to 40 ns later. Two mismatch samples at tt on the C2MOS ring (``signoff sim``, schematic core) gave the figures below, and it took about 35 minutes of one core a sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - offset_before_mv
+     - offset_parked_mv
+     - offset_after_mv
+   * - 1
+     - 11.94
+     - 1.80
+     - 11.11
+   * - 2
+     - 14.53
+     - 1.32
+     - 27.20
+
+The testbench is not in ``signoff/channel.toml``, because 30 samples at that cost would take about 1,050 core-minutes against CI's 240. ``make offset`` runs two samples from ``extra/offset.toml``.
+
+- The divider ring ran freely in park. Park pulls both LO buffer inputs low, so ck and ckb are both low, every latch's clocked pull-up conducts and the four latches form a ring oscillator with a period of about 2.7 ns. The parked search then took about 6.5 s of one core a ns (152 accepted points a ns). In a copy where park also pulls the lo_n input high, so that ckb is high and two latches hold, the count fell to 15 points a ns. Park must hold one clock high in the product as well. The windows keep every switch off either way.
+- Icarus never reset. With rst_n held low from time zero, Icarus sees no falling edge, so the state stayed unknown and the outputs read 0. The testbench now starts rst_n high and pulses it low. ``benches/trim.sp`` has the same reset, so its search part has not been exercised.
+- The operating point was taken with park low, because d_cosim outputs read 0 there. cal_logic now resets park high, so the channel stays parked from reset until the first search ends, and the ring gets a consistent initial state.
+- The receive-mode residual is not the parked residual. The search nulls the parked offset to 0.7 to 3.8 mV, but receive mode adds 15 to 50 mV that park does not show, far more than the 13% return of the plan. A 1/8 cross-correction of the codes was added to cal_logic with an Icarus test of its arithmetic (``make logic-test``). Its step rounds to zero unless the other output's trim exceeds 4 LSB, which none of the four seeds reached, so its fraction stays at 0 until the extracted C_rf and Rx set it. The source of the receive-mode offset (switch charge injection or mismatch of the gate pulses are candidates) has not been found.
+- Receive mode has not settled 30 ns after park falls. A decaying mode that rotates I and Q with a time constant of about 12 ns follows a kick of 30 to 50 mV, and the figure moves by 3.5 mV between the 30 to 40 ns and the 70 to 80 ns windows (one seed at tt), against the 0.5 mV that the plan allows.
+- The receive-mode steps are not set by the truncation error. They stay near 1.2 ps with 22 to 30% rejected, whether trtol is 1 or 7, and ``xtrtol=7`` moved offset_after_mv by 5.8 mV and ran slower, so no tolerance was loosened.
