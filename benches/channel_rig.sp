@@ -23,6 +23,8 @@ xdut rf lo_p lo_n out_ip out_in out_qp out_qn park
 + v(xdut.xbias.s2)=0.047 v(xdut.xbias.su)=0
 .nodeset v(xdut.r0)={vdd} v(xdut.r1)={vdd} v(xdut.r2)=0 v(xdut.r3)=0 v(xdut.r4)=0
 .nodeset v(xdut.r5)=0 v(xdut.r6)={vdd} v(xdut.r7)={vdd} v(xdut.xphase.ck)=0 v(xdut.xphase.ckb)={vdd}
+.nodeset v(xdut.xphase.q0)={vdd} v(xdut.xphase.q1)={vdd} v(xdut.xphase.q2)=0 v(xdut.xphase.q3)=0
+.nodeset v(xdut.xphase.q4)=0 v(xdut.xphase.q5)=0 v(xdut.xphase.q6)={vdd} v(xdut.xphase.q7)={vdd}
 
 * output loads
 rlip out_ip 0 10k

@@ -28,10 +28,6 @@ xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0
 * through the inversion capacitors. The baseband, rf and LO input nodes start
 * at their bias to skip the slow RC settling.
 .ic v(bb0)=0.2 v(bb1)=0.2 v(bb2)=0.2 v(bb3)=0.2 v(bb4)=0.2 v(bb5)=0.2 v(bb6)=0.2 v(bb7)=0.2
-.ic v(xmx.xcm0a.1)=0.2 v(xmx.xcm1a.1)=0.2 v(xmx.xcm2a.1)=0.2 v(xmx.xcm3a.1)=0.2
-.ic v(xmx.xcm4a.1)=0.2 v(xmx.xcm5a.1)=0.2 v(xmx.xcm6a.1)=0.2 v(xmx.xcm7a.1)=0.2
-.ic v(xmx.xcm0b.1)=0.2 v(xmx.xcm1b.1)=0.2 v(xmx.xcm2b.1)=0.2 v(xmx.xcm3b.1)=0.2
-.ic v(xmx.xcm4b.1)=0.2 v(xmx.xcm5b.1)=0.2 v(xmx.xcm6b.1)=0.2 v(xmx.xcm7b.1)=0.2
 .ic v(rf)=0.2 v(xpg.ip)={vdd/2} v(xpg.in)={vdd/2} v(xpg.cp)={vdd/2} v(xpg.cn)={vdd/2}
 
 * Hold rf and baseband at 0.2 V, as antenna and LNA inputs do

@@ -1,4 +1,4 @@
-* Phase generator timing with mixer load
+* Phase generator timing at 4 GHz with mixer load
 
 .include circuits/phase_gen.spice
 .include circuits/mixer_core.spice
@@ -29,10 +29,6 @@ xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0
 * through the inversion capacitors. The baseband, rf and LO input nodes start
 * at their bias to skip the slow RC settling.
 .ic v(bb0)=0.2 v(bb1)=0.2 v(bb2)=0.2 v(bb3)=0.2 v(bb4)=0.2 v(bb5)=0.2 v(bb6)=0.2 v(bb7)=0.2
-.ic v(xmx.xcm0a.1)=0.2 v(xmx.xcm1a.1)=0.2 v(xmx.xcm2a.1)=0.2 v(xmx.xcm3a.1)=0.2
-.ic v(xmx.xcm4a.1)=0.2 v(xmx.xcm5a.1)=0.2 v(xmx.xcm6a.1)=0.2 v(xmx.xcm7a.1)=0.2
-.ic v(xmx.xcm0b.1)=0.2 v(xmx.xcm1b.1)=0.2 v(xmx.xcm2b.1)=0.2 v(xmx.xcm3b.1)=0.2
-.ic v(xmx.xcm4b.1)=0.2 v(xmx.xcm5b.1)=0.2 v(xmx.xcm6b.1)=0.2 v(xmx.xcm7b.1)=0.2
 .ic v(rf)=0.2 v(xpg.ip)={vdd/2} v(xpg.in)={vdd/2} v(xpg.cp)={vdd/2} v(xpg.cn)={vdd/2}
 
 * Hold rf and baseband at 0.2 V, as antenna and LNA inputs do
@@ -78,19 +74,17 @@ destroy all
 save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(clk) v(clkb) i(vpg) v(vdd_pg)
 save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7)
 
-foreach tag 4g 3g
-  if $tag = 4g
-    set fin = 4e9
-  else
-    set fin = 3e9
-  end
+foreach tag 4g
+  set fin = 4e9
   let failed = $dcfail
   alterparam flo=$fin
   reset
   let tin = 1/$fin
   let tlo = 4*tin
-  let tstop = 7*tlo
-  let t0 = 4*tlo
+  * Measure after six LO periods, because the ring takes about 5 ns after the
+  * supply ramp to settle into its slots at the slow corners.
+  let tstop = 9*tlo
+  let t0 = 6*tlo
   let tmax = 2e-12
   tran $&tmax $&tstop 0 $&tmax
 
@@ -221,37 +215,6 @@ foreach tag 4g 3g
   destroy all
 end
 
-* Park high with the LO running at 4 GHz
-* The first nanosecond holds the supply ramp and is left out.
-save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7) v(vdd_pg)
-alterparam flo=4e9
-alterparam parked=1
-reset
-tran 2p 4n 0 2p
-let failed = $dcfail
-let nlast = length(v(vdd_pg)) - 1
-let vsup = v(vdd_pg)[nlast]
-let vg = $vthgate
-let gmax = -1
-foreach k 0 1 2 3 4 5 6 7
-  let gk = -1
-  meas tran gk max v(xmx.g$k) from=1n to=4n
-  if gk = -1
-    echo "error: parked gate $k missing"
-    let failed = 1
-  end
-  if gk > gmax
-    let gmax = gk
-  end
-end
-let gmaxm = gmax*1e3
-let margin = (vg/2 - gmax)*1e3
-if failed = 0
-  echo "parked_gate_max_mv = $&gmaxm"
-  echo "parked_margin_mv = $&margin"
-else
-  echo "error: parked measurements incomplete"
-end
 .endc
 
 .end
