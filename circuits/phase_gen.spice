@@ -5,8 +5,11 @@
 * The bias resistor closes around the first stage only. Around three stages
 * the loop relaxed at about 270 MHz at slow_cold and broke up the 4 GHz clock.
 * Every stage up to the clocks has the same n to p ratio, so each sits at the
-* trip point of the next and the duty cycle holds. The fourth stage is skewed
-* by ten percent to give the clocks defined levels at the operating point.
+* trip point of the next and the duty cycle holds. The fourth stage of both
+* buffers is skewed by ten percent in the same direction, which gives the clocks
+* defined levels at the operating point. Opposite skews in the two buffers put
+* 118 and 145 ps high phases on ck and ckb at slow_cold, and the short clk
+* phase then gave no switch pulse.
 xcinp lo_p ip cap_cmim w=16u l=16u   $ 0.38 pF, ten times the input gate
 xrbp ip ap vss rppd w=0.5u l=38.5u   $ 20 kohm bias around the first stage
 xmipp ip park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ holds the input low in park
@@ -16,12 +19,12 @@ xms2pn bp ap vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 xms2pp bp ap vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xms3pn cp bp vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 xms3pp cp bp vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
-xms4pn dp cp vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   $ skewed for a defined operating point
+xms4pn dp cp vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u   $ skewed the same way in both buffers
 xms4pp dp cp vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u
 xms5pn ckb dp vss vss sg13_lv_nmos w=25u l=0.13u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u   $ latch clocks and the last stage
 xms5pp ckb dp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u
 cwckb ckb vss 15f
-xms6pn clk ckb vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u   $ drives the clock spine into the gates
+xms6pn clk ckb vss vss sg13_lv_nmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u   $ a third of the pmos, so the slower rise does not shorten the clock high phase
 xms6pp clk ckb vdd vdd sg13_lv_pmos w=45u l=0.13u ng=18 as=9.3p ad=8.55p ps=57.44u pd=51.84u
 
 * Buffer lo_n
@@ -34,12 +37,12 @@ xms2nn bn an vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 xms2np bn an vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 xms3nn cn bn vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 xms3np cn bn vdd vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
-xms4nn dn cn vss vss sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
-xms4np dn cn vdd vdd sg13_lv_pmos w=25u l=0.13u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u
+xms4nn dn cn vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+xms4np dn cn vdd vdd sg13_lv_pmos w=22.5u l=0.13u ng=9 as=4.65p ad=4.65p ps=28.72u pd=28.72u
 xms5nn ck dn vss vss sg13_lv_nmos w=25u l=0.13u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u
 xms5np ck dn vdd vdd sg13_lv_pmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u
 cwck ck vss 15f
-xms6nn clkb ck vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+xms6nn clkb ck vss vss sg13_lv_nmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u
 xms6np clkb ck vdd vdd sg13_lv_pmos w=45u l=0.13u ng=18 as=9.3p ad=8.55p ps=57.44u pd=51.84u
 
 * Hold ck and ckb in antiphase

@@ -7,11 +7,11 @@ import pya
 # Device sizes of one path (w, l, fingers)
 DEVICES = {
     "nand_clk_n": ("16u", "0.13u", 8),   # clock, next to the output
-    "nand_win_n": ("8u", "0.13u", 4),    # each rail nmos of the stack
+    "nand_win_n": ("16u", "0.13u", 8),   # each rail nmos of the stack
     "nand_clk_p": ("10u", "0.13u", 5),   # ends the pulse alone
     "nand_win_p": ("0.5u", "0.13u", 1),  # only holds n high between pulses
-    "a_n": ("12.5u", "0.13u", 5),        # beside the nand, drives the pulse line
-    "a_p": ("30u", "0.13u", 12),
+    "a_n": ("20u", "0.13u", 8),          # beside the nand, drives the pulse line
+    "a_p": ("47.5u", "0.13u", 19),
     "b_n": ("50u", "0.13u", 20),
     "b_p": ("80u", "0.13u", 32),
     "d_n": ("90u", "0.13u", 36),         # last stage near fanout 1 for 25 ps edges
@@ -25,8 +25,8 @@ CMIM_PER_PATH = 2
 
 # Floorplan in um
 SLICE_PITCH = 92.0
-CENTRE_HALF = 48.5
-NAND_X = (5.5, 27.0)
+CENTRE_HALF = 64.0
+NAND_X = (5.5, 35.0)
 SPINE_PITCH = 0.9
 SPINES = ["r5", "r6", "r7", "r3", "r4", "clk", "clkb", "r0", "r1", "r2"]
 GAP_END = 25.5
@@ -212,7 +212,8 @@ def inverter(cell, keys, x, next_gate_x):
 def build_nand3():
     """Retiming NAND3 and the first inverter, which drives the pulse line."""
     cell = layout.create_cell("nand3")
-    pitch = 3.54
+    widest = max(active_width("nmos", key) for key in ("nand_win_n", "nand_clk_n"))
+    pitch = max(3.54, round(widest + 0.8, 2))
     columns = []
     for index, keys in enumerate([("nand_win_n", "nand_win_p"), ("nand_win_n", "nand_win_p"),
                                   ("nand_clk_n", "nand_clk_p")]):
