@@ -28,7 +28,8 @@ SLICE_PITCH = 92.0
 CENTRE_HALF = 64.0
 NAND_X = (5.5, 35.0)
 SPINE_PITCH = 0.9
-SPINES = ["r5", "r6", "r7", "r3", "r4", "clk", "clkb", "r0", "r1", "r2"]
+# Empty slots (None) keep the rail spines away from the clock spines
+SPINES = ["r5", "r6", "r7", "r3", "r4", None, "clk", "clkb", None, "r0", "r1", "r2"]
 GAP_END = 25.5
 
 # Row heights of drivers and gates
@@ -390,7 +391,7 @@ def main():
 
     # Draw the centre rows for the gates
     ties = layout.create_cell("centre_ties")
-    points = [x for x in range(6, int(CENTRE_HALF) - 1, 4)]
+    points = [x for x in range(7, int(CENTRE_HALF) - 1, 4)]
     supply_bands(ties, 0, CENTRE_HALF, points, points)
     tap(ties, "p", 6.0, CENTRE_HALF - 1.0, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
     tap(ties, "n", 6.0, CENTRE_HALF - 1.0, VDD_RAIL[0] + 0.2, VDD_RAIL[1] - 0.2)
@@ -406,6 +407,8 @@ def main():
     # Run the clock and rail spines
     spine_x = {name: (index - (len(SPINES) - 1) / 2) * SPINE_PITCH for index, name in enumerate(SPINES)}
     for name, x in spine_x.items():
+        if name is None:
+            continue
         box(top, "Metal4", x - 0.2, -GAP_END, x + 0.2, GAP_END)
         draw_pin(top, name, "Metal4", x, GAP_END - 0.3)
 
