@@ -70,16 +70,17 @@ set vthgate = "$&vthg"
 set dcfail = "$&failed"
 destroy all
 
-* Run five LO periods and a half, measure the fifth
+* Run seven LO periods and a half and measure the seventh, because the ring
+* takes about 5 ns after the supply ramp to settle at the slow corners
 save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7)
 save i(vmx) v(vdd_mx) v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7)
-tran 2p 5.5n 0 2p
+tran 2p 7.5n 0 2p
 
 let failed = $dcfail
 let vsup = v(vdd_mx)[0]
 let vg = $vthgate
 let tlo = 1n
-let t0 = 4n
+let t0 = 6n
 let t1 = t0 + tlo
 let vlo = 0.1*vsup
 let vhi = 0.9*vsup
