@@ -58,7 +58,9 @@ xmxk2p ck ckb vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=3 as=1.8p ad=1.8p ps=11.44u
 * only one half pulls down and the other up at a time, so each half sees a
 * clock device twice its own width for the same clock load. Latch 0/4 has the
 * stronger pull-down on q0 and pull-up on q4, so a state with equal nodes
-* resolves within a few LO cycles.
+* resolves within a few LO cycles. With 1.6 um devices the ring stayed in the
+* state with every latch's nodes equal at slow_cold when started from all
+* nodes low.
 * Latch 0/4
 xmlp0d q0 q3 u0 vdd sg13_lv_pmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u   $ pmos over three times the nmos, since the rise opens each window
 xmln0d q0 q3 v0 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u   $ next to the output, light on the previous latch
@@ -90,8 +92,8 @@ xmln3c v3 ckb vss vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12
 
 * Keepers, a fifth to a third of the stack
 xmk4n q4 q0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmk4p q4 q0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xmk0n q0 q4 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u   $ start-up bias
+xmk4p q4 q0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmk0n q0 q4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u   $ start-up bias
 xmk0p q0 q4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmk5n q5 q1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmk5p q5 q1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
