@@ -28,10 +28,6 @@ xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0
 * through the inversion capacitors. The baseband, rf and LO input nodes start
 * at their bias to skip the slow RC settling.
 .ic v(bb0)=0.2 v(bb1)=0.2 v(bb2)=0.2 v(bb3)=0.2 v(bb4)=0.2 v(bb5)=0.2 v(bb6)=0.2 v(bb7)=0.2
-.ic v(xmx.xcm0a.1)=0.2 v(xmx.xcm1a.1)=0.2 v(xmx.xcm2a.1)=0.2 v(xmx.xcm3a.1)=0.2
-.ic v(xmx.xcm4a.1)=0.2 v(xmx.xcm5a.1)=0.2 v(xmx.xcm6a.1)=0.2 v(xmx.xcm7a.1)=0.2
-.ic v(xmx.xcm0b.1)=0.2 v(xmx.xcm1b.1)=0.2 v(xmx.xcm2b.1)=0.2 v(xmx.xcm3b.1)=0.2
-.ic v(xmx.xcm4b.1)=0.2 v(xmx.xcm5b.1)=0.2 v(xmx.xcm6b.1)=0.2 v(xmx.xcm7b.1)=0.2
 .ic v(rf)=0.2 v(xpg.ip)={vdd/2} v(xpg.in)={vdd/2} v(xpg.cp)={vdd/2} v(xpg.cn)={vdd/2}
 
 * Hold rf and baseband at 0.2 V, as antenna and LNA inputs do
@@ -74,16 +70,17 @@ set vthgate = "$&vthg"
 set dcfail = "$&failed"
 destroy all
 
-* Run five LO periods and a half, measure the fifth
+* Run seven LO periods and a half and measure the seventh, because the ring
+* takes about 5 ns after the supply ramp to settle at the slow corners
 save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7)
 save i(vmx) v(vdd_mx) v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7)
-tran 2p 5.5n 0 2p
+tran 2p 7.5n 0 2p
 
 let failed = $dcfail
 let vsup = v(vdd_mx)[0]
 let vg = $vthgate
 let tlo = 1n
-let t0 = 4n
+let t0 = 6n
 let t1 = t0 + tlo
 let vlo = 0.1*vsup
 let vhi = 0.9*vsup
