@@ -11,11 +11,8 @@ rlop nlop lo_p 50
 rlon nlon lo_n 50
 
 * start the ring in a legal state
-* The rig's nodesets put qb low next to qa low, which no clock state holds, and
-* the operating point then left latch a near mid-rail. Here qb and qd are the
-* inverse of qa and qc, as latches b and d give them with ck low and ckb high.
-.ic v(xdut.xphase.qa)=0 v(xdut.xphase.qab)={vdd} v(xdut.xphase.qb)={vdd} v(xdut.xphase.qbb)=0
-+ v(xdut.xphase.qc)={vdd} v(xdut.xphase.qcb)=0 v(xdut.xphase.qd)=0 v(xdut.xphase.qdb)={vdd}
+.ic v(xdut.xphase.q0)={vdd} v(xdut.xphase.q1)={vdd} v(xdut.xphase.q2)=0 v(xdut.xphase.q3)=0
++ v(xdut.xphase.q4)=0 v(xdut.xphase.q5)=0 v(xdut.xphase.q6)={vdd} v(xdut.xphase.q7)={vdd}
 
 * calibration clock at 100 MHz, reset pulse and start
 * Icarus sees no edge on an input that starts low, so rst_n starts high and
@@ -67,7 +64,7 @@ set wr_singlescale
 set wr_vecnames
 
 * start state: bias node, then the ring rails in pairs of one latch
-set start_nodes = ( xdut.vbn xdut.xphase.qa xdut.xphase.qab xdut.xphase.qb xdut.xphase.qbb xdut.xphase.qc xdut.xphase.qcb xdut.xphase.qd xdut.xphase.qdb )
+set start_nodes = ( xdut.vbn xdut.r0 xdut.r4 xdut.r1 xdut.r5 xdut.r2 xdut.r6 xdut.r3 xdut.r7 )
 
 save v(vdd) v(park) v(cmp_clk) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1) $start_nodes
 tran 5n 256n
