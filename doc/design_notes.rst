@@ -131,6 +131,58 @@ The LO path was reworked to start by itself and to reach the slow corners. It st
 - In the retiming NAND a weak clock PMOS stretched the pulses and a weak window NMOS shrank them. The clock PMOS and both NMOS are 8 um and the window PMOS 0.5 um.
 - With ck at mid-rail the operating point often failed or landed on a latch state with equal rails. One buffer stage is skewed by 10% so ck and ckb sit at defined levels, and latch a has asymmetric keepers.
 
+Third LO path
+~~~~~~~~~~~~~
+
+The replica and the window gates are gone. The ring of two flip-flops drives eight rails through rail buffers, and each retiming gate in mixer_core is a NAND3 of its clock and the two rails that bound its window, followed by a three-stage taper to a 250 um switch. The figures below are the phase_gen and conduction testbenches on the merged extraction of the drawn core (``signoff sim``, phase_gen schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup / hold at 4 GHz (ps)
+     - Setup / hold at 3 GHz (ps)
+     - Overlap at 4 GHz (ps)
+     - cond_ratio
+     - Gate edges rise / fall (ps)
+   * - tt
+     - 74.9 / 52.7
+     - 117.8 / 54.4
+     - +34.9
+     - 1.163
+     - 20.0 / 21.1
+   * - slow_cold
+     - 45.0 / 93.3
+     - 91.4 / 84.5
+     - +12.8
+     - 0.935
+     - 26.7 / 29.4
+   * - slow_hot
+     - 42.1 / 82.1
+     - 87.8 / 81.7
+     - +45.6
+     - 1.131
+     - 28.5 / 36.4
+   * - fast_cold
+     - 91.0 / 36.9
+     - 133.5 / 39.5
+     - +23.8
+     - 1.101
+     - 14.3 / 15.1
+
+- A NAND3 driving the 40 fF pulse line and the first inverter let its output fall in about 100 ps, so no pulse passed at 4 GHz. An inverter beside each NAND3 now drives the line, and the NAND3 drives only that inverter.
+- With 12 um rail devices in the NAND3 the rail load roughly doubled and the ring skipped slots at tt (period 1.25 to 1.4 ns). Rail devices of 8 um, a 16 um clock device and latches of 6/20 um fixed it.
+- Hold was 6 to 9 ps because the delay of the NAND clock stage came close to the latch delay of a falling rail. A 20/45 um clock stage and 6 um latch NMOS gave 27 ps at tt on the first sizes.
+- The LO buffer's bias loop around three stages relaxed at about 270 MHz at slow_cold (3.7 ns period with the LO absent) and broke up the 4.4 GHz clock. The bias resistor now closes around the first stage only, which leaves tt and fast_cold within 0.5 ps.
+- At slow_cold and slow_hot the C2MOS latches, driving the NAND3 inputs, the rail wire and up to 14 fF of coupling to the clock spines, could not toggle within one 125 ps slot, so the ring divided by 6 to 8. Rebalancing the latch or adding rail buffers alone did not help. Sharing each latch's clock devices between its two halves and buffering every rail did, and the ring divides correctly after about 5 ns.
+- No switch pulse reached the switches at the slow corners, because the NAND3 stack and a 12.5/30 um first stage could not pass a 110 ps pulse (the a node reached 0.65 V). Rail devices of 16 um and a 20/47.5 um first stage fixed it, which widened the centre of the drawn core.
+- Opposite skews in the two LO buffers gave ck and ckb high phases of 118 and 145 ps at slow_cold, and clk was then high for only 98 ps, too short for path 0. Both buffers are now skewed the same way.
+- Setup at slow_hot was 33.7 ps, because the r0 rail had 13.9 fF of coupling to clkb. An empty spine slot beside each clock spine and rail buffers with a strong pull-up brought it to 45.5 ps. Larger symmetric rail buffers made it worse (29.5 ps).
+- Started from all latch nodes low, the ring held a state with equal nodes at slow_cold. Start-up keepers of 2.4 um on latch 0/4, instead of 1.6 um, recover it from all-low and all-high starts at slow_cold. Recovery was run at slow_cold only.
+- ``.ic`` lines on the MIM devices' inner nodes do not exist in the extracted netlist, and the warning voided every run. They were removed from the phase_gen and conduction testbenches.
+- Adjacent switch gates overlap above threshold by 12.8 to 45.6 ps. With three driver stages, pulse survival at slow_cold and non-overlap at tt pull against each other. Three attempts were recorded: a 14 um NAND clock pull-up (overlap -13.4 ps at slow_cold, +20.2 ps at tt, conduction 0.684 at slow_cold), a 12 um pull-up (conduction 0.812 at slow_cold), and a five-stage taper in a one-path hand deck (widths of 105 to 107 ps at the slow corners and 134 ps at tt for 6.4 mW more, which the drawn slice has no room for). The row stays pending with its best figure.
+- phase_gen takes 12.47 mW at tt against the plan's 9 mW, mostly in the shared clock devices and rail buffers. The drivers take 14.59 mW against 17 mW.
+
 Offset trim
 ~~~~~~~~~~~
 
@@ -151,7 +203,7 @@ Channel testbench
 Simulation time
 ~~~~~~~~~~~~~~~
 
-- Loosening the tolerances did not shorten the channel run. The channel testbench at tt on the first LO path took 49 minutes of one core with ``reltol=1e-3`` and no maximum step (``signoff sim``, schematic), against 50 minutes with ``reltol=1e-4`` and a 10 ps maximum step in the clean-clone run. S11, reflection, gain, the 20 MHz ratio, power and the blocker drop moved by at most 0.02 dB (0.007 mW), and the sideband rejection moved from 63.3 to 66.9 dB, where the image sits below the simulator's own error. The testbenches therefore keep ``reltol=1e-4`` and the 10 ps maximum step.
+- Loosening the tolerances did not shorten the channel run. The channel testbench at tt on the first LO path took 49 minutes of one core with ``reltol=1e-3`` and no maximum step (``signoff sim``, schematic), against 50 minutes with ``reltol=1e-4`` and a 10 ps maximum step in the clean-clone run. S11, reflection, gain, the 20 MHz ratio, power and the blocker drop moved by at most 0.02 dB (0.007 mW), and the sideband rejection moved from 63.3 to 66.9 dB, where the image is below 0.07% of the wanted tone. The testbenches therefore keep ``reltol=1e-4`` and the 10 ps maximum step.
 - KLU does not help. The first 30 ns of the channel at tt spend 87% of their time loading the matrix (about 10.6 us per device and iteration) and 8% factoring it, and with KLU the operating point fails at tt. The step count, about 400 accepted and 170 rejected points a ns in the first 30 ns, is set by the 4 GHz edges. Fewer device instances are the lever, so the LO path was cut from 261 to 190 MOS.
 - Magic extracts every finger of the drawn core as a device of its own, 2,304 devices against 128 in the schematic, and the core's testbench ran about 18 times slower on it. ``make extract`` therefore merges the parallel fingers of Magic's extraction back into one device each (``scripts/merge_fingers.py``), keeping every extracted capacitor, and the configurations name the merged netlist. On the mixer_core testbench at tt the switch resistance reads 2.87 ohm from the merged netlist and 3.03 ohm from Magic's own, and the run takes 27 s instead of 4 to 5 minutes.
 
@@ -195,3 +247,65 @@ The testbench is not in ``signoff/channel.toml``, because 30 samples at that cos
 - The receive-mode residual is not the parked residual. The search nulls the parked offset to 0.7 to 3.8 mV, but receive mode adds 15 to 50 mV that park does not show, far more than the 13% return of the plan. A 1/8 cross-correction of the codes was added to cal_logic with an Icarus test of its arithmetic (``make logic-test``). Its step rounds to zero unless the other output's trim exceeds 4 LSB, which none of the four seeds reached, so its fraction stays at 0 until the extracted C_rf and Rx set it. The source of the receive-mode offset (switch charge injection or mismatch of the gate pulses are candidates) has not been found.
 - Receive mode has not settled 30 ns after park falls. A decaying mode that rotates I and Q with a time constant of about 12 ns follows a kick of 30 to 50 mV, and the figure moves by 3.5 mV between the 30 to 40 ns and the 70 to 80 ns windows (one seed at tt), against the 0.5 mV that the plan allows.
 - The receive-mode steps are not set by the truncation error. They stay near 1.2 ps with 22 to 30% rejected, whether trtol is 1 or 7, and ``xtrtol=7`` moved offset_after_mv by 5.8 mV and ran slower, so no tolerance was loosened.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The block testbenches were run once, outside CI, at the crossings that the specification's ranges allow (``make crossed``, ``extra/crossed.toml``): slow MOS at 1.32 V and -40 C with slow passives (slow_cold_high), fast MOS at 1.08 V and 85 C with fast passives (fast_hot_low), slow MOS at 1.08 V and 85 C with fast passives (slow_mos_fast_rc), and fast MOS at 1.32 V and -40 C with slow passives (fast_mos_slow_rc). The mixer core is its merged extraction, every other block its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Result
+   * - stability (deg)
+     - at least 45
+     - 93.8
+     - 100.4
+     - met
+   * - startup, lna_startup
+     - 0.95 to 1.05
+     - 1.00
+     - 1.00
+     - met
+   * - retime_setup_4g (ps)
+     - at least 40
+     - 42.6
+     - 90.9
+     - met
+   * - retime_hold_4g (ps)
+     - at least 10
+     - 36.7
+     - 83.0
+     - met
+   * - conduction
+     - at least 0.8
+     - 1.103
+     - 1.184
+     - met
+   * - trim_lsb (mV)
+     - at most 4
+     - 2.51
+     - 3.92
+     - met
+   * - lna_gain
+     - 6 to 8
+     - 5.87 (slow_mos_fast_rc)
+     - 7.79
+     - missed
+   * - lna_bb_dc (V)
+     - 0.15 to 0.25
+     - 0.0995 (fast_hot_low)
+     - 0.243
+     - missed
+   * - pulse_overlap_4g (ps)
+     - at most 0
+     - +23.9
+     - +41.8 (slow_mos_fast_rc)
+     - missed, as at the locked corners
+
+- bb DC falls to 0.0995 V with fast MOS at 1.08 V and 85 C. bb DC is the long-L input's gate-source voltage at the mirrored current, which spans 0.0995 to 0.243 V over the crossings against a 100 mV window. The off switches then keep less margin against a blocker. It is not mended and stands in ``signoff/pending`` (crossed_lna_bb_dc).
+- A0 falls to 5.87 with slow MOS hot against fast passives. The gain is a ratio of rppd values only while the input's gm follows the constant-gm reference, and these crossings pull the two apart. The cause was not traced further. It is not mended and stands in ``signoff/pending`` (crossed_lna_gain).

@@ -36,17 +36,17 @@ The plan was reviewed before any design work by reading the specification and th
      - A 40 pF cmim Cbb a path breaks the kit's per-device and per-chip MIM rules.
      - serious
      - At most 85,000 um2 of MIM a channel in devices of at most 75 by 75 um, the rest as PMOS inversion capacitance.
-     - pending: DRC of the drawn mixer_core and the area printed by its layout script
+     - DRC of the drawn mixer_core in ``signoff/mixer_core.toml``, and the MIM area that ``layout/mixer_core.py`` prints and checks (82,944 um2 in 16 devices of 72 by 72 um)
    * - R6
      - A search in park with only Rf on each node nulls an offset that returns about four times larger in receive mode.
      - serious
      - Park-gated 460 ohm star load on every bb node, and the offset row measured after the search in receive mode.
-     - ``offset`` bench, 30 seeds at tt
+     - ``offset`` testbench (``make offset``, outside CI until a sample fits its budget; pending)
    * - R7
      - The divider's own delay spreads by more than the retiming window over the corners, which gives split pulses at 4 GHz.
      - serious
-     - Retiming clocks through a replica of the divider path, so the offset d is a difference of tracking delays. TSPC latches that toggle at 4.4 GHz at slow_cold.
-     - ``phase_gen`` bench at every corner at 3 and 4 GHz (d, width, overlap), ``channel`` at slow_cold
+     - First a replica of the divider path, which could not track the corners (C1). Now NAND3 retiming on the latch rails, with latches that toggle at 4.4 GHz at slow_cold.
+     - ``phase_gen_4g`` and ``phase_gen_3g`` at every corner (d, setup, hold, width, overlap), ``channel`` at slow_cold
    * - R8
      - The obvious pairing of the recombiner puts the wanted tone in the image.
      - moderate
@@ -91,12 +91,12 @@ A second reading of the plan and the specification, again without simulation, ra
      - The star load omits C_rf, which Rx cancels in receive mode only. About 13% of the LNA offset that the parked search nulls returns in receive mode, mostly on the other output, which leaves 7.5 to 12 mV at 3 sigma against 10 mV. A search at its own DAC levels also ends up to one LSB away, not half.
      - serious
      - The search residual is budgeted at one full LSB. If the receive-mode residual of the offset testbench misses, cal_logic corrects each code by a fixed signed fraction (about 1/8) of the other after the search, with the fraction set from the extracted C_rf and Rx.
-     - pending: ``offset`` testbench in the configuration (offset_parked_mv against offset_after_mv)
+     - ``offset`` testbench (offset_parked_mv against offset_after_mv), run outside CI by ``make offset``; the cross-correction is built with its Icarus test and set to 0 (pending)
    * - S3
      - The channel rows could pass on the schematic core while the drawn core, with 4.5 ohm more in its rf trunk and contacts, reflects -4.2 dB at 200 MHz.
      - serious
      - Once mixer_core is drawn, its cell entry names the layout, so every testbench that includes it (channel, channel_lsb, offset and the model's runs) simulates the extracted core, and a missing extraction fails the run.
-     - pending: drawn mixer_core
+     - The mixer_core cell of ``signoff/channel.toml`` names the layout and its extraction with merged fingers (``make extract``), so channel, channel_lsb, phase_gen and conduction simulate the extracted core
 
 Review of the first transistor cut
 ----------------------------------
@@ -116,22 +116,22 @@ The first cut, working at tt and fast_cold, was read netlist by netlist with its
      - The kit's inverter FO4 runs from 44 ps at fast_cold to 104 ps at the slow corners, and the first cut's retiming offset, a difference of two gate-delay paths, followed it from about 30 to about 100 ps. At 4 GHz no pulse reached the switches at slow_cold and slow_hot.
      - serious
      - No replica and no window gate. Each retiming gate is a NAND3 of the clock and the two latch rails that bound its window, so the window only has to be open before the clock edge that starts the pulse.
-     - ``phase_gen`` setup and hold at 3 and 4 GHz at every corner (rows retime_setup_4g, retime_setup_3g, retime_hold_4g, retime_hold_3g), every ``channel`` row at the slow corners
+     - ``phase_gen_4g`` and ``phase_gen_3g`` setup and hold at every corner (rows retime_setup_4g, retime_setup_3g, retime_hold_4g, retime_hold_3g), every ``channel`` row at the slow corners
    * - C2
      - With the window centred, the setup at 4 GHz at the slow corners is 42 ps against 40 ps, and wire on the latch rails comes straight out of it.
      - serious
      - The latches take their clock about half a latch delay ahead of the NAND3 clock. The ring sits beside the NAND3 gates at the core's centre and the pulses go out on lines of equal length.
-     - ``phase_gen`` setup rows, smallest over the eight paths, at every corner
+     - ``phase_gen_4g`` and ``phase_gen_3g`` setup rows, smallest over the eight paths, at every corner, on the extracted rail loads
    * - C3
      - A ring of four flip-flops with one high bit can be left empty, full or divided by two after park and its release.
      - serious
      - The divider stays a ring of two flip-flops, whose four states are all legal. Park holds clk and clkb low, so every switch is off whatever the ring holds.
-     - ``offset`` testbench fails when two switch gates do not pulse 20 ns after park falls, ``phase_gen`` parked run (row parked_gates)
+     - ``offset`` testbench fails when two switch gates do not pulse 20 ns after park falls (run outside CI by ``make offset``), ``phase_gen_3g`` parked run (row parked_gates)
    * - C4
      - The channel's operating point ends in NaN at slow_cold, and a failed operating point can fall silently into a transient one with the bias off.
      - serious
      - Every channel-level testbench starts from the on state, prints the bias node and the eight ring rails at the start of its transient, and fails when the bias is off or the ring is illegal.
-     - ``scripts/start_state.py`` in the ``channel`` and ``channel_lsb`` post scripts and in ``offset``, with its unit tests
+     - ``scripts/start_state.py`` in the ``channel`` and ``channel_lsb`` post scripts, the start checks of ``offset``, and the ``startup`` row lna_startup for the LNA path state that the first operating points hid
    * - C5
      - About 6 s of one core per simulated ns and an offset sample of about 55 core-minutes do not fit a CI run of 240 core-minutes.
      - serious
@@ -141,14 +141,14 @@ The first cut, working at tt and fast_cold, was read netlist by netlist with its
      - Setup and hold add up to T/2, so the first rows for d (40 to 85 ps for the smaller of the two) need a latch delay that the kit's 2.36 times spread cannot hold.
      - moderate
      - Those rows stay printed and unmet on the out-of-reach route. The setup and hold rows judge what the pulse needs.
-     - ``phase_gen`` rows retime_offset_4g, retime_offset_3g and their maxima
+     - ``phase_gen_4g`` and ``phase_gen_3g`` rows retime_offset_4g, retime_offset_3g and their maxima, with three recorded attempts
    * - C7
      - Switch gate edges of 36.5 and 30.6 ps at tt against 25 ps, and an overlap of 4.4 ps between adjacent gates above threshold.
      - moderate
      - Driver taper and switch width traded for edge rate while the slow corners keep their reflection margin.
-     - ``conduction`` rows gate_edge_rise, gate_edge_fall and conduction, ``phase_gen`` row pulse_overlap_4g
+     - ``conduction`` rows gate_edge_rise, gate_edge_fall and conduction, ``phase_gen_4g`` row pulse_overlap_4g
    * - C8
      - A NAND3 loads each rail with two gate inputs and the next latch, about 31% more than a one-hot ring, which puts the latch delay near one FO4.
      - moderate
      - The latch delay is budgeted at one FO4 with the NAND3 load.
-     - ``phase_gen`` setup rows
+     - ``phase_gen_4g`` and ``phase_gen_3g`` setup rows

@@ -7,24 +7,26 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 ## Block diagram
 
 ```
- lo_p, lo_n (3-4 GHz) ---> phase_gen ---- w0..w7 (25 %), clk, clkb ----+
-                            ^ park                                      |
-                                                                        v
- rf (50 ohm) -------------------------------------------------> mixer_core
-                                                                        | bb0..bb7
-                                        bias (constant gm) --vbn--> bb_lna x 8
-                                                                        | x0..x7
-                                                                        v
-                           code_i, code_q, cmp_clk --> offset_trim <-> recombiner --> out_ip/in, out_qp/qn
-                                                          | cmp_i, cmp_q
-                                                          v
-                                                 cal_logic (SystemVerilog)
+ lo_p, lo_n (3-4 GHz) ---> phase_gen: LO buffers, ring of two flip-flops
+                            ^ park        | rails r0..r7, clk, clkb
+                                          v
+ rf (50 ohm) ---------------------> mixer_core (drawn): NAND3 retiming, drivers,
+                                          | switches, cap_cmim banks
+                                          | bb0..bb7
+                                          v
+                   bias (constant gm) --> bb_lna x 8 (Rf, cross feedback Rx, park star load)
+                                          | x0..x7
+                                          v
+       code_i, code_q, cmp_clk --> offset_trim <-> recombiner --> out_ip/in, out_qp/qn
+                                     | cmp_i, cmp_q
+                                     v
+                            cal_logic (SystemVerilog)
 ```
 
 | Block | File | View |
 |---|---|---|
 | phase_gen | circuits/phase_gen.spice | schematic |
-| mixer_core | circuits/mixer_core.spice | schematic (drawn layout pending) |
+| mixer_core | layout/mixer_core.py, circuits/mixer_core.spice | drawn layout (`make layout`), schematic for LVS |
 | bb_lna | circuits/bb_lna.spice | schematic |
 | recombiner | circuits/recombiner.spice | schematic |
 | offset_trim | circuits/offset_trim.spice | schematic |
