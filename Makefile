@@ -16,13 +16,17 @@ build/cal_logic.vvp: rtl/cal_logic.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-layout:
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/mixer_core.py
 
 # Extract the drawn core and merge its fingers for the channel testbenches
-extract: layout
+extract: build/extracted/mixer_core_merged.spice
+
+build/extracted/mixer_core_merged.spice: build/layout/mixer_core.gds circuits/mixer_core.spice scripts/merge_fingers.py
 	signoff extract signoff/mixer_core.toml mixer_core -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_merged.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/mixer_core.spice $@
 
 picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/picture.py
@@ -58,8 +62,8 @@ signoff: build
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
-	echo "signoff CPU time (user, system) of all runs:"; \
-	times | tail -n 1; \
+	echo "signoff CPU time, this shell then its finished children (user, system):"; \
+	times; \
 	exit $$status
 
 test: unit signoff
