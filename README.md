@@ -49,46 +49,84 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 
 ## Results
 
-The figures below come from one `signoff run signoff/channel.toml` of this configuration on a clean clone (the run that CI makes, with Rx = 6.2 kohm), on the schematic netlists with estimated wire loads. A value that signoff did not judge because the row has no value at another corner was read from that run's logs. No figure comes from an extracted layout or from the model, because mixer_core is not drawn and the model is not built yet. A row that misses its limit is listed in `signoff/pending`.
+The block rows below come from the run of `.ci/run` on a clean clone with an empty HOME at commit 41de814 (`signoff run signoff/channel.toml`, SIGNOFF OPEN, and `signoff/mixer_core.toml`, SIGNOFF PASS). The same rows had the same values in the earlier run at commit d57a266. Every block is simulated from its schematic except mixer_core, which every testbench that includes it (channel, channel_lsb, phase_gen_4g, phase_gen_3g, conduction, mixer_core) simulates from the extraction of its drawn layout, with the fingers that Magic extracts one by one merged back into one device each (`make extract`). No figure comes from the model, which is not built yet. A row that misses its limit is listed in `signoff/pending`.
+
+The channel transients (channel and channel_lsb) are not part of CI any more, because one run now takes longer than CI can hold (see Simulation time), and no run of them has finished on the current LO path and drawn core. The figures below are the last complete ones, from the clean-clone run of the previous configuration (the replica-clock LO path, schematic core with estimated wire loads, Rx = 6.2 kohm). They do not describe the current LO path, and every row of the channel transients stands in `signoff/pending`.
+
+| Row (previous configuration) | Limit | tt | fast_cold |
+|---|---|---|---|
+| s11_inband (S11 at +5 MHz, dB) | at most -10 | -11.35 | -12.24 |
+| tx_reflection (at +200 MHz, dB) | at least -4 | -1.24 | -0.76 |
+| gain (antenna to I, +5 MHz, dB) | at least 30 | 33.86 | 33.72 |
+| gain_20mhz (relative to 5 MHz, dB) | -4 to -2 | -3.30 | -2.51 |
+| function_typical, function (sideband rejection, dB) | at least 25 | 63.3 | 63.0 |
+| power (mW) | at most 70 (tt) | 36.6 | |
+| blocker_drop (dB) | -1 to 1 | 0.32 | 0.52 |
+| s11_inband_lsb, gain_lsb, gain_20mhz_lsb (dB) | as above | -16.41, 33.09, -3.23 | -12.48, 32.96, -2.69 |
+
+The replica-clock LO path gave no switch pulse at slow_cold and slow_hot, so that run had no channel figure there. The current LO path pulses at all four corners (phase_gen_4g and conduction below).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| s11_inband (S11 at +5 MHz) | at most -10 dB | -11.35 | no value | -0.04 | -12.24 |
-| tx_reflection (at +200 MHz) | at least -4 dB | -1.24 | no value | -0.05 | -0.76 |
-| gain (antenna to I, +5 MHz) | at least 30 dB | 33.86 | no value | -29.2 | 33.72 |
-| gain_20mhz (relative to 5 MHz) | -4 to -2 dB | -3.30 | no value | -12.1 | -2.51 |
-| function_typical, function (sideband rejection) | at least 25 dB | 63.3 | no value | 5.3 | 63.0 |
-| power | at most 70 mW (tt) | 36.6 | | | |
-| blocker_drop | -1 to 1 dB | 0.32 | no value | 13.7 | 0.52 |
-| s11_inband_lsb (S11 at -5 MHz) | at most -10 dB | -16.41 | no value | -0.04 | -12.48 |
-| gain_lsb (-5 MHz) | at least 30 dB | 33.09 | no value | -31.7 | 32.96 |
-| gain_20mhz_lsb | -4 to -2 dB | -3.23 | no value | -11.8 | -2.69 |
-| offset | at most 10 mV | no testbench | | | |
-| stability (phase margin) | at least 45 deg | 94.8 | 98.8 | 98.2 | 94.1 |
+| stability (phase margin, deg) | at least 45 | 94.9 | 98.8 | 98.2 | 94.1 |
 | startup (bias ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
+| lna_startup (LNA path ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
 | lna_gain (A0) | 6 to 8 | 7.44 | 6.36 | 6.43 | 7.69 |
-| lna_bb_dc | 0.15 to 0.25 V | 0.171 | 0.241 | 0.160 | 0.180 |
-| retime_offset_4g, _max (d) | 40 to 85 ps | 50.4 to 64.9 | no pulse | no pulse | 30.1 to 44.0 |
-| retime_offset_3g, _max (d) | 40 to 85 ps | 45.6 to 63.3 | no pulse | 89.1 to 109.4 | 29.7 to 44.2 |
-| pulse_overlap_4g | at most 0 ps | +4.4 | no pulse | no pulse | +10.3 |
-| conduction (ratio) | at least 0.8 | 0.847 | no pulse | no pulse | 0.933 |
-| gate_edge_rise, gate_edge_fall | at most 25 ps (tt) | 36.5, 30.6 | | | |
-| trim_lsb (trim testbench, stand-in bias) | at most 4 mV | 3.22 | 2.38 | 2.54 | 3.95 |
+| lna_bb_dc (V) | 0.15 to 0.25 | 0.171 | 0.241 | 0.160 | 0.180 |
+| retime_setup_4g (ps) | at least 40 | 74.9 | 45.0 | 42.1 | 91.0 |
+| retime_hold_4g (ps) | at least 10 | 52.7 | 93.3 | 82.1 | 36.9 |
+| retime_setup_3g (ps) | at least 40 | 117.8 | 91.4 | 87.8 | 133.5 |
+| retime_hold_3g (ps) | at least 10 | 54.4 | 84.5 | 81.7 | 39.5 |
+| retime_offset_4g, _max (ps, out of reach) | 40 to 85 | 52.7 to 87.5 | 45.0 to 126.9 | 42.1 to 108.8 | 36.9 to 99.4 |
+| retime_offset_3g, _max (ps, out of reach) | 40 to 85 | 54.4 to 130.2 | 84.5 to 109.4 | 81.7 to 107.4 | 39.5 to 141.9 |
+| parked_gates (margin, mV) | at least 0 | 316 | 363 | 326 | 310 |
+| pulse_overlap_4g (ps) | at most 0 | +34.9 | +12.8 | +45.6 | +23.8 |
+| conduction (ratio) | at least 0.8 | 1.163 | 0.935 | 1.131 | 1.101 |
+| gate_edge_rise, gate_edge_fall (ps) | at most 25 (tt) | 20.0, 21.1 | | | |
+| trim_lsb (mV) | at most 4 | 3.22 | 2.38 | 2.54 | 3.95 |
+| switch_resistance (mixer_core, ohm) | at most 7.5 | 2.88 | 4.75 | 4.88 | 1.90 |
+| offset (mV) | at most 10 | 11.1 and 27.2 (two of 30 samples, `make offset`, before the NAND3 LO path) | | | |
 
-The channel works at tt and fast_cold. At slow_cold the operating point of the whole channel does not converge, and at slow_cold and slow_hot the LO path gives no switch pulse with a 4 GHz input, so those corners receive nothing. The offset row has no testbench in the configuration yet (see the design notes).
+mixer_core passes DRC, LVS and its extraction in `signoff/mixer_core.toml` (SIGNOFF PASS in the same run). Its layout holds 82,944 um2 of MIM in 16 devices of 72 by 72 um.
+
+![mixer_core layout](doc/mixer_core_layout.png)
+
+The layout picture is made by `make picture` (`layout/picture.py`) from the GDS that `layout/mixer_core.py` draws.
 
 ![I + jQ at tt](doc/channel_spectrum_tt.png)
 
-The plot shows the level of I + jQ over the antenna voltage in the first window of the channel testbench at tt. It was made by `scripts/plot_channel.py` from that run's `channel.txt`. The tones at +5 and +20 MHz are wanted, and -5 MHz is the image.
+The spectrum shows the level of I + jQ over the antenna voltage in the first window of the channel testbench at tt on the first LO path (clean-clone run of the previous configuration, schematic). It was made by `scripts/plot_channel.py` from that run's `channel.txt`. The tones at +5 and +20 MHz are wanted, and -5 MHz is the image.
 
-The channel testbench (490 ns with the blocker window) took 50 minutes of one core at tt in `signoff sim` with other simulations running beside it. That is about 6 s a simulated ns for about 600 devices, against the plan's 35 minutes for 450. The lower-sideband testbench (260 ns) took 26 minutes. In the clean-clone run on 8 cores the spec check took 76 minutes, set by the channel testbench at fast_cold, and the whole CI script about 80 minutes, against the 30 minutes that CI aims at.
+## Simulation time
 
+CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. Without the channel transients the run at commit 41de814 took 500 s of wall time on 8 cores and 31 core-minutes (30.6 of them in signoff). With them it does not fit. The run of `.ci/run` on commit d57a266, which still held the channel transients, was stopped after their runs had gone 40 minutes without finishing, with eight runs in parallel and about one minute of CPU for each minute of wall time. One channel_lsb run (260 ns) takes more than 40 minutes of one core and one channel run (490 ns) more than 75, at every corner, against about 11 and 20 at the plan's 2.5 s of one core a ns. The four corners of both transients alone would take more than 460 core-minutes, so they run outside CI (`make sim` for the channel at tt, `make transients` for both at every corner, `make offset` for two offset samples). The time goes into the 4 GHz LO path. Its edges hold the time step near 1.2 ps with 22 to 30% of the steps rejected (offset testbench, receive mode), and in the first cut 87% of the time went into evaluating the device models.
+
+The block testbenches that CI runs took the wall times below in the run at commit d57a266, each on one core. `.ci/run` prints the CPU time of all its children at the end.
+
+| Testbench | Runs | Core-minutes a run |
+|---|---|---|
+| trim | 4 | 5.3 to 6.0 |
+| phase_gen_3g | 4 | 1.1 to 2.4 |
+| phase_gen_4g | 4 | 0.6 to 1.1 |
+| conduction | 4 | 0.7 to 1.8 |
+| stability | 4 | 0.1 to 0.6 |
+| lna, startup | 4 each | under 0.1 |
+| startup fault | 4 | 0.1 |
+| mixer_core (merged extraction) | 4 | 0.3 to 0.5 |
+| channel_lsb | 4 | more than 40 (outside CI) |
+| channel | 4 | more than 75 (outside CI) |
+| offset | 30 samples | about 35 a sample on the first LO path (outside CI) |
 
 ## Commands
 
 ```
-make sim     # channel testbench at tt, prints its figures
-make test    # what CI runs: unit tests, then signoff run on every configuration
+make test         # what CI runs: unit tests, the logic test, then signoff run on every configuration in signoff/
+make sim          # channel testbench at tt (more than 75 minutes of one core), prints its figures
+make transients   # channel and channel_lsb at every corner, outside CI
+make offset       # two samples of the offset testbench at tt, outside CI
+make crossed      # block testbenches at the crossed corners, outside CI
+make layout       # draw mixer_core (build/layout/mixer_core.gds)
+make picture      # doc/mixer_core_layout.png from the drawn core
 ```
 
-`make test` needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `make hand` prints the hand calculation of the match and bandwidth. `scripts/plot_channel.py` needs matplotlib (`pip install matplotlib`), which CI does not use.
+`make test` installs the Python packages it imports (pytest, numpy) and needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, KLayout, Magic and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `make hand` prints the hand calculation of the match and bandwidth. `scripts/plot_channel.py` needs matplotlib (`pip install matplotlib`), which CI does not use.
