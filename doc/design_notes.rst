@@ -207,7 +207,7 @@ Simulation time
 - KLU does not help. The first 30 ns of the channel at tt spend 87% of their time loading the matrix (about 10.6 us per device and iteration) and 8% factoring it, and with KLU the operating point fails at tt. The step count, about 400 accepted and 170 rejected points a ns in the first 30 ns, is set by the 4 GHz edges. Fewer device instances are the lever, so the LO path was cut from 261 to 190 MOS.
 - Magic extracts every finger of the drawn core as a device of its own, 2,304 devices against 128 in the schematic, and the core's testbench ran about 18 times slower on it. ``make extract`` therefore merges the parallel fingers of Magic's extraction back into one device each (``scripts/merge_fingers.py``), keeping every extracted capacitor, and the configurations name the merged netlist. On the mixer_core testbench at tt the switch resistance reads 2.87 ohm from the merged netlist and 3.03 ohm from Magic's own, and the run takes 27 s instead of 4 to 5 minutes.
 
-- The channel transients no longer fit CI. In the clean-clone run of commit d57a266 the four channel_lsb runs (260 ns) had not finished after their 40-minute limit, with eight runs in parallel and about one minute of CPU for every minute of wall time, and the channel runs (490 ns) were stopped after about 40 minutes, because at that rate they could not finish within CI's 120 minutes. The offset testbench measured the receive mode of the same LO path at about 16 s of one core a ns, with the steps held near 1.2 ps and 22 to 30% rejected, against 6 s a ns for the first cut. The 20 ps switch gate edges, the rail buffers and the extracted core's coupling capacitors all add timepoints. Halving the cost needs fewer edges or fewer devices in the 4 GHz path, and it is the first open item.
+- The channel transients no longer fit CI. In the clean-clone run of commit d57a266 the four channel_lsb runs (260 ns) had not finished after their 40-minute limit, with eight runs in parallel and about one minute of CPU for every minute of wall time, and the channel runs (490 ns) were stopped after about 40 minutes, because at that rate they could not finish within CI's 120 minutes. A second set at the four corners (``signoff sim``, 80-minute limit, eight runs in parallel) had not finished at any corner after 77 minutes of one core. The offset testbench measured the receive mode of the same LO path at about 16 s of one core a ns, with the steps held near 1.2 ps and 22 to 30% rejected, against 6 s a ns for the first cut. The 20 ps switch gate edges, the rail buffers and the extracted core's coupling capacitors all add timepoints. Halving the cost needs fewer edges or fewer devices in the 4 GHz path, and it is the first open item.
 
 Drawn core
 ~~~~~~~~~~
