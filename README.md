@@ -99,7 +99,7 @@ The spectrum shows the level of I + jQ over the antenna voltage in the first win
 
 ## Simulation time
 
-CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. Without the channel transients the run at commit 41de814 took 500 s of wall time on 8 cores and 31 core-minutes (30.6 of them in signoff). With them it does not fit. The run of `.ci/run` on commit d57a266, which still held the channel transients, was stopped after their runs had gone 40 minutes without finishing, with eight runs in parallel and about one minute of CPU for each minute of wall time. One channel_lsb run (260 ns) takes more than 40 minutes of one core and one channel run (490 ns) more than 77 (a run of each at every corner with an 80-minute limit did not finish), against about 11 and 20 at the plan's 2.5 s of one core a ns. The four corners of both transients alone would take more than 460 core-minutes, so they run outside CI (`make sim` for the channel at tt, `make transients` for both at every corner, `make offset` for two offset samples). The time goes into the 4 GHz LO path. Its edges hold the time step near 1.2 ps with 22 to 30% of the steps rejected (offset testbench, receive mode), and in the first cut 87% of the time went into evaluating the device models.
+CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. Without the channel transients the run at commit 41de814 took 500 s of wall time on 8 cores and 31 core-minutes (30.6 of them in signoff). With them it does not fit. The run of `.ci/run` on commit d57a266, which still held the channel transients, was stopped after their runs had gone 40 minutes without finishing, with eight runs in parallel and about one minute of CPU for each minute of wall time. One channel_lsb run (260 ns) takes more than 40 minutes of one core and one channel run (490 ns) more than 77 (no run at any corner finished within its limit of 40 or 80 minutes), against about 11 and 20 at the plan's 2.5 s of one core a ns. The four corners of both transients alone would take more than 460 core-minutes, so they run outside CI (`make sim` for the channel at tt, `make transients` for both at every corner, `make offset` for two offset samples). The time goes into the 4 GHz LO path. Its edges hold the time step near 1.2 ps with 22 to 30% of the steps rejected (offset testbench, receive mode), and in the first cut 87% of the time went into evaluating the device models.
 
 The block testbenches that CI runs took the wall times below in the run at commit d57a266, each on one core. `.ci/run` prints the CPU time of all its children at the end.
 
