@@ -11,18 +11,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(emf) v(rf) i(vamm) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
-save v(vdd) v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
+save v(vdd) v(park) v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
 
-* Reach the operating point by a transient with the sources held. The direct
-* solution fails at slow_cold, and this one is checked below.
+* Reach the parked operating point by a transient with the sources held. The
+* direct solution fails, and this one is checked below.
 optran 0 0 0 1n 2u 0
 tran 5p 260n 0 10p
 
 * print the start state
 let vdd_start = v(vdd)[0]
+let park_start = v(park)[0]
 let vbn_start = v(xdut.vbn)[0]
 let vbn_end = v(xdut.vbn)[length(v(xdut.vbn)) - 1]
 echo "start_vdd_v = $&vdd_start"
+echo "start_park_v = $&park_start"
 echo "start_vbn_v = $&vbn_start"
 echo "end_vbn_v = $&vbn_end"
 foreach k 0 1 2 3 4 5 6 7

@@ -7,8 +7,8 @@ vlon nlon 0 sin(0 -0.4 4g)
 rlop nlop lo_p 50
 rlon nlon lo_n 50
 
-* park low, trim at its first level, comparator idle
-vpark park 0 0
+* park falls at 1 ns, trim at its first level, comparator idle
+vpark park 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 vcode code 0 0
 vcmp cmp_clk 0 0
 rci0 ci0 code 1

@@ -108,6 +108,15 @@ xmk7p q7 q3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28
 xmk3n q3 q7 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xmk3p q3 q7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
+* Park stop
+* Park holds both clocks high, which leaves every latch transparent and runs the
+* ring as an oscillator. Pulling q0 low stops it with latch 0/4 low on both
+* sides (rails r0 and r4 high), which the ring leaves within a few LO cycles
+* after park falls. Latch 1/5 then has no input high, so q1 is pulled low as
+* well to keep it off its metastable point.
+xmpq0 q0 park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ over twice the q0 keeper pmos
+xmpq1 q1 park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * Rail buffers
 * The retiming gates and the rail wires of the core are kept off the latch
 * nodes, which made the latches too slow to toggle in one slot at the slow

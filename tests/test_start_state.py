@@ -11,9 +11,10 @@ sys.path.insert(0, str(SCRIPTS))
 import start_state  # noqa: E402
 
 
-def log(vbn=0.45, vbn_end=0.452, vdd=1.2, rails=(1, 1, 0, 0, 0, 0, 1, 1)):
+def log(vbn=0.45, vbn_end=0.452, vdd=1.2, rails=(1, 1, 0, 0, 0, 0, 1, 1), park=0):
     """A run log with the lines the channel decks echo."""
     lines = ["Circuit: * channel", f"start_vdd_v = {vdd}", f"start_vbn_v = {vbn}", f"end_vbn_v = {vbn_end}"]
+    lines += [f"start_park_v = {park * vdd}"]
     lines += [f"start_rail{k} = {level * vdd:.4f}" for k, level in enumerate(rails)]
     return "\n".join(lines + ["s11 = 1"]) + "\n"
 
@@ -32,6 +33,29 @@ def test_every_ring_state():
         first = [int(bit) for bit in state]
         rails = first + [1 - bit for bit in first]
         assert start_state.check(log(rails=rails))["start_ring"] == int(state, 2)
+
+
+def test_parked_start():
+    print("checking a run that starts parked in the stopped ring state")
+    result = start_state.check(log(park=1, rails=(1, 0, 0, 0, 1, 1, 1, 1)))
+    assert result["start_parked"] == 1
+    assert result["start_ring"] == 0b1000
+
+
+def test_parked_start_wrong_state():
+    print("checking a parked start in a running ring state, and a running start in the parked state")
+    with pytest.raises(start_state.StartError, match="stopped state"):
+        start_state.check(log(park=1))
+    with pytest.raises(start_state.StartError, match="start equal"):
+        start_state.check(log(park=0, rails=(1, 0, 0, 0, 1, 1, 1, 1)))
+    with pytest.raises(start_state.StartError, match="stopped state"):
+        start_state.check(log(park=1, rails=(1, 1, 0, 0, 1, 1, 1, 1)))
+
+
+def test_park_between_levels():
+    print("checking a park level between the logic levels")
+    with pytest.raises(start_state.StartError, match="park starts"):
+        start_state.check(log(park=0.5))
 
 
 def test_bias_off():
