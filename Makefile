@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim transients test unit deps logic-test offset signoff crossed hand clean
+.PHONY: all build layout extract picture sim test unit deps logic-test offset signoff crossed hand clean
 
 all: build
 
@@ -32,12 +32,8 @@ picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/picture.py
 
 sim: build
-	@echo "signoff sim: channel testbench at tt, more than 75 minutes of one core, prints its figures at the end"
-	signoff sim extra/transients.toml channel --corner tt
-
-# Run both channel transients at every corner, outside CI
-transients: build
-	signoff run extra/transients.toml -j 8
+	@echo "signoff sim: channel testbench at tt, about 30 minutes of one core, prints its figures at the end"
+	signoff sim signoff/channel.toml channel --corner tt
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy

@@ -8,6 +8,9 @@ vt20 t1 t2 sin(0 {a_small} 1.020g)
 vt200 t2 t3 sin(0 {a_small} 1.200g)
 vblk t3 0 sin(0 {a_block} 1.200g 260n)
 
+* step control, checked against reltol=1e-4 at tt (design notes, simulation time)
+.options method=trap reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,6 +6,9 @@
 vt5 emf t1 sin(0 {a_small} 0.995g)
 vt20 t1 0 sin(0 {a_small} 0.980g)
 
+* step control, checked against reltol=1e-4 at tt (design notes, simulation time)
+.options method=trap reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -46,8 +46,8 @@ xmfs fb vf vss vss sg13_lv_nmos w=600u l=1u ng=30 as=120p ad=114p ps=652u pd=611
 cwire fb vss 30f
 
 * feedback
-* Rf, 3.4 kohm sets Rin = Rf/(1 + A0) = 400 ohm at tt
-xrf fb bb vss rppd w=2u l=25.8u
+* Rf, 4.2 kohm sets Rin = Rf/(1 + A0) = 490 ohm at tt, above the first 400 ohm to make up for the loss of overlapping pulses
+xrf fb bb vss rppd w=2u l=31.9u
 * Rx from fb of path k-2, 6.2 kohm, cancels about 1.7 pF on rf (channel and channel_lsb at tt)
 xrx rx bb vss rppd w=1u l=23.8u
 

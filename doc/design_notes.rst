@@ -209,6 +209,62 @@ Simulation time
 
 - The channel transients no longer fit CI. In the clean-clone run of commit d57a266 the four channel_lsb runs (260 ns) had not finished after their 40-minute limit, with eight runs in parallel and about one minute of CPU for every minute of wall time, and the channel runs (490 ns) were stopped after about 40 minutes, because at that rate they could not finish within CI's 120 minutes. A second set at the four corners (``signoff sim``, 80-minute limit, eight runs in parallel) had not finished at any corner after 77 minutes of one core. The offset testbench measured the receive mode of the same LO path at about 16 s of one core a ns, with the steps held near 1.2 ps and 22 to 30% rejected, against 6 s a ns for the first cut. The 20 ps switch gate edges, the rail buffers and the extracted core's coupling capacitors all add timepoints. Halving the cost needs fewer edges or fewer devices in the 4 GHz path, and it is the first open item.
 
+- With the ring stopped in park (see "Park stop"), the channel testbench at tt ran receive mode at about 13 s of one core a ns with ``reltol=1e-4`` (about 520 accepted points a ns, 8 ms an iteration) and the whole 490 ns in about 120 minutes (``signoff sim``, extracted core, 7,211 s of wall time with seven other runs beside it). The looser settings below were run by hand with ngspice on the deck that signoff generated, at tt, each on one core. The 10 ps maximum step stays, because the DFTs integrate the raw points and a 1.2 GHz tone needs it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Setting
+       - Core-minutes
+       - s11_5mhz_db
+       - gain_5mhz_db
+       - gain_20mhz_rel_db
+       - blocker_drop_db
+       - power_mw
+       - sideband_rejection_db
+     * - gear, reltol=1e-4
+       - about 120
+       - -10.105
+       - 31.579
+       - -2.146
+       - 0.395
+       - 36.70
+       - 61.9
+     * - trap, reltol=1e-3
+       - 35.5
+       - -10.094
+       - 31.582
+       - -2.140
+       - 0.423
+       - 36.76
+       - 47.8
+     * - gear, reltol=2e-3
+       - 44.3
+       - -10.180
+       - 31.634
+       - -2.218
+       - 0.326
+       - 36.88
+       - 55.3
+     * - gear, reltol=3e-3
+       - 26.0
+       - -10.205
+       - 31.626
+       - -2.173
+       - 0.296
+       - 36.97
+       - 49.6
+     * - gear, reltol=5e-3
+       - 26.9
+       - -10.285
+       - 31.689
+       - -2.197
+       - 0.394
+       - 36.97
+       - 61.0
+
+  Only ``method=trap reltol=1e-3`` keeps every dB figure within 0.1 dB of the reference (at most 0.03 dB). ``reltol=3e-3`` with gear moves S11 by 0.100 dB and the blocker drop by 0.099 dB, and ``reltol=5e-3`` moves S11 by 0.18 dB. The sideband rejection moves by up to 14 dB with every setting, but its image stays below 0.4% of the wanted tone against the 25 dB limit. The channel and channel_lsb testbenches therefore set ``method=trap reltol=1e-3`` in their decks, and every other testbench keeps the configuration's ``method=gear reltol=1e-4``.
+
 Drawn core
 ~~~~~~~~~~
 
@@ -243,12 +299,21 @@ Offset testbench
 
 The testbench is not in ``signoff/channel.toml``, because 30 samples at that cost would take about 1,050 core-minutes against CI's 240. ``make offset`` runs two samples from ``extra/offset.toml``.
 
-- The divider ring ran freely in park. Park pulls both LO buffer inputs low, so ck and ckb are both low, every latch's clocked pull-up conducts and the four latches form a ring oscillator with a period of about 2.7 ns. The parked search then took about 6.5 s of one core a ns (152 accepted points a ns). In a copy where park also pulls the lo_n input high, so that ckb is high and two latches hold, the count fell to 15 points a ns. Park must hold one clock high in the product as well. The windows keep every switch off either way.
+- The divider ring ran freely in park. Park pulls both LO buffer inputs low, so ck and ckb both sit high (1.16 V at tt), every latch's clocked pull-down conducts and the four latches form a ring oscillator with a period of about 2.7 ns. The parked search then took about 6.5 s of one core a ns (152 accepted points a ns). Park now also pulls q0 and q1 low (see "Park stop" below).
 - Icarus never reset. With rst_n held low from time zero, Icarus sees no falling edge, so the state stayed unknown and the outputs read 0. The testbench now starts rst_n high and pulses it low. ``benches/trim.sp`` has the same reset, so its search part has not been exercised.
 - The operating point was taken with park low, because d_cosim outputs read 0 there. cal_logic now resets park high, so the channel stays parked from reset until the first search ends, and the ring gets a consistent initial state.
 - The receive-mode residual is not the parked residual. The search nulls the parked offset to 0.7 to 3.8 mV, but receive mode adds 15 to 50 mV that park does not show, far more than the 13% return of the plan. A 1/8 cross-correction of the codes was added to cal_logic with an Icarus test of its arithmetic (``make logic-test``). Its step rounds to zero unless the other output's trim exceeds 4 LSB, which none of the four seeds reached, so its fraction stays at 0 until the extracted C_rf and Rx set it. The source of the receive-mode offset (switch charge injection or mismatch of the gate pulses are candidates) has not been found.
 - Receive mode has not settled 30 ns after park falls. A decaying mode that rotates I and Q with a time constant of about 12 ns follows a kick of 30 to 50 mV, and the figure moves by 3.5 mV between the 30 to 40 ns and the 70 to 80 ns windows (one seed at tt), against the 0.5 mV that the plan allows.
 - The receive-mode steps are not set by the truncation error. They stay near 1.2 ps with 22 to 30% rejected, whether trtol is 1 or 7, and ``xtrtol=7`` moved offset_after_mv by 5.8 mV and ran slower, so no tolerance was loosened.
+
+Park stop
+~~~~~~~~~
+
+- The same free-running ring made every channel testbench slow before its first step. With the LO sources held at their DC value the self-biased buffers also leave ck and ckb both high, so the ring oscillated through the whole 2 us transient operating point. A hand run of the channel at tt with the LO held static ran at about 50 accepted points a ns for 30 ns (64 s of one core), which puts the 2 us at about 70 core-minutes. That explains most of the channel testbenches' run time after the transient operating point was added.
+- It also explains why the direct operating point failed. With every latch transparent the ring has no stable DC state, only its metastable point.
+- Park now pulls q0 low (2 um NMOS, over twice the q0 keeper). The ring stops with latch 0/4 low on both sides and rails r0 and r4 high. With only that device the operating point put latch 1/5 on its metastable point (q1 = q5 = 0.58 V at tt), because neither of its inputs is high. A second device pulls q1 low, and the parked ring then holds rails 1,0,0,0,1,1,1,1 at the operating point.
+- The channel testbenches now start parked. Park falls at 1 ns, and the first switch pulses follow about 3 ns later. The transient operating point of the parked channel takes about 40 s of one core at tt (hand run), and ``scripts/start_state.py`` checks the stopped state when a run starts parked and a legal Johnson state otherwise.
+- The two devices load q0 and q1 with about 2 fF each. phase_gen_4g at tt and slow_cold (``signoff sim``, extracted core) read setup 74.9 and 44.8 ps and hold 52.8 and 93.7 ps after the change.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
