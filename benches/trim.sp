@@ -45,8 +45,10 @@ xtrim out_ip out_in out_qp out_qn ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq
 + cmp_clk cmp_i cmp_q vbn vdd 0 offset_trim
 
 * Calibration clocks and controls
+* Icarus sees no edge on an input that starts low, so rst_n starts high and
+* pulses low to reset the logic.
 vclk clk_src 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
-vrst rst_src 0 pwl(0 0 60n 0 60.2n {vdd})
+vrst rst_src 0 pwl(0 {vdd} 40n {vdd} 40.2n 0 60n 0 60.2n {vdd})
 vstart start_src 0 pwl(0 0 110n 0 110.2n {vdd} 300n {vdd} 300.2n 0)
 rclk clk_src cal_clk 100
 rrst rst_src rst_n 100
