@@ -10,11 +10,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build
 
-build: build/cal_logic.vvp extract
+build: build/cal_logic.vvp build/offset_logic.vvp extract
 
 build/cal_logic.vvp: rtl/cal_logic.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# Calibration logic as the offset testbench drives it, park inverted
+build/offset_logic.vvp: benches/offset_logic.sv rtl/cal_logic.sv
+	mkdir -p build
+	iverilog -g2012 -s offset_logic -o $@ $^
 
 layout: build/layout/mixer_core.gds
 

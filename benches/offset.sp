@@ -4,15 +4,14 @@
 * antenna terminated
 vemf emf 0 0
 
-* LO static while parked, 4 GHz once the search is done
-blop nlop 0 v = 0.4 * sin(8 * pi * 1e9 * time) * (v(cal_done) > {vdd / 2} ? 1 : 0)
-blon nlon 0 v = -0.4 * sin(8 * pi * 1e9 * time) * (v(cal_done) > {vdd / 2} ? 1 : 0)
+* LO static while parked, 4 GHz from the end of the search
+* The search ends at a fixed time, so the LO starts as park falls (checked by
+* the post script). A source gated by cal_done doubled the receive-mode steps.
+.param lo_start=215.4n
+vlop nlop 0 sin(0 0.4 4g {lo_start})
+vlon nlon 0 sin(0 -0.4 4g {lo_start})
 rlop nlop lo_p 50
 rlon nlon lo_n 50
-
-* start the ring in a legal state
-.ic v(xdut.xphase.q0)={vdd} v(xdut.xphase.q1)={vdd} v(xdut.xphase.q2)=0 v(xdut.xphase.q3)=0
-+ v(xdut.xphase.q4)=0 v(xdut.xphase.q5)=0 v(xdut.xphase.q6)={vdd} v(xdut.xphase.q7)={vdd}
 
 * calibration clock at 100 MHz, reset pulse and start
 * Icarus sees no edge on an input that starts low, so rst_n starts high and
@@ -31,11 +30,15 @@ cstart cal_start 0 10f
 abridge_in [cal_clk rst_n cal_start cmp_i cmp_q] [d_clk d_rst d_start d_cmp_i d_cmp_q] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
 acal [d_clk d_rst d_start d_cmp_i d_cmp_q]
-+ [d_park d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cq6 d_cq5 d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_strobe d_done]
++ [d_park_n d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cq6 d_cq5 d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_strobe d_done]
 + cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_logic.vvp"] delay=100p
-abridge_out [d_park d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cq6 d_cq5 d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_strobe d_done]
-+ [park_src ci6_src ci5_src ci4_src ci3_src ci2_src ci1_src ci0_src cq6_src cq5_src cq4_src cq3_src cq2_src cq1_src cq0_src strobe_src cal_done]
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/offset_logic.vvp"] delay=100p
+
+* park inverted back, high while the logic is still unknown
+abridge_park [~d_park_n] [park_src] to_park
+.model to_park dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p
+abridge_out [d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cq6 d_cq5 d_cq4 d_cq3 d_cq2 d_cq1 d_cq0 d_strobe d_done]
++ [ci6_src ci5_src ci4_src ci3_src ci2_src ci1_src ci0_src cq6_src cq5_src cq4_src cq3_src cq2_src cq1_src cq0_src strobe_src cal_done]
 + to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
@@ -62,14 +65,29 @@ cdone cal_done 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(vdd) v(park) v(cmp_clk) v(nlop) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1)
+save v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
 
-* start state: bias node, then the ring rails in pairs of one latch
-set start_nodes = ( xdut.vbn xdut.r0 xdut.r4 xdut.r1 xdut.r5 xdut.r2 xdut.r6 xdut.r3 xdut.r7 )
-
-save v(vdd) v(park) v(cmp_clk) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1) $start_nodes
+* Reach the parked operating point by a transient with the sources held. The
+* direct solution fails, and this one is checked by the post script.
+optran 0 0 0 1n 2u 0
 tran 5n 256n
 rusage all
-wrdata offset.txt v(vdd) v(park) v(cmp_clk) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1)
-wrdata start.txt $start_nodes
+
+* print the start state
+let vdd_start = v(vdd)[0]
+let park_start = v(park)[0]
+let vbn_start = v(xdut.vbn)[0]
+let vbn_end = v(xdut.vbn)[length(v(xdut.vbn)) - 1]
+echo "start_vdd_v = $&vdd_start"
+echo "start_park_v = $&park_start"
+echo "start_vbn_v = $&vbn_start"
+echo "end_vbn_v = $&vbn_end"
+foreach k 0 1 2 3 4 5 6 7
+  let rail = v(xdut.r$k)[0]
+  echo "start_rail$k = $&rail"
+end
+
+wrdata offset.txt v(vdd) v(park) v(cmp_clk) v(nlop) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1)
 .endc
 .end

@@ -7,8 +7,10 @@ import sys
 
 import numpy as np
 
+import start_state
+
 COLUMNS = (
-    "time", "v(vdd)", "v(park)", "v(cmp_clk)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
+    "time", "v(vdd)", "v(park)", "v(cmp_clk)", "v(nlop)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
     "v(xdut.xcore.g0)", "v(xdut.xcore.g1)",
 )
 GATES = ("v(xdut.xcore.g0)", "v(xdut.xcore.g1)")
@@ -18,8 +20,8 @@ RECEIVE_NS = (30.0, 40.0)
 LATE_NS = (70.0, 80.0)
 PULSE_NS = (20.0, 22.0)
 STARTUP_NS = 20.0
-BIAS_MIN_V = 0.3
-RAIL_FRACTION = 0.2
+LO_LEVEL_V = 0.1
+LO_START_NS = 1.0
 
 
 class PostError(Exception):
@@ -89,35 +91,29 @@ def check_pulses(table, park_fall, vdd):
             raise PostError(f"{gate} does not pulse {PULSE_NS[0]:.0f} ns after park falls")
 
 
-def start_state(table, vdd):
-    """Bias node and ring rails at the start of the transient."""
-    names = list(table)[1:]
-    if len(names) < 3 or len(names) % 2 != 1:
-        raise PostError("the start table needs the bias node and rail pairs")
-    state = {"start_vbn_v": table[names[0]][0]}
-    if state["start_vbn_v"] < BIAS_MIN_V:
-        raise PostError(f"bias off at the start, {names[0]} = {state['start_vbn_v']:.3f} V")
-    for k in range(1, len(names), 2):
-        rail, other = table[names[k]][0], table[names[k + 1]][0]
-        state[f"start_{names[k].split('.')[-1].strip(')')}_v"] = rail
-        state[f"start_{names[k + 1].split('.')[-1].strip(')')}_v"] = other
-        low, high = sorted((rail, other))
-        if low > RAIL_FRACTION * vdd or high < (1 - RAIL_FRACTION) * vdd:
-            raise PostError(f"ring illegal at the start, {names[k]} = {rail:.3f} V, {names[k + 1]} = {other:.3f} V")
-    return state
+def check_lo_start(table, park_fall):
+    """The bench LO must stay static while parked and start as park falls."""
+    t = table["time"]
+    running = np.nonzero(np.abs(table["v(nlop)"]) > LO_LEVEL_V)[0]
+    if running.size == 0:
+        raise PostError("the LO never starts")
+    start = t[running[0]]
+    if abs(start - park_fall) > 1e-9 * LO_START_NS:
+        raise PostError(f"the LO starts at {1e9 * start:.2f} ns, not as park falls at {1e9 * park_fall:.2f} ns")
 
 
-def figures(table, start_table, late=False):
+def figures(table, late=False):
     t = table["time"]
     vdd = table["v(vdd)"][0]
     half = vdd / 2
-    result = start_state(start_table, vdd)
+    result = {}
 
-    # search parked from reset to the last strobe
-    park_rise = crossing(t, table["v(park)"], half, rising=True)
-    park_fall = crossing(t, table["v(park)"], half, rising=False, after=park_rise)
+    # search parked from the start to the last strobe
+    if table["v(park)"][0] < half:
+        raise PostError("park is low at the start of the run")
+    park_fall = crossing(t, table["v(park)"], half, rising=False)
     strobe = crossing(t, table["v(cmp_clk)"], half, rising=True)
-    if not park_rise + 1e-9 * (STARTUP_NS - BEFORE_NS[0]) < strobe < park_fall:
+    if not 1e-9 * (STARTUP_NS - BEFORE_NS[0]) < strobe < park_fall:
         raise PostError("the first strobe is not inside the parked interval")
     last_strobe = strobe
     while True:
@@ -127,6 +123,7 @@ def figures(table, start_table, late=False):
             break
     if last_strobe > park_fall:
         raise PostError("a strobe comes after park falls")
+    check_lo_start(table, park_fall)
     check_pulses(table, park_fall, vdd)
 
     # offsets before, parked and in receive mode
@@ -138,9 +135,9 @@ def figures(table, start_table, late=False):
     result["park_fall_ns"] = 1e9 * park_fall
 
     # accepted timepoints per ns, parked after reset and in receive mode
-    parked = (t > park_rise + 1e-9 * STARTUP_NS) & (t < park_fall)
+    parked = (t > 1e-9 * STARTUP_NS) & (t < park_fall)
     receive = t > park_fall
-    result["parked_points_per_ns"] = parked.sum() / (1e9 * (park_fall - park_rise) - STARTUP_NS)
+    result["parked_points_per_ns"] = parked.sum() / (1e9 * park_fall - STARTUP_NS)
     result["receive_points_per_ns"] = receive.sum() / (1e9 * (t[-1] - park_fall))
     return result
 
@@ -150,17 +147,27 @@ def main():
     parser.add_argument("--late", action="store_true", help="also average a window 40 ns after the receive window")
     late = parser.parse_args().late
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    print(f"offset_post: reading {folder}/offset.txt and {folder}/start.txt", file=sys.stderr)
+
+    # check the bias and the parked ring at the start of the run
+    log = os.path.join(folder, "run.log")
+    print(f"offset_post: reading the start state in {log}", file=sys.stderr)
+    with open(log) as handle:
+        start = start_state.check(handle.read())
+    if start["start_parked"] != 1:
+        raise PostError("the run does not start parked")
+    for figure, value in start.items():
+        print(f"{figure} = {value}")
+
+    print(f"offset_post: reading {folder}/offset.txt", file=sys.stderr)
     table = read_table(os.path.join(folder, "offset.txt"), COLUMNS, min_rows=100)
-    start_table = read_table(os.path.join(folder, "start.txt"))
-    for figure, value in figures(table, start_table, late).items():
+    for figure, value in figures(table, late).items():
         print(f"{figure} = {value:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (PostError, OSError, KeyError, ValueError) as error:
+    except (PostError, start_state.StartError, OSError, KeyError, ValueError) as error:
         print(f"offset_post: error: {error}", file=sys.stderr)
         print(f"error: {error}")
         sys.exit(1)
