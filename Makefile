@@ -59,10 +59,10 @@ logic-test: build/cal_logic_cross_tb.vvp
 	vvp -n $< | tee build/cal_logic_cross_tb.log
 	grep -q '^PASS' build/cal_logic_cross_tb.log
 
-# Run two mismatch samples of the offset testbench at tt, outside CI
+# Run two mismatch samples of the offset testbench at tt
 offset: build
-	@echo "offset testbench: two samples at tt, about 35 minutes of one core each"
-	signoff sim extra/offset.toml offset --corner tt --samples 2 -j 2
+	@echo "offset testbench: two samples at tt, about 16 minutes of one core each"
+	signoff sim signoff/channel.toml offset --corner tt --samples 2 -j 2
 
 # Run every configuration, then print the CPU time of its simulations
 signoff: build
