@@ -6,7 +6,7 @@ vemf emf 0 0
 
 * LO static while parked, 4 GHz from the end of the search
 * The search ends at a fixed time, so the LO starts as park falls (checked by
-* the post script). A source gated by cal_done doubled the receive-mode steps.
+* the post script).
 .param lo_start=215.4n
 vlop nlop 0 sin(0 0.4 4g {lo_start})
 vlon nlon 0 sin(0 -0.4 4g {lo_start})
