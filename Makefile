@@ -10,11 +10,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build
 
-build: build/cal_logic.vvp extract
+build: build/cal_logic.vvp build/offset_logic.vvp extract
 
 build/cal_logic.vvp: rtl/cal_logic.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# Calibration logic as the offset testbench drives it, park inverted
+build/offset_logic.vvp: benches/offset_logic.sv rtl/cal_logic.sv
+	mkdir -p build
+	iverilog -g2012 -s offset_logic -o $@ $^
 
 layout: build/layout/mixer_core.gds
 
@@ -50,10 +55,10 @@ logic-test: build/cal_logic_cross_tb.vvp
 	vvp -n $< | tee build/cal_logic_cross_tb.log
 	grep -q '^PASS' build/cal_logic_cross_tb.log
 
-# Run two mismatch samples of the offset testbench at tt, outside CI
+# Run two mismatch samples of the offset testbench at tt
 offset: build
-	@echo "offset testbench: two samples at tt, about 35 minutes of one core each"
-	signoff sim extra/offset.toml offset --corner tt --samples 2 -j 2
+	@echo "offset testbench: two samples at tt, about 16 minutes of one core each"
+	signoff sim signoff/channel.toml offset --corner tt --samples 2 -j 2
 
 # Run every configuration, then print the CPU time of its simulations
 signoff: build
