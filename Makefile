@@ -57,7 +57,7 @@ logic-test: build/cal_logic_cross_tb.vvp
 
 # Run two mismatch samples of the offset testbench at tt
 offset: build
-	@echo "offset testbench: two samples at tt, about 16 minutes of one core each"
+	@echo "offset testbench: two samples at tt, about 4.5 minutes of one core each"
 	signoff sim signoff/channel.toml offset --corner tt --samples 2 -j 2
 
 # Run every configuration, then print the CPU time of its simulations

@@ -61,6 +61,9 @@ rcq6 cq6_src cq6 200
 rstrobe strobe_src cmp_clk 100
 cdone cal_done 0 10f
 
+* step control, checked against the configuration's setting at tt (design notes, offset testbench)
+.options method=trap reltol=1e-3 xtrtol=7
+
 .control
 set num_threads=1
 set wr_singlescale
