@@ -193,6 +193,7 @@ Offset trim
 - One preamplifier stage left the comparator at 1.0 mV sigma. A second stage brings it to 0.72 mV (20 comparators in the ``trim`` bench's mismatch run at tt).
 - Levels at (k + 1/2) LSB do not give a half-LSB end point. Every level and so every comparison sits on the same grid, so the search brackets the offset within one LSB and the residual lies between -1 LSB and 0 plus the comparator offset. The budget is one LSB plus the comparator plus settling.
 - The preamplifier adds about 0.27 pF to each output pin, which moves the output pole from about 150 MHz to about 117 MHz.
+- Each code bit had a buffer and a driver inverter. The code input now drives the on switch directly and one inverter drives the dump side, which removes 28 devices from every channel-level testbench. ``trim`` read the same LSB at every corner afterwards (2.38 to 3.95 mV).
 
 Channel testbench
 ~~~~~~~~~~~~~~~~~
@@ -279,32 +280,44 @@ Drawn core
 Offset testbench
 ~~~~~~~~~~~~~~~~
 
-``benches/offset.sp`` runs the parked search under cal_logic in d_cosim (Icarus, 100 ps bridge edges, cal_clk at 100 MHz), then lets park fall with the LO running and averages each output 30 to 40 ns later. Two mismatch samples at tt on the C2MOS ring (``signoff sim``, schematic core) gave the figures below, and it took about 35 minutes of one core a sample.
+``benches/offset.sp`` starts parked, runs the search under cal_logic in d_cosim (Icarus, 100 ps bridge edges, cal_clk at 100 MHz) with the LO static, starts the 4 GHz LO as park falls and averages each output over 30 to 40 ns after park falls. It fails when the start state is wrong (``scripts/start_state.py``) or when switch gates g0 and g1 do not pulse 20 ns after park falls, and it runs its 30 samples in CI.
 
-.. list-table::
-   :header-rows: 1
+- The divider ring ran freely in park. Park pulls both LO buffer inputs low, so ck and ckb both sit high (1.16 V at tt), every latch's clocked pull-down conducts and the four latches form a ring oscillator with a period of about 2.7 ns. The parked search then took about 6.5 s of one core a ns (152 accepted points a ns). Park now also pulls q0 and q1 low (see "Park stop" below), and the parked search runs at about 4 accepted points a ns.
+- Icarus never reset. With rst_n held low from time zero, Icarus sees no falling edge, so the state stayed unknown and the outputs read 0. The testbenches (``offset.sp`` and ``trim.sp``) now start rst_n high and pulse it low, and the ``trim`` search now ends within about one LSB at every corner (0.72 to 2.40 mV).
+- d_cosim drives every output low at time zero, so park read low at the operating point. ``benches/offset_logic.sv`` hands park out inverted, and the bridge inverts it back with an unknown level read as high.
+- With XSPICE devices in the deck, ngspice cuts trtol to 1, which doubled the receive-mode points (about 910 a ns against 485 in the channel testbench). ``xtrtol=7`` restores it.
+- The receive-mode residual is not the parked residual. The search leaves 1.0 to 4.4 mV parked, but receive mode moved the offset by up to 13 mV in four samples (Rf = 3.4 kohm). A run without mismatch moves by 0.1 mV, so the shift comes from mismatch. For one seed the shift at bb is at most 0.44 mV per path, in a Q-like pattern that the LNA multiplies by about -9 at x. A fixed fraction of the other code cannot follow these random shifts, so the cross-correction of cal_logic stays at 0. The source has not been found.
+- Receive mode has not settled 30 ns after park falls. The offset swings for about 25 ns and then settles with a time constant of about 7 ns, and the window 40 ns later reads 1.47 mV higher (one seed at tt, xtrtol=7), against the 0.5 mV that the plan allows. Part of it is the 100 pF DC block of the testbench. rf floats while parked, so the block charges from the baseband nodes after park falls (rf reaches its DC of 0.171 V about 40 ns later in the channel testbench at tt).
+- The sample cost 16 minutes of one core with the configuration's gear and ``reltol=1e-4``. With ``method=trap reltol=1e-3 xtrtol=7`` in the deck it costs about 4.5 (hand-loaded machine, ``signoff sim``), and the two seeds that were run both ways moved by at most 0.14 mV, as below (Rf = 3.4 kohm).
 
-   * - Sample
-     - offset_before_mv
-     - offset_parked_mv
-     - offset_after_mv
-   * - 1
-     - 11.94
-     - 1.80
-     - 11.11
-   * - 2
-     - 14.53
-     - 1.32
-     - 27.20
+  .. list-table::
+     :header-rows: 1
 
-The testbench is not in ``signoff/channel.toml``, because 30 samples at that cost would take about 1,050 core-minutes against CI's 240. ``make offset`` runs two samples from ``extra/offset.toml``.
-
-- The divider ring ran freely in park. Park pulls both LO buffer inputs low, so ck and ckb both sit high (1.16 V at tt), every latch's clocked pull-down conducts and the four latches form a ring oscillator with a period of about 2.7 ns. The parked search then took about 6.5 s of one core a ns (152 accepted points a ns). Park now also pulls q0 and q1 low (see "Park stop" below).
-- Icarus never reset. With rst_n held low from time zero, Icarus sees no falling edge, so the state stayed unknown and the outputs read 0. The testbench now starts rst_n high and pulses it low. ``benches/trim.sp`` has the same reset, so its search part has not been exercised.
-- The operating point was taken with park low, because d_cosim outputs read 0 there. cal_logic now resets park high, so the channel stays parked from reset until the first search ends, and the ring gets a consistent initial state.
-- The receive-mode residual is not the parked residual. The search nulls the parked offset to 0.7 to 3.8 mV, but receive mode adds 15 to 50 mV that park does not show, far more than the 13% return of the plan. A 1/8 cross-correction of the codes was added to cal_logic with an Icarus test of its arithmetic (``make logic-test``). Its step rounds to zero unless the other output's trim exceeds 4 LSB, which none of the four seeds reached, so its fraction stays at 0 until the extracted C_rf and Rx set it. The source of the receive-mode offset (switch charge injection or mismatch of the gate pulses are candidates) has not been found.
-- Receive mode has not settled 30 ns after park falls. A decaying mode that rotates I and Q with a time constant of about 12 ns follows a kick of 30 to 50 mV, and the figure moves by 3.5 mV between the 30 to 40 ns and the 70 to 80 ns windows (one seed at tt), against the 0.5 mV that the plan allows.
-- The receive-mode steps are not set by the truncation error. They stay near 1.2 ps with 22 to 30% rejected, whether trtol is 1 or 7, and ``xtrtol=7`` moved offset_after_mv by 5.8 mV and ran slower, so no tolerance was loosened.
+     * - Sample
+       - Setting
+       - offset_before_mv
+       - offset_parked_mv
+       - offset_after_mv
+     * - 1
+       - gear, reltol=1e-4
+       - 3.99
+       - 2.88
+       - 15.21
+     * - 1
+       - trap, reltol=1e-3, xtrtol=7
+       - 3.99
+       - 2.88
+       - 15.35
+     * - 2
+       - gear, reltol=1e-4
+       - 19.89
+       - 4.36
+       - 3.84
+     * - 2
+       - trap, reltol=1e-3, xtrtol=7
+       - 19.89
+       - 4.36
+       - 3.77
 
 Park stop
 ~~~~~~~~~
@@ -314,6 +327,83 @@ Park stop
 - Park now pulls q0 low (2 um NMOS, over twice the q0 keeper). The ring stops with latch 0/4 low on both sides and rails r0 and r4 high. With only that device the operating point put latch 1/5 on its metastable point (q1 = q5 = 0.58 V at tt), because neither of its inputs is high. A second device pulls q1 low, and the parked ring then holds rails 1,0,0,0,1,1,1,1 at the operating point.
 - The channel testbenches now start parked. Park falls at 1 ns, and the first switch pulses follow about 3 ns later. The transient operating point of the parked channel takes about 40 s of one core at tt (hand run), and ``scripts/start_state.py`` checks the stopped state when a run starts parked and a legal Johnson state otherwise.
 - The two devices load q0 and q1 with about 2 fF each. phase_gen_4g at tt and slow_cold (``signoff sim``, extracted core) read setup 74.9 and 44.8 ps and hold 52.8 and 93.7 ps after the change.
+
+Match and bandwidth with overlapping pulses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first channel runs on the NAND3 LO path and the extracted core, with Rf at 3.4 kohm, met S11 above the LO only by 0.2 to 0.3 dB at tt and fast_cold and missed it below the LO there. The input impedance at +5 MHz was 27 ohm at tt and fast_cold, 30 ohm at slow_hot and 36 ohm at slow_cold, against the 50 ohm that the hand calculation gives. The shortfall follows the pulse overlap of each corner (+34.9, +23.8, +45.6 and +12.8 ps). While two adjacent switches conduct together, the two baseband capacitors share charge through rf, which acts as a shunt loss of about 63 ohm on rf at tt and 150 ohm at slow_cold. The same loss widens the bandwidth, so the 20 MHz ratio spread over 2.1 dB across the corners (hand calculation 1.2 dB), more than the 2 dB window of gain_20mhz. The overlap itself stays pending (pulse_overlap_4g), so Rf was raised to make up part of the lost resistance. Each setting below ran channel and channel_lsb at the four corners (``signoff sim``, extracted core). The Rf = 3.4 kohm runs used gear with ``reltol=5e-3``, the 5.1 kohm runs gear with ``reltol=3e-3`` and the 4.2 kohm runs trap with ``reltol=1e-3``, so their differences carry up to 0.2 dB of tolerance (see "Simulation time").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rf (kohm)
+     - Corner
+     - S11 +5 / -5 MHz (dB)
+     - Gain +5 / -5 MHz (dB)
+     - 20 MHz ratio + / - (dB)
+   * - 3.4
+     - tt
+     - -10.29 / -9.99
+     - 31.69 / 31.02
+     - -2.20 / -2.66
+   * - 3.4
+     - slow_cold
+     - -11.28 / -17.59
+     - 31.26 / 30.69
+     - -3.84 / -3.36
+   * - 3.4
+     - slow_hot
+     - -10.82 / -12.52
+     - 30.18 / 29.68
+     - -3.12 / -3.09
+   * - 3.4
+     - fast_cold
+     - -10.22 / -9.31
+     - 32.12 / 31.39
+     - -1.71 / -2.39
+   * - 5.1
+     - tt
+     - -11.40 / -11.44
+     - 32.65 / 31.82
+     - -3.07 / -3.33
+   * - 5.1
+     - slow_cold
+     - -9.89 / -19.31
+     - 31.76 / 30.96
+     - -5.01 / -4.05
+   * - 5.1
+     - slow_hot
+     - -10.93 / -14.24
+     - 30.87 / 30.28
+     - -3.89 / -3.71
+   * - 5.1
+     - fast_cold
+     - -12.06 / -10.81
+     - 33.21 / 32.32
+     - -2.60 / -3.09
+   * - 4.2
+     - tt
+     - -10.86 / -10.60
+     - 32.15 / 31.36
+     - -2.63 / -2.98
+   * - 4.2
+     - slow_cold
+     - -10.82 / -18.63
+     - 31.79 / 31.42
+     - -4.39 / -4.42
+   * - 4.2
+     - slow_hot
+     - -10.92 / -13.47
+     - 30.56 / 30.03
+     - -3.53 / -3.44
+   * - 4.2
+     - fast_cold
+     - -10.83 / -10.05
+     - 32.47 / 31.83
+     - -1.87 / -2.75
+
+- Raising Rf lifts the real part of the input impedance only a little (27 to 31 ohm at tt for 3.4 to 5.1 kohm), because the shunt loss stays, and it adds reactance through the lower baseband pole (-8 to -12 ohm at +5 MHz at tt, -19 to -27 ohm at slow_cold). At 5.1 kohm S11 missed at slow_cold for that reason.
+- No Rf holds the 20 MHz ratio at every corner while the overlap loss differs from corner to corner. Rf stays at 4.2 kohm (Rin 488 ohm at tt, 608 to 616 ohm at the slow corners, 423 ohm at fast_cold, ``lna`` testbench), which meets S11 and gain at every corner with at least 0.05 dB to spare and leaves the 20 MHz ratio missed at slow_cold (-4.39 and -4.42 dB) and fast_cold (-1.87 dB above the LO). Three settings are recorded above, and the row stays pending with its best figure until the overlap is removed.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -375,4 +465,5 @@ The block testbenches were run once, outside CI, at the crossings that the speci
      - missed, as at the locked corners
 
 - bb DC falls to 0.0995 V with fast MOS at 1.08 V and 85 C. bb DC is the long-L input's gate-source voltage at the mirrored current, which spans 0.0995 to 0.243 V over the crossings against a 100 mV window. The off switches then keep less margin against a blocker. It is not mended and stands in ``signoff/pending`` (crossed_lna_bb_dc).
-- A0 falls to 5.87 with slow MOS hot against fast passives. The gain is a ratio of rppd values only while the input's gm follows the constant-gm reference, and these crossings pull the two apart. The cause was not traced further. It is not mended and stands in ``signoff/pending`` (crossed_lna_gain).
+- After the park stop and the Rf change, phase_gen_4g, conduction, lna, stability and startup were run again at the four crossings (``signoff sim extra/crossed.toml``). Setup read 42.5 to 90.9 ps, hold 36.8 to 83.1 ps, overlap +23.9 to +41.9 ps, cond_ratio 1.103 to 1.184, phase margin 98.0 to 103.7 degrees, both start-up ratios 1.00, A0 5.94 to 7.88 and bb DC 0.0995 to 0.243 V, so the same two LNA rows miss.
+- A0 falls to 5.87 (5.94 with Rf at 4.2 kohm) with slow MOS hot against fast passives. The gain is a ratio of rppd values only while the input's gm follows the constant-gm reference, and these crossings pull the two apart. The cause was not traced further. It is not mended and stands in ``signoff/pending`` (crossed_lna_gain).

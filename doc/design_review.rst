@@ -125,18 +125,18 @@ The first cut, working at tt and fast_cold, was read netlist by netlist with its
    * - C3
      - A ring of four flip-flops with one high bit can be left empty, full or divided by two after park and its release.
      - serious
-     - The divider stays a ring of two flip-flops, whose four states are all legal. Park holds clk and clkb low, so every switch is off whatever the ring holds.
-     - ``offset`` testbench fails when two switch gates do not pulse 20 ns after park falls (run outside CI by ``make offset``), ``phase_gen_3g`` parked run (row parked_gates)
+     - The divider stays a ring of two flip-flops, whose four states are all legal. Park holds clk and clkb low, so every switch is off whatever the ring holds, and pulls q0 and q1 low, so the ring stands still in one state and leaves it after park falls.
+     - ``offset`` testbench fails when two switch gates do not pulse 20 ns after park falls, ``phase_gen_3g`` parked run (row parked_gates), every channel-level testbench starts parked and runs after park falls
    * - C4
      - The channel's operating point ends in NaN at slow_cold, and a failed operating point can fall silently into a transient one with the bias off.
      - serious
-     - Every channel-level testbench starts from the on state, prints the bias node and the eight ring rails at the start of its transient, and fails when the bias is off or the ring is illegal.
-     - ``scripts/start_state.py`` in the ``channel`` and ``channel_lsb`` post scripts, the start checks of ``offset``, and the ``startup`` row lna_startup for the LNA path state that the first operating points hid
+     - Every channel-level testbench starts parked with the bias on, takes its operating point from a transient with the sources held, prints the bias node and the eight ring rails at the start of its transient, and fails when the bias is off or the ring is not in its parked state.
+     - ``scripts/start_state.py`` in the ``channel``, ``channel_lsb`` and ``offset`` post scripts, and the ``startup`` row lna_startup for the LNA path state that the first operating points hid
    * - C5
      - About 6 s of one core per simulated ns and an offset sample of about 55 core-minutes do not fit a CI run of 240 core-minutes.
      - serious
-     - Fewer instances in the LO path and the trim, tolerances shown harmless at tt, no forced maximum step, a parked circuit that stands still, cal_clk near 100 MHz.
-     - CPU time printed by ``.ci/run``, core-minutes per testbench in the README
+     - Fewer instances in the LO path and the trim, a parked ring that stands still (it had oscillated through every transient operating point), trap integration at ``reltol=1e-3`` in the channel-level testbenches after a comparison at tt against ``reltol=1e-4``, cal_clk near 100 MHz. The 10 ps maximum step stays for the DFTs.
+     - CPU time printed by ``.ci/run``, core-minutes per testbench in the README, the tolerance comparisons in the design notes
    * - C6
      - Setup and hold add up to T/2, so the first rows for d (40 to 85 ps for the smaller of the two) need a latch delay that the kit's 2.36 times spread cannot hold.
      - moderate

@@ -99,31 +99,26 @@ The spectrum shows the level of I + jQ over the antenna voltage in the first win
 
 ## Simulation time
 
-CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. Without the channel transients the run at commit 41de814 took 500 s of wall time on 8 cores and 31 core-minutes (30.6 of them in signoff). With them it does not fit. The run of `.ci/run` on commit d57a266, which still held the channel transients, was stopped after their runs had gone 40 minutes without finishing, with eight runs in parallel and about one minute of CPU for each minute of wall time. One channel_lsb run (260 ns) takes more than 40 minutes of one core and one channel run (490 ns) more than 77 (no run at any corner finished within its limit of 40 or 80 minutes), against about 11 and 20 at the plan's 2.5 s of one core a ns. The four corners of both transients alone would take more than 460 core-minutes, so they run outside CI (`make sim` for the channel at tt, `make transients` for both at every corner, `make offset` for two offset samples). The time goes into the 4 GHz LO path. Its edges hold the time step near 1.2 ps with 22 to 30% of the steps rejected (offset testbench, receive mode), and in the first cut 87% of the time went into evaluating the device models.
-
-The block testbenches that CI runs took the wall times below in the run at commit d57a266, each on one core. `.ci/run` prints the CPU time of all its children at the end.
+CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. It does not fit yet. The channel-level testbenches dominate, as below, and the whole of CI comes to about CI_TOTAL core-minutes (CI_WHERE), about CI_OVER times the aim. On a 2-core machine it would not finish within 120 minutes.
 
 | Testbench | Runs | Core-minutes a run |
 |---|---|---|
-| trim | 4 | 5.3 to 6.0 |
-| phase_gen_3g | 4 | 1.1 to 2.4 |
-| phase_gen_4g | 4 | 0.6 to 1.1 |
-| conduction | 4 | 0.7 to 1.8 |
-| stability | 4 | 0.1 to 0.6 |
-| lna, startup | 4 each | under 0.1 |
-| startup fault | 4 | 0.1 |
-| mixer_core (merged extraction) | 4 | 0.3 to 0.5 |
-| channel_lsb | 4 | more than 40 (outside CI) |
-| channel | 4 | more than 75 (outside CI) |
-| offset | 30 samples | about 35 a sample on the first LO path (outside CI) |
+| channel (490 ns) | 4 corners | 25 to 36 |
+| channel_lsb (260 ns) | 4 corners | 15 to 23 |
+| offset (about 215 ns parked, 40 ns in receive) | 30 samples at tt | about 4.5 |
+| trim | 4 corners | about 2.6 |
+| phase_gen_3g, phase_gen_4g, conduction | 4 corners each | 0.6 to 2.4 |
+| stability, lna, startup, startup fault | 4 corners each | under 1 |
+| mixer_core (merged extraction) | 4 corners | 0.3 to 0.5 |
+
+The channel-level times were measured with `signoff sim` on this machine with eight to eleven runs beside each other, so a quiet machine runs them somewhat faster. Two changes brought the channel runs into CI. The divider ring had oscillated whenever the LO stood still, so the 2 us transient operating point alone took about 70 core-minutes. Park now stops the ring, and every channel-level testbench starts parked. The channel testbenches integrate with trap at `reltol=1e-3` instead of gear at `reltol=1e-4`, which at tt moved no channel figure by more than 0.03 dB and took 35.5 core-minutes instead of about 120 for the channel run (design notes, "Simulation time"). The offset testbench does the same with `xtrtol=7`, because ngspice cuts trtol to 1 beside XSPICE devices, and two seeds moved by at most 0.14 mV. Receive mode still runs at about 4 to 6 s of one core a simulated ns, against the plan's 2.5, because the 4 GHz edges hold about 110 to 200 accepted points a ns and every point costs about 8 ms of device evaluation.
 
 ## Commands
 
 ```
 make test         # what CI runs: unit tests, the logic test, then signoff run on every configuration in signoff/
-make sim          # channel testbench at tt (more than 75 minutes of one core), prints its figures
-make transients   # channel and channel_lsb at every corner, outside CI
-make offset       # two samples of the offset testbench at tt, outside CI
+make sim          # channel testbench at tt (about 35 minutes of one core), prints its figures
+make offset       # two samples of the offset testbench at tt
 make crossed      # block testbenches at the crossed corners, outside CI
 make layout       # draw mixer_core (build/layout/mixer_core.gds)
 make picture      # doc/mixer_core_layout.png from the drawn core
