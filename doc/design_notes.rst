@@ -403,7 +403,7 @@ The first channel runs on the NAND3 LO path and the extracted core, with Rf at 3
      - -1.87 / -2.75
 
 - Raising Rf lifts the real part of the input impedance only a little (27 to 31 ohm at tt for 3.4 to 5.1 kohm), because the shunt loss stays, and it adds reactance through the lower baseband pole (-8 to -12 ohm at +5 MHz at tt, -19 to -27 ohm at slow_cold). At 5.1 kohm S11 missed at slow_cold for that reason.
-- No Rf holds the 20 MHz ratio at every corner while the overlap loss differs from corner to corner. Rf stays at 4.2 kohm (Rin 488 ohm at tt, 608 to 616 ohm at the slow corners, 423 ohm at fast_cold, ``lna`` testbench), which meets S11 and gain at every corner with at least 0.05 dB to spare and leaves the 20 MHz ratio missed at slow_cold (-4.39 and -4.42 dB) and fast_cold (-1.87 dB above the LO). Three settings are recorded above, and the row stays pending with its best figure until the overlap is removed.
+- No Rf holds the 20 MHz ratio at every corner while the overlap loss differs from corner to corner. Rf stays at 4.2 kohm (Rin 488 ohm at tt, 608 to 616 ohm at the slow corners, 423 ohm at fast_cold, ``lna`` testbench), which meets S11 and gain at every corner with at least 0.03 dB to spare and leaves the 20 MHz ratio missed at slow_cold (-4.39 and -4.42 dB) and fast_cold (-1.87 dB above the LO). Three settings are recorded above, and the row stays pending with its best figure until the overlap is removed.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
