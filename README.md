@@ -41,7 +41,7 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 | rf | analog in | antenna port, 50 ohm, DC at the baseband common mode, AC-coupled outside the IP |
 | lo_p, lo_n | analog in | 4x LO, 3 to 4 GHz differential sine, at least 0.3 V peak per pin |
 | out_ip, out_in, out_qp, out_qn | analog out | differential I and Q, each pin loaded by 1 pF and 10 kohm |
-| park | digital in | high: LO buffer held low, every switch off, star load on |
+| park | digital in | high: LO buffer inputs held low, divider ring stopped, every switch off, star load on |
 | ci0..ci6, cq0..cq6 | digital in | trim codes, ci6 and cq6 are the sign |
 | cmp_clk | digital in | comparator strobe |
 | cmp_i, cmp_q | digital out | high when the P output is above the N output |
@@ -49,22 +49,11 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 
 ## Results
 
-The block rows below come from the run of `.ci/run` on a clean clone with an empty HOME at commit 41de814 (`signoff run signoff/channel.toml`, SIGNOFF OPEN, and `signoff/mixer_core.toml`, SIGNOFF PASS). The same rows had the same values in the earlier run at commit d57a266. Every block is simulated from its schematic except mixer_core, which every testbench that includes it (channel, channel_lsb, phase_gen_4g, phase_gen_3g, conduction, mixer_core) simulates from the extraction of its drawn layout, with the fingers that Magic extracts one by one merged back into one device each (`make extract`). No figure comes from the model, which is not built yet. A row that misses its limit is listed in `signoff/pending`.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit CI_COMMIT (`signoff run signoff/channel.toml`, SIGNOFF OPEN, and `signoff/mixer_core.toml`, SIGNOFF PASS). Every block is simulated from its schematic except mixer_core, which every testbench that includes it (channel, channel_lsb, offset, phase_gen_4g, phase_gen_3g, conduction, mixer_core) simulates from the extraction of its drawn layout, with the fingers that Magic extracts one by one merged back into one device each (`make extract`). No figure comes from the model, which is not built yet. A row that misses its limit is listed in `signoff/pending`.
 
-The channel transients (channel and channel_lsb) are not part of CI any more, because one run now takes longer than CI can hold (see Simulation time), and no run of them has finished on the current LO path and drawn core. The figures below are the last complete ones, from the clean-clone run of the previous configuration (the replica-clock LO path, schematic core with estimated wire loads, Rx = 6.2 kohm). They do not describe the current LO path, and every row of the channel transients stands in `signoff/pending`.
-
-| Row (previous configuration) | Limit | tt | fast_cold |
-|---|---|---|---|
-| s11_inband (S11 at +5 MHz, dB) | at most -10 | -11.35 | -12.24 |
-| tx_reflection (at +200 MHz, dB) | at least -4 | -1.24 | -0.76 |
-| gain (antenna to I, +5 MHz, dB) | at least 30 | 33.86 | 33.72 |
-| gain_20mhz (relative to 5 MHz, dB) | -4 to -2 | -3.30 | -2.51 |
-| function_typical, function (sideband rejection, dB) | at least 25 | 63.3 | 63.0 |
-| power (mW) | at most 70 (tt) | 36.6 | |
-| blocker_drop (dB) | -1 to 1 | 0.32 | 0.52 |
-| s11_inband_lsb, gain_lsb, gain_20mhz_lsb (dB) | as above | -16.41, 33.09, -3.23 | -12.48, 32.96, -2.69 |
-
-The replica-clock LO path gave no switch pulse at slow_cold and slow_hot, so that run had no channel figure there. The current LO path pulses at all four corners (phase_gen_4g and conduction below).
+| Channel row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+CHANNEL_ROWS
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
