@@ -264,7 +264,7 @@ Simulation time
        - 36.97
        - 61.0
 
-  Only ``method=trap reltol=1e-3`` keeps every dB figure within 0.1 dB of the reference (at most 0.03 dB). ``reltol=3e-3`` with gear moves S11 by 0.100 dB and the blocker drop by 0.099 dB, and ``reltol=5e-3`` moves S11 by 0.18 dB. The sideband rejection moves by up to 14 dB with every setting, but its image stays below 0.4% of the wanted tone against the 25 dB limit. The channel and channel_lsb testbenches therefore set ``method=trap reltol=1e-3`` in their decks, and every other testbench keeps the configuration's ``method=gear reltol=1e-4``.
+  Only ``method=trap reltol=1e-3`` keeps every dB figure within 0.1 dB of the reference (at most 0.03 dB). ``reltol=3e-3`` with gear moves S11 by 0.100 dB and the blocker drop by 0.099 dB, and ``reltol=5e-3`` moves S11 by 0.18 dB. The sideband rejection moves by up to 14 dB with every setting, but its image stays below 0.4% of the wanted tone against the 25 dB limit. The channel and channel_lsb testbenches therefore set ``method=trap reltol=1e-3`` in their decks, and every other testbench keeps the configuration's ``method=gear reltol=1e-4``. With that and the park stop both run in CI again. In the clean-clone run at commit 496e5d1 a channel run took 22 to 35 and a channel_lsb run 10 to 17 core-minutes.
 
 Drawn core
 ~~~~~~~~~~
@@ -403,6 +403,7 @@ The first channel runs on the NAND3 LO path and the extracted core, with Rf at 3
      - -1.87 / -2.75
 
 - Raising Rf lifts the real part of the input impedance only a little (27 to 31 ohm at tt for 3.4 to 5.1 kohm), because the shunt loss stays, and it adds reactance through the lower baseband pole (-8 to -12 ohm at +5 MHz at tt, -19 to -27 ohm at slow_cold). At 5.1 kohm S11 missed at slow_cold for that reason.
+- The 4.2 kohm runs in the table came before the trim lost its static code inverters. The clean-clone run afterwards read the same S11, gain, 20 MHz ratio and blocker drop within 0.15 dB at tt, slow_cold and slow_hot, but at fast_cold S11 moved from -10.83 to -11.26 dB above the LO and from -10.05 to -9.83 dB below it, the 20 MHz ratio from -1.87 to -2.25 dB and the blocker drop from 0.14 to 0.89 dB. Those devices sit on static nodes, so the change at fast_cold is taken as the numerical uncertainty of the trap setting there, which was compared with ``reltol=1e-4`` at tt only. It stands in ``signoff/pending`` (tolerance_corners).
 - No Rf holds the 20 MHz ratio at every corner while the overlap loss differs from corner to corner. Rf stays at 4.2 kohm (Rin 488 ohm at tt, 608 to 616 ohm at the slow corners, 423 ohm at fast_cold, ``lna`` testbench), which meets S11 and gain at every corner with at least 0.03 dB to spare and leaves the 20 MHz ratio missed at slow_cold (-4.39 and -4.42 dB) and fast_cold (-1.87 dB above the LO). Three settings are recorded above, and the row stays pending with its best figure until the overlap is removed.
 
 Crossed corners

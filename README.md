@@ -49,32 +49,43 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 
 ## Results
 
-Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit CI_COMMIT (`signoff run signoff/channel.toml`, SIGNOFF OPEN, and `signoff/mixer_core.toml`, SIGNOFF PASS). Every block is simulated from its schematic except mixer_core, which every testbench that includes it (channel, channel_lsb, offset, phase_gen_4g, phase_gen_3g, conduction, mixer_core) simulates from the extraction of its drawn layout, with the fingers that Magic extracts one by one merged back into one device each (`make extract`). No figure comes from the model, which is not built yet. A row that misses its limit is listed in `signoff/pending`.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 496e5d1. There `signoff run signoff/channel.toml` ended SIGNOFF FAIL, because the out-of-reach rows named their attempts in words where signoff wants record files and one row below the LO was missing from `signoff/pending`, and `signoff/mixer_core.toml` ended SIGNOFF PASS. Commit 102e154 adds the records and the row, and its clean-clone run ended SIGNOFF OPEN and SIGNOFF PASS with the same figures. Every block is simulated from its schematic except mixer_core, which every testbench that includes it (channel, channel_lsb, offset, phase_gen_4g, phase_gen_3g, conduction, mixer_core) simulates from the extraction of its drawn layout, with the fingers that Magic extracts one by one merged back into one device each (`make extract`). No figure comes from the model, which is not built yet. A row that misses its limit is listed in `signoff/pending`.
 
 | Channel row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-CHANNEL_ROWS
+| s11_inband (S11 at +5 MHz, dB) | at most -10 | -10.71 | -10.78 | -10.92 | -11.26 |
+| tx_reflection (at +200 MHz, dB) | at least -4 | -0.99 | -1.82 | -1.39 | -0.77 |
+| gain (antenna to I, +5 MHz, dB) | at least 30 | 32.05 | 31.78 | 30.56 | 32.70 |
+| gain_20mhz (relative to 5 MHz, dB) | -4 to -2 | -2.54 | -4.37 (missed) | -3.52 | -2.25 |
+| function_typical, function (sideband rejection, dB) | at least 25 | 48.8 | 27.3 | 39.3 | 37.1 |
+| power (mW) | at most 70 (tt) | 36.8 | 25.7 | 28.2 | 44.5 |
+| blocker_drop (dB) | -1 to 1 | 0.41 | 0.06 | 0.26 | 0.89 |
+| s11_inband_lsb (S11 at -5 MHz, dB) | at most -10 | -10.59 | -18.70 | -13.47 | -9.83 (missed) |
+| gain_lsb (at -5 MHz, dB) | at least 30 | 31.42 | 31.42 | 30.02 | 31.71 |
+| gain_20mhz_lsb (dB) | -4 to -2 | -2.99 | -4.40 (missed) | -3.44 | -2.65 |
+| offset (mV, 30 samples) | at most 10 | 1.54 to 18.49, 10 samples above 10 (missed) | | | |
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+| Block row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| stability (phase margin, deg) | at least 45 | 94.9 | 98.8 | 98.2 | 94.1 |
+| stability (phase margin, deg) | at least 45 | 98.9 | 102.2 | 101.7 | 98.3 |
 | startup (bias ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
 | lna_startup (LNA path ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
-| lna_gain (A0) | 6 to 8 | 7.44 | 6.36 | 6.43 | 7.69 |
+| lna_gain (A0) | 6 to 8 | 7.52 | 6.44 | 6.50 | 7.78 |
 | lna_bb_dc (V) | 0.15 to 0.25 | 0.171 | 0.241 | 0.160 | 0.180 |
-| retime_setup_4g (ps) | at least 40 | 74.9 | 45.0 | 42.1 | 91.0 |
-| retime_hold_4g (ps) | at least 10 | 52.7 | 93.3 | 82.1 | 36.9 |
-| retime_setup_3g (ps) | at least 40 | 117.8 | 91.4 | 87.8 | 133.5 |
-| retime_hold_3g (ps) | at least 10 | 54.4 | 84.5 | 81.7 | 39.5 |
-| retime_offset_4g, _max (ps, out of reach) | 40 to 85 | 52.7 to 87.5 | 45.0 to 126.9 | 42.1 to 108.8 | 36.9 to 99.4 |
-| retime_offset_3g, _max (ps, out of reach) | 40 to 85 | 54.4 to 130.2 | 84.5 to 109.4 | 81.7 to 107.4 | 39.5 to 141.9 |
-| parked_gates (margin, mV) | at least 0 | 316 | 363 | 326 | 310 |
-| pulse_overlap_4g (ps) | at most 0 | +34.9 | +12.8 | +45.6 | +23.8 |
-| conduction (ratio) | at least 0.8 | 1.163 | 0.935 | 1.131 | 1.101 |
-| gate_edge_rise, gate_edge_fall (ps) | at most 25 (tt) | 20.0, 21.1 | | | |
+| retime_setup_4g (ps) | at least 40 | 74.9 | 44.8 | 42.0 | 91.0 |
+| retime_hold_4g (ps) | at least 10 | 52.8 | 93.7 | 82.3 | 36.9 |
+| retime_setup_3g (ps) | at least 40 | 117.8 | 91.3 | 87.7 | 133.5 |
+| retime_hold_3g (ps) | at least 10 | 54.5 | 84.6 | 81.8 | 39.5 |
+| retime_offset_4g, _max (ps, out of reach) | 40 to 85 | 52.8 to 87.5 | 44.8 to 130.4 | 42.0 to 110.8 | 36.9 to 99.4 |
+| retime_offset_3g, _max (ps, out of reach) | 40 to 85 | 54.5 to 130.1 | 84.6 to 109.4 | 81.8 to 107.3 | 39.5 to 141.8 |
+| parked_gates (margin, mV) | at least 0 | 317 | 363 | 326 | 310 |
+| pulse_overlap_4g (ps) | at most 0 | +34.9 | +12.8 | +45.7 | +23.7 |
+| conduction (ratio) | at least 0.8 | 1.163 | 0.931 | 1.130 | 1.101 |
+| gate_edge_rise, gate_edge_fall (ps) | at most 25 (tt) | 20.1, 21.1 | | | |
 | trim_lsb (mV) | at most 4 | 3.22 | 2.38 | 2.54 | 3.95 |
 | switch_resistance (mixer_core, ohm) | at most 7.5 | 2.88 | 4.75 | 4.88 | 1.90 |
-| offset (mV) | at most 10 | 11.1 and 27.2 (two of 30 samples, `make offset`, before the NAND3 LO path) | | | |
+
+The fast_cold channel figures carry more numerical uncertainty than the tt ones. The trap setting was compared with `reltol=1e-4` at tt only, and at fast_cold a run made before the trim lost its static code inverters read a blocker drop of 0.14 dB and S11 below the LO of -10.05 dB (design notes, "Match and bandwidth with overlapping pulses").
 
 mixer_core passes DRC, LVS and its extraction in `signoff/mixer_core.toml` (SIGNOFF PASS in the same run). Its layout holds 82,944 um2 of MIM in 16 devices of 72 by 72 um.
 
@@ -84,23 +95,23 @@ The layout picture is made by `make picture` (`layout/picture.py`) from the GDS 
 
 ![I + jQ at tt](doc/channel_spectrum_tt.png)
 
-The spectrum shows the level of I + jQ over the antenna voltage in the first window of the channel testbench at tt on the first LO path (clean-clone run of the previous configuration, schematic). It was made by `scripts/plot_channel.py` from that run's `channel.txt`. The tones at +5 and +20 MHz are wanted, and -5 MHz is the image.
+The spectrum shows the level of I + jQ over the antenna voltage in the first window of the channel testbench at tt (clean-clone run at commit 496e5d1, extracted mixer_core, other blocks from their schematics). It was made by `scripts/plot_channel.py` from that run's `channel.txt`. The tones at +5 and +20 MHz are wanted, and -5 MHz is the image.
 
 ## Simulation time
 
-CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. It does not fit yet. The channel-level testbenches dominate, as below, and the whole of CI comes to about CI_TOTAL core-minutes (CI_WHERE), about CI_OVER times the aim. On a 2-core machine it would not finish within 120 minutes.
+CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit 496e5d1 took 2,588 s of wall time on 8 cores and 282 core-minutes of CPU (`times` in `.ci/run`), 42 over the aim, and 262 of them went into the channel, channel_lsb and offset testbenches. On a 2-core machine it would need about 141 minutes, over CI's 120. The wall time of each run, each on one core with eight runs in parallel, was:
 
-| Testbench | Runs | Core-minutes a run |
-|---|---|---|
-| channel (490 ns) | 4 corners | 25 to 36 |
-| channel_lsb (260 ns) | 4 corners | 15 to 23 |
-| offset (about 215 ns parked, 40 ns in receive) | 30 samples at tt | about 4.5 |
-| trim | 4 corners | about 2.6 |
-| phase_gen_3g, phase_gen_4g, conduction | 4 corners each | 0.6 to 2.4 |
-| stability, lna, startup, startup fault | 4 corners each | under 1 |
-| mixer_core (merged extraction) | 4 corners | 0.3 to 0.5 |
+| Testbench | Runs | Core-minutes a run | Core-minutes in all |
+|---|---|---|---|
+| channel (490 ns) | 4 corners | 22 to 35 | 108 |
+| channel_lsb (260 ns) | 4 corners | 10 to 17 | 51 |
+| offset (about 215 ns parked, 40 ns in receive) | 30 samples at tt | 2.9 to 3.9 | 103 |
+| trim | 4 corners | 1.6 to 2.0 | 7 |
+| phase_gen_3g, phase_gen_4g, conduction | 4 corners each | 0.5 to 1.2 | 8 |
+| stability, lna, startup, startup fault | 4 corners each | under 0.6 | 1 |
+| mixer_core (merged extraction) | 4 corners | 0.3 to 0.5 | 2 |
 
-The channel-level times were measured with `signoff sim` on this machine with eight to eleven runs beside each other, so a quiet machine runs them somewhat faster. Two changes brought the channel runs into CI. The divider ring had oscillated whenever the LO stood still, so the 2 us transient operating point alone took about 70 core-minutes. Park now stops the ring, and every channel-level testbench starts parked. The channel testbenches integrate with trap at `reltol=1e-3` instead of gear at `reltol=1e-4`, which at tt moved no channel figure by more than 0.03 dB and took 35.5 core-minutes instead of about 120 for the channel run (design notes, "Simulation time"). The offset testbench does the same with `xtrtol=7`, because ngspice cuts trtol to 1 beside XSPICE devices, and two seeds moved by at most 0.14 mV. Receive mode still runs at about 4 to 6 s of one core a simulated ns, against the plan's 2.5, because the 4 GHz edges hold about 110 to 200 accepted points a ns and every point costs about 8 ms of device evaluation.
+Two changes brought the channel runs into CI. The divider ring had oscillated whenever the LO stood still, so the 2 us transient operating point alone took about 70 core-minutes. Park now stops the ring, and every channel-level testbench starts parked. The channel testbenches integrate with trap at `reltol=1e-3` instead of gear at `reltol=1e-4`, which at tt moved no channel figure by more than 0.03 dB and took 35.5 core-minutes instead of about 120 for the channel run (design notes, "Simulation time"). The offset testbench does the same with `xtrtol=7`, because ngspice cuts trtol to 1 beside XSPICE devices, and two seeds moved by at most 0.14 mV. The channel still runs at about 2.7 to 4.3 s of one core a simulated ns, against the plan's 2.5, because the 4 GHz edges and the 10 ps maximum step that the DFTs need keep the steps at a few ps, and every Newton iteration costs about 8 ms of device evaluation.
 
 ## Commands
 
