@@ -1,0 +1,549 @@
+Mixer-first receiver channel
+============================
+
+The channel is the receive side of a SAW-less FDD front end on IHP SG13G2. The antenna port drives an 8-path passive mixer directly, with no LNA ahead of it. Each path holds its baseband voltage on a cap_cmim bank, and a baseband LNA with resistive feedback through a source follower sets the input resistance of the path, so the port is matched to 50 ohm within a few MHz of the LO. A cross feedback from the path a quarter LO period earlier cancels the capacitance of the rf node. The baseband banks can therefore stay large, and the port reflects the transmitter 200 MHz away. A Gm-weighted recombiner forms differential I and Q, and a current DAC on each output trims the offset after a search that runs with the LO parked.
+
+You supply a 3 to 4 GHz LO, which the channel divides by four into eight non-overlapping 12.5% pulses, so the channel tunes from 0.75 to 1.0 GHz. It runs from one 1.08 to 1.32 V supply and uses sg13_lv devices, rppd resistors and cap_cmim capacitors only.
+
+Main figures
+------------
+
+The figures below are typical (tt, 1.2 V, 27 C, 1 GHz LO). Every corner, with its limit and the run that made it, is in `Characteristics`_.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Unit
+   * - Antenna-to-I gain at 5 MHz above the LO
+     - 32.0
+     - dB
+   * - In-band S11 at 5 MHz above the LO
+     - -10.7
+     - dB
+   * - Reflection at 200 MHz above the LO
+     - -1.0
+     - dB
+   * - Gain at 20 MHz relative to 5 MHz
+     - -2.5
+     - dB
+   * - Sideband rejection of I + jQ
+     - 48.8
+     - dB
+   * - Supply power with a 1 GHz LO
+     - 36.8
+     - mW
+   * - Noise figure (model estimate)
+     - see `Characteristics`_
+     - dB
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf
+     - analog in
+     - antenna port, 50 ohm, DC at the baseband common mode (0.15 to 0.25 V), so it must be AC-coupled outside the IP
+   * - lo_p, lo_n
+     - analog in
+     - 4x LO, 3 to 4 GHz differential sine, at least 0.3 V peak per pin from 50 ohm
+   * - out_ip, out_in, out_qp, out_qn
+     - analog out
+     - differential I and Q, specified with 1 pF and 10 kohm to vss on each pin
+   * - park
+     - digital in
+     - high: LO buffer inputs held low, divider ring stopped, every switch off, star load on
+   * - ci0 to ci6, cq0 to cq6
+     - digital in
+     - trim codes of I and Q, ci6 and cq6 are the sign
+   * - cmp_clk
+     - digital in
+     - comparator strobe
+   * - cmp_i, cmp_q
+     - digital out
+     - high when the P output is above the N output
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+The calibration logic (rtl/cal_logic.sv) sits beside the channel and drives park, the codes and cmp_clk. Its own ports are listed in `Calibration`_.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 85
+     - C
+   * - Bench LO frequency
+     - 3.0
+     - 4.0
+     - GHz
+   * - Bench LO amplitude, each pin, from 50 ohm
+     - 0.3
+     -
+     - V peak
+   * - Output load, each pin
+     -
+     - 1 pF and 10 kohm
+     -
+   * - Calibration clock cal_clk
+     - 20
+     - 100
+     - MHz
+
+Each figure is signed off at four corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). The slow corners take the kit's worst-case resistors and capacitors and the fast corner its best case.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - park
+     - LO
+     - Use
+   * - receive
+     - low
+     - running
+     - normal operation
+   * - calibrate
+     - high
+     - static or absent
+     - offset search, every switch off, star load on
+
+In receive mode the eight switches conduct in turn, and the baseband banks hold the downconverted signal. With park high the LO buffer inputs are held low and the divider ring stands still, so no switch can turn on whatever the bench LO does. Each baseband node is then tied through a 430 ohm rppd and a park-gated switch to one floating star node. The star loads each differential pattern as the antenna does in receive mode, so the offset that the search nulls is close to the receive-mode offset.
+
+After park falls, the LO buffer's self-bias takes about 12 ns to settle the clock duty cycle, so the first pulses are short. Allow at least 60 ns before you rely on the gain and the match.
+
+Calibration
+-----------
+
+The offset search runs in rtl/cal_logic.sv, a synthesisable state machine clocked by cal_clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - cal_clk
+     - in
+     - search clock, 100 MHz in the testbenches
+   * - rst_n
+     - in
+     - asynchronous reset, active low; park is high from reset until the first search ends
+   * - cal_start
+     - in
+     - a rising edge starts a search; it is synchronised to cal_clk
+   * - cmp_i, cmp_q
+     - in
+     - comparator decisions from the channel
+   * - park, code_i[6:0], code_q[6:0], cmp_clk
+     - out
+     - to the channel
+   * - cal_done
+     - out
+     - high once a search has ended and park has fallen
+
+To calibrate, you release rst_n, stop or hold the LO and raise cal_start. The logic keeps park high, waits four cycles for the baseband to settle and then searches both codes together, one bit in two cycles (settle, then strobe). After the seventh bit it holds park for one more cycle, so that the parked residual can be read, and then lowers park and raises cal_done. A search takes about 22 cal_clk cycles, which is 220 ns at 100 MHz. Start the LO as park falls.
+
+The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The LSB is 2.4 to 4.0 mV at the output over the corners, so the trim covers about 250 mV either way. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 10 of the 30 mismatch samples (see `Known limitations`_).
+
+Characteristics
+---------------
+
+Every row of the specification and every row of the project's own testbenches is listed, at each corner where it is judged. The source column tells whether a figure comes from the schematic, an extracted layout, the model, the RTL or the logic flow. In the channel-level testbenches every block is simulated from its schematic except mixer_core, which is simulated from the extraction of its drawn layout. A row with a range over samples is the fixed-seed mismatch run at tt. The run column names the run that made the figure.
+
+.. results table start
+   Generated by scripts/datasheet_table.py from signoff's spec/values.csv. Edit the generator or rerun it, not this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Source
+     - Run
+   * - s11_inband
+     - at most -10
+     - dB
+     - -10.7
+     - -10.8
+     - -10.9
+     - -11.3
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - tx_reflection
+     - at least -4
+     - dB
+     - -0.994
+     - -1.82
+     - -1.39
+     - -0.775
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - gain
+     - at least 30
+     - dB
+     - 32.0
+     - 31.8
+     - 30.6
+     - 32.7
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - gain_20mhz
+     - -4 to -2
+     - dB
+     - -2.54
+     - -4.37 (missed)
+     - -3.52
+     - -2.25
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - function_typical
+     - at least 25
+     - dB
+     - 48.8
+     -
+     -
+     -
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - function
+     - at least 25
+     - dB
+     - 48.8
+     - 27.3
+     - 39.3
+     - 37.1
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - power
+     - at most 70
+     - mW
+     - 36.8
+     -
+     -
+     -
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - blocker_drop
+     - -1 to 1
+     - dB
+     - 0.409
+     - 0.0633
+     - 0.257
+     - 0.891
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - offset
+     - at most 10
+     - mV
+     - 1.54 to 18.5 over 30 samples, 10 missed
+     -
+     -
+     -
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - stability
+     - at least 45
+     - deg
+     - 98.9
+     - 102.2
+     - 101.7
+     - 98.3
+     - schematic
+     - CI 102e154
+   * - startup
+     - 0.95 to 1.05
+     - 
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+     - CI 102e154
+   * - model_gain
+     - -1 to 1
+     - dB
+     - not measured
+     -
+     -
+     -
+     -
+     -
+   * - noise_figure
+     - at most 5 (stretch)
+     - dB
+     - not measured
+     -
+     -
+     -
+     -
+     -
+   * - logic_bench
+     - at most 0
+     - 
+     - not measured
+     -
+     -
+     -
+     -
+     -
+   * - logic_reset
+     - at most 0
+     - 
+     - not measured
+     -
+     -
+     -
+     -
+     -
+   * - setup_slack
+     - at least 0
+     - ns
+     - not measured
+     -
+     -
+     -
+     -
+     -
+   * - hold_slack
+     - at least 0
+     - ns
+     - not measured
+     -
+     -
+     -
+     -
+     -
+   * - route_violations
+     - at most 0
+     - 
+     - not measured
+     -
+     -
+     -
+     -
+     -
+   * - s11_inband_lsb
+     - at most -10
+     - dB
+     - -10.6
+     - -18.7
+     - -13.5
+     - -9.83 (missed)
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - gain_lsb
+     - at least 30
+     - dB
+     - 31.4
+     - 31.4
+     - 30.0
+     - 31.7
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - gain_20mhz_lsb
+     - -4 to -2
+     - dB
+     - -2.99
+     - -4.4 (missed)
+     - -3.44
+     - -2.65
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - lna_startup
+     - 0.95 to 1.05
+     - 
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+     - CI 102e154
+   * - lna_gain
+     - 6 to 8
+     - 
+     - 7.51
+     - 6.44
+     - 6.5
+     - 7.78
+     - schematic
+     - CI 102e154
+   * - lna_bb_dc
+     - 0.15 to 0.25
+     - V
+     - 0.171
+     - 0.241
+     - 0.16
+     - 0.18
+     - schematic
+     - CI 102e154
+   * - retime_offset_4g
+     - at least 40
+     - ps
+     - 52.8
+     - 44.8
+     - 42
+     - 36.9 (missed)
+     - schematic, extracted mixer_core (out of reach)
+     - CI 102e154
+   * - retime_offset_4g_max
+     - at most 85
+     - ps
+     - 87.5 (missed)
+     - 130.4 (missed)
+     - 110.8 (missed)
+     - 99.4 (missed)
+     - schematic, extracted mixer_core (out of reach)
+     - CI 102e154
+   * - retime_offset_3g
+     - at least 40
+     - ps
+     - 54.5
+     - 84.6
+     - 81.8
+     - 39.5 (missed)
+     - schematic, extracted mixer_core (out of reach)
+     - CI 102e154
+   * - retime_offset_3g_max
+     - at most 85
+     - ps
+     - 130.1 (missed)
+     - 109.4 (missed)
+     - 107.3 (missed)
+     - 141.8 (missed)
+     - schematic, extracted mixer_core (out of reach)
+     - CI 102e154
+   * - retime_setup_4g
+     - at least 40
+     - ps
+     - 74.9
+     - 44.8
+     - 42
+     - 91.0
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - retime_hold_4g
+     - at least 10
+     - ps
+     - 52.8
+     - 93.7
+     - 82.3
+     - 36.9
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - retime_setup_3g
+     - at least 40
+     - ps
+     - 117.8
+     - 91.3
+     - 87.7
+     - 133.5
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - retime_hold_3g
+     - at least 10
+     - ps
+     - 54.5
+     - 84.6
+     - 81.8
+     - 39.5
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - parked_gates
+     - at least 0
+     - mV
+     - 316.5
+     - 362.7
+     - 325.9
+     - 309.7
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - pulse_overlap_4g
+     - -125 to 0
+     - ps
+     - 34.9 (missed)
+     - 12.8 (missed)
+     - 45.7 (missed)
+     - 23.7 (missed)
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - conduction
+     - at least 0.8
+     - 
+     - 1.16
+     - 0.931
+     - 1.13
+     - 1.1
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - gate_edge_rise
+     - at most 25
+     - ps
+     - 20.1
+     -
+     -
+     -
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - gate_edge_fall
+     - at most 25
+     - ps
+     - 21.1
+     -
+     -
+     -
+     - schematic, extracted mixer_core
+     - CI 102e154
+   * - trim_lsb
+     - at most 4
+     - mV
+     - 3.22
+     - 2.38
+     - 2.54
+     - 3.95
+     - schematic
+     - CI 102e154
+   * - switch_resistance
+     - at most 7.5
+     - ohm
+     - 2.88
+     - 4.75
+     - 4.88
+     - 1.9
+     - extracted layout
+     - CI 102e154
+
+.. results table end
+
+Curves
+------
+
+Known limitations
+-----------------
