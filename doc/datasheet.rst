@@ -164,7 +164,7 @@ The offset search runs in rtl/cal_logic.sv, a synthesisable state machine clocke
      - out
      - high once a search has ended and park has fallen
 
-To calibrate, you release rst_n, stop or hold the LO and raise cal_start. The logic keeps park high, waits four cycles for the baseband to settle and then searches both codes together, one bit in two cycles (settle, then strobe). After the seventh bit it holds park for one more cycle, so that the parked residual can be read, and then lowers park and raises cal_done. A search takes about 22 cal_clk cycles, which is 220 ns at 100 MHz. Start the LO as park falls.
+To calibrate, you release rst_n, stop or hold the LO and raise cal_start. The logic keeps park high, waits four cycles for the baseband to settle and then searches both codes together, one bit in two cycles (settle, then strobe). After the seventh bit it holds park for one more cycle, so that the parked residual can be read, and then lowers park and raises cal_done. A search takes about 22 cal_clk cycles, which is 220 ns at 100 MHz. Start the LO as park falls. A rising edge of cal_start during a search, its hold cycle included, is ignored, so wait for cal_done before you start another search.
 
 The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The LSB is 2.4 to 4.0 mV at the output over the corners, so the trim covers about 250 mV either way. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 10 of the 30 mismatch samples (see `Known limitations`_).
 

@@ -468,3 +468,12 @@ The block testbenches were run once, outside CI, at the crossings that the speci
 - bb DC falls to 0.0995 V with fast MOS at 1.08 V and 85 C. bb DC is the long-L input's gate-source voltage at the mirrored current, which spans 0.0995 to 0.243 V over the crossings against a 100 mV window. The off switches then keep less margin against a blocker. It is not mended and stands in ``signoff/pending`` (crossed_lna_bb_dc).
 - After the park stop and the Rf change, phase_gen_4g, conduction, lna, stability and startup were run again at the four crossings (``signoff sim extra/crossed.toml``). Setup read 42.5 to 90.9 ps, hold 36.8 to 83.1 ps, overlap +23.9 to +41.9 ps, cond_ratio 1.103 to 1.184, phase margin 98.0 to 103.7 degrees, both start-up ratios 1.00, A0 5.94 to 7.88 and bb DC 0.0995 to 0.243 V, so the same two LNA rows miss.
 - A0 falls to 5.87 (5.94 with Rf at 4.2 kohm) with slow MOS hot against fast passives. The gain is a ratio of rppd values only while the input's gm follows the constant-gm reference, and these crossings pull the two apart. The cause was not traced further. It is not mended and stands in ``signoff/pending`` (crossed_lna_gain).
+
+Calibration logic testbench
+---------------------------
+
+The logic testbench (``benches/cal_logic_tb.sv``, run by ``scripts/logic_bench.py``) runs cal_logic in Icarus against a real-number model of each output in ``benches/offset_path.sv``: a path offset, the sign and six-bit DAC at (m + 1/2) times 3.0 mV, settling through the 1.4 ns output pole and a comparator with its own offset that decides 2 ns after the strobe. It runs 63 cases. The fixed ones are zero, half an LSB either way, just over one LSB, both ends of the range and beyond them, I and Q of opposite sign and unequal in both orders, and comparator offsets of plus and minus 2.9 mV. 48 more are drawn with seed 20261 over plus and minus 210 mV. Each code is checked against the level that the search must reach, the ends against the saturated codes, and every search against seven one-cycle strobes with park high and the output within 0.1 LSB of settled. Park must be the inverse of cal_done at every falling cal_clk edge. The second run of the same command starts with rst_n unknown and checks every output for X or Z at both clock edges through reset and two searches (reset_unknowns).
+
+- No bug was found in cal_logic. ``read_slang`` and ``synth -top cal_logic`` with ``check -assert`` ran clean (169 generic cells and 32 flip-flops), and ``iverilog -Wall`` and ``verilator --lint-only -Wall`` reported nothing.
+- A rising edge of cal_start during a search, its hold cycle included, is ignored. The testbench starts a second search only after cal_done, and the datasheet says so.
+- The planted fault (``tests/faults/logic_park_early.patch``) releases park one cycle early, at the edge that takes the last decision. It gives 62 failures, one a search. Other slips tried on a scratch copy and not kept gave 123 (the trial bit cleared on the wrong comparator sense), 123 (a swapped sign bit), 353 (cmp_clk never raised) and 1071 (cal_done not cleared on a restart) failures.
