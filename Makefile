@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim test unit deps logic-test offset signoff crossed hand clean
+.PHONY: all build layout extract picture sim test unit deps logic-test offset flow signoff crossed hand clean
 
 all: build
 
@@ -59,6 +59,10 @@ logic-test: build/cal_logic_cross_tb.vvp
 offset: build
 	@echo "offset testbench: two samples at tt, about 4.5 minutes of one core each"
 	signoff sim signoff/channel.toml offset --corner tt --samples 2 -j 2
+
+# Take the calibration logic through the stock flow, about 2.5 core-minutes
+flow:
+	$(PYTHON) scripts/flow.py
 
 # Run every configuration, then print the CPU time of its simulations
 signoff: build
