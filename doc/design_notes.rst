@@ -477,3 +477,18 @@ The logic testbench (``benches/cal_logic_tb.sv``, run by ``scripts/logic_bench.p
 - No bug was found in cal_logic. ``read_slang`` and ``synth -top cal_logic`` with ``check -assert`` ran clean (169 generic cells and 32 flip-flops), and ``iverilog -Wall`` and ``verilator --lint-only -Wall`` reported nothing.
 - A rising edge of cal_start during a search, its hold cycle included, is ignored. The testbench starts a second search only after cal_done, and the datasheet says so.
 - The planted fault (``tests/faults/logic_park_early.patch``) releases park one cycle early, at the edge that takes the last decision. It gives 62 failures, one a search. Other slips tried on a scratch copy and not kept gave 123 (the trial bit cleared on the wrong comparator sense), 123 (a swapped sign bit), 353 (cmp_clk never raised) and 1071 (cal_done not cleared on a restart) failures.
+
+Calibration logic flow
+----------------------
+
+``scripts/flow.py`` takes ``rtl/cal_logic.sv`` through the stock OpenROAD flow for ihp-sg13g2 (``flow/config.mk``) in a clean work folder, on at most two cores. Synthesis reads the SystemVerilog through Yosys's slang frontend. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together with a hold margin of 0.1 ns, on a 140 by 140 um die, the smallest that the power ring allows. ``flow/cal_logic.sdc`` sets cal_clk to 10 ns with a 5% early and late derate on cells and nets. The comparator decisions arrive 0.5 to 4.0 ns after the clock, because the comparator answers the cmp_clk that the block itself launches.
+
+``flow/final_timing.tcl`` then times the routed layout with one corner's Liberty loaded at a time. It extracts the wires again with the flow's single nominal rule set and scales wire R and C by 1.11 at the slow corner and 0.89 at the fast one, which moved the slacks by only a few ps. It stops when a driver has no wire parasitics or when ``check_setup`` finds an unconstrained path. The route count comes from the flow's route metrics, and the detailed-route DRC report must agree with it.
+
+The flow testbench through ``signoff sim`` gave a setup slack of 5.159 ns at the slow corner, a hold slack of 0.131 ns at the fast corner and no route violation (170 cells, 32 of them flip-flops, 3,279 um2 after repair). The flow's own multi-corner report agreed within 5 ps. It took 2 minutes 7 seconds of wall time and 2.6 core-minutes.
+
+KLayout's DRC and LVS are not part of the testbench, because the routed logic is not a drawn block of this project and the flow's ``make lvs`` fails as installed. One hand run of the flow's ``make drc`` reported 15 items, all of them density and fill rules over the whole die, which the chip's top-level fill covers.
+
+- ``adjust_rc`` before ``extract_parasitics`` stopped openroad with RCX-0004. The timing script scales only after extraction, then writes and reads the SPEF again.
+- ``check_setup`` returns 1 when the constraints are clean and 0 when it finds a problem, the opposite of a shell status. The timing script stops on 0.
+- A second ``make`` in an old work folder reused the previous results. The script deletes the flow's logs, objects, reports and results before each run.
