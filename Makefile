@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim test unit deps logic-test offset signoff crossed hand clean
+.PHONY: all build layout extract picture sim test unit deps logic-test model-test offset signoff crossed hand clean
 
 all: build
 
@@ -54,6 +54,10 @@ build/cal_logic_cross_tb.vvp: tests/cal_logic_cross_tb.sv rtl/cal_logic.sv
 logic-test: build/cal_logic_cross_tb.vvp
 	vvp -n $< | tee build/cal_logic_cross_tb.log
 	grep -q '^PASS' build/cal_logic_cross_tb.log
+
+# Check the real-number model against hand formulas in Icarus
+model-test: deps
+	$(PYTHON) -m pytest -v tests/test_channel_model.py
 
 # Run two mismatch samples of the offset testbench at tt
 offset: build

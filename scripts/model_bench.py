@@ -17,10 +17,6 @@ from model_blocks import BlockError, deck, fill, read_wrdata
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "channel.sv"
 
-# Bias of the switch resistance run, which the mixer_core deck sets at 0.2 V
-CORE_VCM = ".param vcm=0.2"
-CORE_IC = re.compile(r"v\((rf|bb[0-7])\)=0\.(195|205)")
-
 
 def log_step(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
@@ -62,31 +58,27 @@ def run_recombiner(where, x_dc):
 
 
 def run_core(where, bb_dc):
-    """C_rf and Cbb from the parked core, then the switch resistance with gaps from the mixer_core deck."""
+    """C_rf and Cbb from the parked core, then the switch resistance and bank admittance of the running core."""
     spice_run.run("model_core_ac", fill(deck("core_ac.sp"), {"BB_DC": bb_dc}), where)
     folder = where["dir"]
     core = model_blocks.core_parameters(
         read_wrdata(folder / "core_rf.txt", ["v(rf)", "i(vrf)"], True),
         read_wrdata(folder / "core_bb.txt", ["v(bb0)", "i(vbb0)"], True))
 
-    # move the mixer_core deck's 0.2 V bias to the LNA's bb level
-    body = spice_run.inline("benches/mixer_core.sp")
-    if body.count(CORE_VCM) != 1 or len(CORE_IC.findall(body)) != 9:
-        raise BlockError("benches/mixer_core.sp no longer sets its bias as this run expects")
-    body = body.replace(CORE_VCM, f".param vcm={bb_dc:.4f}")
-    body = CORE_IC.sub(lambda m: f"v({m.group(1)})={bb_dc + (-0.005 if m.group(2) == '195' else 0.005):.4f}", body)
-    log = spice_run.run("model_rsw", body, where)
-    (core["rsw"],) = spice_run.need(spice_run.figures(log), "rsw_ohm")
-
-    # drive bb with the pattern of a tone at the LO and take each node's current
+    # drive bb above rf with the pattern of a tone at the LO, then take the currents
     levels = model_blocks.bank_levels(bb_dc)
-    tokens = {"VCM": bb_dc}
+    tokens = {"VCM": bb_dc, "VRF": bb_dc - model_blocks.RF_STEP_V}
     tokens.update({f"VB{k}": level for k, level in enumerate(levels)})
     body = fill(deck("bank.sp"), tokens)
     log = spice_run.run("model_bank", body, where)
+    values = spice_run.figures(log)
     # each source's current flows out of bb into the source, so negate it
-    currents = [-value for value in spice_run.need(spice_run.figures(log), *[f"bank_i{k}" for k in range(8)])]
+    currents = [-value for value in spice_run.need(values, *[f"bank_i{k}" for k in range(8)])]
     core["bank_y"] = model_blocks.bank_admittance(currents)
+    rf_level, rf_current = spice_run.need(values, "bank_rf_v", "bank_rf_i")
+    # the switches push current into the rf source, which ngspice counts as positive
+    core["rsw"] = model_blocks.switch_resistance(
+        spice_run.need(values, *[f"bank_v{k}" for k in range(8)]), rf_level, rf_current)
     return core
 
 

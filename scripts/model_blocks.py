@@ -16,8 +16,9 @@ ANTENNA_BANK_OHM = 460.0
 # Offsets at which the noise densities are handed to the model
 NOISE_OFFSETS = (1e6, 2e6, 5e6, 10e6, 20e6, 40e6, 60e6)
 
-# Pattern amplitude of the driven bank run
+# Pattern amplitude on bb and step of the rf source under bb in the driven bank run
 BANK_V = 0.02
+RF_STEP_V = 0.1
 
 # Half widths of the DC sweeps that the cubic fits use
 LNA_FIT_V = 0.06
@@ -192,6 +193,16 @@ def core_parameters(rf_table, bb_table):
 def bank_levels(center, amplitude=BANK_V, paths=8):
     """bb levels of a tone at the LO: center plus amplitude cos(k 2 pi / paths)."""
     return [center + amplitude * math.cos(2 * math.pi * k / paths) for k in range(paths)]
+
+
+def switch_resistance(bb_levels, rf_level, rf_current):
+    """Resistance with gaps: mean bb level over rf level, over the mean current into the rf source."""
+    if rf_current <= 0:
+        raise BlockError(f"no current flows from bb to rf ({rf_current:.3g} A)")
+    step = sum(bb_levels) / len(bb_levels) - rf_level
+    if step <= 0:
+        raise BlockError(f"bb lies {step * 1e3:.2f} mV under rf")
+    return step / rf_current
 
 
 def bank_admittance(currents, amplitude=BANK_V):
