@@ -58,7 +58,8 @@ def run_recombiner(where, x_dc):
 
 
 def run_core(where, bb_dc):
-    """C_rf and Cbb from the parked core, then the switch resistance and bank admittance of the running core."""
+    """C_rf and Cbb from the parked core, then the switch resistance and bank admittance of the core
+    running on the phase generator."""
     spice_run.run("model_core_ac", fill(deck("core_ac.sp"), {"BB_DC": bb_dc}), where)
     folder = where["dir"]
     core = model_blocks.core_parameters(
@@ -71,14 +72,13 @@ def run_core(where, bb_dc):
     tokens.update({f"VB{k}": level for k, level in enumerate(levels)})
     body = fill(deck("bank.sp"), tokens)
     log = spice_run.run("model_bank", body, where)
-    values = spice_run.figures(log)
+    values = model_blocks.prefixed(log, "bank_")
     # each source's current flows out of bb into the source, so negate it
     currents = [-value for value in spice_run.need(values, *[f"bank_i{k}" for k in range(8)])]
     core["bank_y"] = model_blocks.bank_admittance(currents)
     rf_level, rf_current = spice_run.need(values, "bank_rf_v", "bank_rf_i")
     # the switches push current into the rf source, which ngspice counts as positive
-    core["rsw"] = model_blocks.switch_resistance(
-        spice_run.need(values, *[f"bank_v{k}" for k in range(8)]), rf_level, rf_current)
+    core["rsw"] = model_blocks.switch_resistance(levels, rf_level, rf_current)
     return core
 
 

@@ -1,44 +1,26 @@
 * Driven bank for the model
 
-.param tclk=250p
-.param tedge=25p
-.param tlatch=40p
-.param toff=100p
+* Supplies
+* The phase generator ramps from zero so that its ring starts by itself, and the
+* core supply stays on, because a ramp would kick bb through the inversion capacitors.
+vpg vdd_pg 0 pwl(0 0 200p {vdd})
+vmx vdd_mx 0 {vdd}
+vpark park 0 0
 
-* Feed the supply through the package
-vsup esup 0 {vdd}
-rsup esup vdd 0.1
+* 4 GHz LO from two 50 ohm sources, 0.4 V peak per pin as in the channel testbenches
+vlop elop 0 dc 0 sin(0 0.4 4g 0 0 0)
+vlon elon 0 dc 0 sin(0 0.4 4g 0 0 180)
+rlop elop lo_p 50
+rlon elon lo_n 50
 
-* Drive the clocks from 50 ohm buffers
-vclk eclk 0 pulse(0 {vdd} {toff-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkb eclkb 0 pulse(0 {vdd} {toff+tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-rclk eclk clk 50
-rclkb eclkb clkb 50
-
-* Drive the rails from 300 ohm latch outputs, a latch delay after their clock edge
-vr0 er0 0 pulse(0 {vdd} {toff+tlatch+0*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-vr1 er1 0 pulse(0 {vdd} {toff+tlatch+1*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-vr2 er2 0 pulse(0 {vdd} {toff+tlatch+2*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-vr3 er3 0 pulse(0 {vdd} {toff+tlatch+3*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-vr4 er4 0 pulse(0 {vdd} {toff+tlatch+4*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-vr5 er5 0 pulse(0 {vdd} {toff+tlatch+5*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-vr6 er6 0 pulse(0 {vdd} {toff+tlatch+6*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-vr7 er7 0 pulse(0 {vdd} {toff+tlatch+7*tclk/2-15p} 30p 30p {2*tclk-30p} {4*tclk})
-rr0 er0 r0 300
-rr1 er1 r1 300
-rr2 er2 r2 300
-rr3 er3 r3 300
-rr4 er4 r4 300
-rr5 er5 r5 300
-rr6 er6 r6 300
-rr7 er7 r7 300
-
-xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd 0 mixer_core
+* Phase generator and mixer core
+xpg lo_p lo_n park r0 r1 r2 r3 r4 r5 r6 r7 clk clkb vdd_pg 0 phase_gen
+xmx rf r0 r1 r2 r3 r4 r5 r6 r7 clk clkb bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mx 0 mixer_core
+.ic v(rf)=@VCM@ v(xpg.ip)={vdd/2} v(xpg.in)={vdd/2} v(xpg.cp)={vdd/2} v(xpg.cn)={vdd/2}
 
 * rf from 50 ohm, 100 mV under bb, so that a few mV lie across the switches
 vrf erf 0 @VRF@
 rrf erf rf 50
-.ic v(rf)=@VCM@
 
 * bb forced through 1 mohm to the level plus a cos(k pi/4), the pattern of a tone at the LO
 vb0 eb0 0 @VB0@
@@ -61,28 +43,39 @@ rb7 eb7 bb7 1m
 .control
 set num_threads=1
 
-* settle for three periods at the switches, then average two
-save i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7) i(vrf) v(rf)
-save v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7)
-tran 2p 5.1n 0 2p
+* The ring takes about 5 ns after the supply ramp to settle at the slow corners,
+* so average over two LO periods after six
+save i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7) i(vrf) v(rf) v(vdd_pg)
+save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7)
+tran 2p 8n 0 2p
+let t0 = 6n
+let t1 = 8n
+
+* every switch gate must pulse in the window
+let vh = v(vdd_pg)[length(v(vdd_pg)) - 1] / 2
+foreach k 0 1 2 3 4 5 6 7
+  let tr = -1
+  meas tran tr when v(xmx.g$k)=vh rise=1 td=$&t0
+  if tr < 0 or tr > t1
+    echo "error: switch gate g$k does not pulse"
+  end
+end
+
 foreach k 0 1 2 3 4 5 6 7
   let ibb = 1
-  meas tran ibb avg i(vb$k) from=3.1n to=5.1n
-  let vbb = -1
-  meas tran vbb avg v(bb$k) from=3.1n to=5.1n
-  if ibb = 1 or vbb = -1
-    echo "error: no average on bb$k"
+  meas tran ibb avg i(vb$k) from=$&t0 to=$&t1
+  if ibb = 1
+    echo "error: no average current on bb$k"
   else
     echo "bank_i$k = $&ibb"
-    echo "bank_v$k = $&vbb"
   end
 end
 
 * rf average and the current that the switches return into the 50 ohm source
 let vrf = -1
-meas tran vrf avg v(rf) from=3.1n to=5.1n
+meas tran vrf avg v(rf) from=$&t0 to=$&t1
 let irf = 1
-meas tran irf avg i(vrf) from=3.1n to=5.1n
+meas tran irf avg i(vrf) from=$&t0 to=$&t1
 if vrf = -1 or irf = 1
   echo "error: no average on rf"
 else
