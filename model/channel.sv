@@ -99,7 +99,6 @@ module channel_model;
     real ybb_re, ybb_im, t_re, t_im;
     real zbank_re, zbank_im, zm_re, zm_im, zpath_re, zpath_im;
     real yin_re, yin_im;
-    real num_re, num_im, den_re, den_im;
     real vrf_re, vrf_im, vm_re, vm_im, vbb_re, vbb_im;
     real x_re, x_im, h_re, h_im, k_re, k_im;
     real zs_re, zs_im, zsw_re, zsw_im, zext_re, zext_im, yext_re, yext_im, ytot_re, ytot_im;
@@ -114,7 +113,8 @@ module channel_model;
     pole(a0_x * scale_x, fp_x, df, ax_re, ax_im);
 
     // baseband node: Rf with the loop, bank and input capacitance, Rx from path k-2
-    // Ybb = (1 + A)/Rf + s (Cbb + Clna) + (1 + rx_sign j A)/Rx
+    // Ybb = (1 + A)/Rf + s (Cbb + Clna) + (1 + rx_sign j A)/Rx. With the pole in A and the
+    // antenna's conductance seen through the bank, this gives the second-order H(s).
     ybb_re = (1.0 + afb_re) / rf + (1.0 - rx_sign * afb_im) / rx;
     ybb_im = afb_im / rf + w * (c_bb + c_lna) + rx_sign * afb_re / rx;
     ybb_re = ybb_re + overlap_re;
@@ -131,7 +131,8 @@ module channel_model;
     cdiv(zin_re - RS, zin_im, zin_re + RS, zin_im, t_re, t_im);
     s11_db = db20(t_re, t_im);
 
-    // EMF to rf, to the switch side of Rsw, then to bb through the window average
+    // EMF to rf, to the switch side of Rsw, then to bb. The switch side carries the
+    // fundamental of the held bb staircase, which is sinc times bb, so bb is vm / sinc.
     cdiv(zin_re, zin_im, zin_re + RS, zin_im, vrf_re, vrf_im);
     cdiv(zm_re, zm_im, zpath_re, zpath_im, t_re, t_im);
     cmul(vrf_re, vrf_im, t_re, t_im, vm_re, vm_im);
@@ -192,9 +193,8 @@ module channel_model;
 
   task automatic blocker_gain(input real df, input real df_b, input real p_dbm, output real drop_db);
     real e_b, bb_b, x_b, g0;
-    real afb_re, afb_im, ax_re, ax_im;
+    real ax_re, ax_im;
     real scale_x, scale_fb, scale_rec;
-    real vrf_re, vrf_im;
 
     evaluate(df_b, 1.0, 1.0, 1.0);
     // EMF amplitude of the available power into 50 ohm
