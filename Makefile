@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim test unit deps logic-test logic offset flow signoff crossed hand clean
+.PHONY: all build layout extract picture sim test unit deps logic-test logic model-test offset flow signoff crossed hand clean
 
 all: build
 
@@ -58,6 +58,10 @@ logic-test: build/cal_logic_cross_tb.vvp
 # Search and reset testbench of cal_logic around the offset path model
 logic:
 	$(PYTHON) scripts/logic_bench.py
+
+# Check the real-number model against hand formulas in Icarus
+model-test: deps
+	$(PYTHON) -m pytest -v tests/test_channel_model.py
 
 # Run two mismatch samples of the offset testbench at tt
 offset: build
