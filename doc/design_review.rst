@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reading the specification and th
      - A search in park with only Rf on each node nulls an offset that returns about four times larger in receive mode.
      - serious
      - Park-gated 460 ohm star load on every bb node, and the offset row measured after the search in receive mode.
-     - ``offset`` testbench (``make offset``, outside CI until a sample fits its budget; pending)
+     - ``offset`` testbench, 30 samples at tt in CI (row offset, pending)
    * - R7
      - The divider's own delay spreads by more than the retiming window over the corners, which gives split pulses at 4 GHz.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reading the specification and th
      - A search that keeps a bit while the comparator reads P above N ends up to one LSB away.
      - moderate
      - DAC levels at (k + 1/2) LSB.
-     - ``trim`` bench, ``offset`` bench, pending logic bench
+     - ``trim`` bench, ``offset`` bench, ``logic`` testbench with codes at both ends, mid range and beyond the range (rows logic_bench, logic_reset)
    * - R10
      - With bb near 0.4 V the switch at slow_cold has almost no overdrive.
      - moderate
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reading the specification and th
      - Sixteen long transients and 30 offset samples take 40 to 70 minutes of CI.
      - moderate
      - The blocker is the second window of the channel transient, the receive part of an offset sample is 60 ns, weights are single wide devices.
-     - channel run time in the README, CI's printed wall time
+     - core-minutes per testbench in the README, CI's printed wall and CPU time
 
 Second review
 -------------
@@ -86,17 +86,17 @@ A second reading of the plan and the specification, again without simulation, ra
      - Every tone of the channel testbench sits above the LO. Rx shifts the passband to one side, so too much Rx improves S11 at +5 MHz while S11 at -5 MHz misses -10 dB, and no figure shows it.
      - serious
      - A second testbench drives tones at -5 and -20 MHz, and the project's own rows hold S11, gain and the 20 MHz gain below the LO to the same limits at every corner.
-     - ``channel_lsb`` (rows s11_inband_lsb, gain_lsb, gain_20mhz_lsb)
+     - the transistor transient of the ``model`` testbench (rows s11_inband_lsb, gain_lsb, gain_20mhz_lsb), which replaced the channel_lsb testbench
    * - S2
      - The star load omits C_rf, which Rx cancels in receive mode only. About 13% of the LNA offset that the parked search nulls returns in receive mode, mostly on the other output, which leaves 7.5 to 12 mV at 3 sigma against 10 mV. A search at its own DAC levels also ends up to one LSB away, not half.
      - serious
      - The search residual is budgeted at one full LSB. If the receive-mode residual of the offset testbench misses, cal_logic corrects each code by a fixed signed fraction (about 1/8) of the other after the search, with the fraction set from the extracted C_rf and Rx.
-     - ``offset`` testbench (offset_parked_mv against offset_after_mv), run outside CI by ``make offset``; the cross-correction is built with its Icarus test and set to 0 (pending)
+     - ``offset`` testbench (offset_parked_mv against offset_after_mv) in CI; the cross-correction is built with its Icarus test and set to 0, because the receive-mode shifts are random from sample to sample (row offset, pending)
    * - S3
      - The channel rows could pass on the schematic core while the drawn core, with 4.5 ohm more in its rf trunk and contacts, reflects -4.2 dB at 200 MHz.
      - serious
      - Once mixer_core is drawn, its cell entry names the layout, so every testbench that includes it (channel, channel_lsb, offset and the model's runs) simulates the extracted core, and a missing extraction fails the run.
-     - The mixer_core cell of ``signoff/channel.toml`` names the layout and its extraction with merged fingers (``make extract``), so channel, channel_lsb, phase_gen and conduction simulate the extracted core
+     - The mixer_core cell of ``signoff/channel.toml`` names the layout and its extraction with merged fingers (``make extract``), so channel, model (its block runs and its transient), offset, phase_gen and conduction simulate the extracted core
 
 Review of the first transistor cut
 ----------------------------------
@@ -131,12 +131,12 @@ The first cut, working at tt and fast_cold, was read netlist by netlist with its
      - The channel's operating point ends in NaN at slow_cold, and a failed operating point can fall silently into a transient one with the bias off.
      - serious
      - Every channel-level testbench starts parked with the bias on, takes its operating point from a transient with the sources held, prints the bias node and the eight ring rails at the start of its transient, and fails when the bias is off or the ring is not in its parked state.
-     - ``scripts/start_state.py`` in the ``channel``, ``channel_lsb`` and ``offset`` post scripts, and the ``startup`` row lna_startup for the LNA path state that the first operating points hid
+     - ``scripts/start_state.py`` in the ``channel`` and ``offset`` post scripts and in the ``model`` testbench's transient at every corner, slow_cold included, and the ``startup`` row lna_startup for the LNA path state that the first operating points hid
    * - C5
      - About 6 s of one core per simulated ns and an offset sample of about 55 core-minutes do not fit a CI run of 240 core-minutes.
      - serious
      - Fewer instances in the LO path and the trim, a parked ring that stands still (it had oscillated through every transient operating point), trap integration at ``reltol=1e-3`` in the channel-level testbenches after a comparison at tt against ``reltol=1e-4``, cal_clk near 100 MHz. The 10 ps maximum step stays for the DFTs.
-     - CPU time printed by ``.ci/run``, core-minutes per testbench in the README, the tolerance comparisons in the design notes
+     - CPU time printed by ``.ci/run`` against 240 core-minutes, core-minutes per testbench in the README, the tolerance comparisons in the design notes, the lower-sideband transient carried by the ``model`` testbench
    * - C6
      - Setup and hold add up to T/2, so the first rows for d (40 to 85 ps for the smaller of the two) need a latch delay that the kit's 2.36 times spread cannot hold.
      - moderate
@@ -152,3 +152,8 @@ The first cut, working at tt and fast_cold, was read netlist by netlist with its
      - moderate
      - The latch delay is budgeted at one FO4 with the NAND3 load.
      - ``phase_gen_4g`` and ``phase_gen_3g`` setup rows
+
+Noted without a change
+----------------------
+
+The first review also recomputed the match, gamma, Rsh, the DFT window, the weight ratio, the reflection bound, the parked search time and the DAC range, and found them sound. It asked that the noise figure estimate state its sideband convention, because folding both sidebands into I alone reads about 3 dB worse. The model's estimate is for I + jQ, one sideband, and the datasheet and the ``model`` testbench say so.
