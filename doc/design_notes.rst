@@ -638,3 +638,8 @@ The noise figure estimate of 7.3 to 9.8 dB misses the specification's stretch fi
 - ``scripts/hand_calc.py`` takes bb as sinc times the switch-side voltage, while power balance gives the switch-side voltage over sinc, 0.22 dB more gain. The hand table is left as it was run.
 
 The planted fault ``tests/faults/lna_rf_length.patch`` draws Rf at 3.19 um instead of 31.9 um, a slipped decimal point. On a patched copy the model_sweep gain at tt reads 22.99 dB (Rin 70 ohm), so model_sweep_gain fails. A slip to 13.9 um reached only 29.83 dB, too close to the limit to be a clear catch, so the decimal slip is the planted one.
+
+Tolerance at fast_cold
+----------------------
+
+The trap setting at ``reltol=1e-3`` had been compared with gear at ``reltol=1e-4`` at tt only. The lower-sideband transient was therefore run once more at fast_cold with gear at ``reltol=1e-4`` (``signoff sim`` on a copy of ``benches/channel_lsb.sp`` without its options line, extracted core). It read S11 at -5 MHz of -9.90 dB against -9.83 dB with trap, a gain of 31.81 against 31.71 dB and a 20 MHz ratio of -2.77 against -2.65 dB. The 20 MHz ratio moves by 0.12 dB, a little more than the 0.1 dB that the setting was held to at tt, and S11 below the LO misses -10 dB with either setting. The gear run took 70 core-minutes against about 17 for the trap run, so CI keeps trap.
