@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim test unit deps logic-test logic model-test offset flow signoff crossed hand clean
+.PHONY: all build layout extract picture sim test unit deps logic-test logic model-test offset flow signoff crossed hand plots clean
 
 all: build
 
@@ -84,6 +84,13 @@ signoff: build
 	exit $$status
 
 test: unit signoff
+
+# Datasheet curves and results table from the last signoff run of every configuration
+RUN ?= signoff run at $(shell git rev-parse --short HEAD)
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PYTHON) scripts/plot_datasheet.py --runs "build/signoff/channel/spec/model_sweep/{corner}" --values build/signoff/channel/spec/values.csv
+	$(PYTHON) scripts/datasheet_table.py --values "$(RUN)|signoff/channel.toml|build/signoff/channel/spec/values.csv" --values "$(RUN)|signoff/mixer_core.toml|build/signoff/mixer_core/spec/values.csv"
 
 # Block testbenches at the crossed corners, outside CI
 crossed: build

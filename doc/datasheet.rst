@@ -545,5 +545,63 @@ Every row of the specification and every row of the project's own testbenches is
 Curves
 ------
 
+The lines come from the real-number model, whose parameters are block runs at the same corner (``model_sweep`` testbench). The points are the transistor figures of the ``channel`` and ``model`` testbenches at 5 and 20 MHz on both sides of the LO, simulated from the schematics with the extracted mixer_core. ``make plots`` draws them again from the last ``signoff run`` with ``scripts/plot_datasheet.py``, and fills the table above with ``scripts/datasheet_table.py``.
+
+.. figure:: plot_gain.png
+
+   Antenna-to-I gain against the offset from the LO. The passband centre sits a few MHz above the LO, because the susceptance that Rx adds at each node is the same on both sides of the LO, while that of the baseband capacitance changes sign.
+
+.. figure:: plot_s11.png
+
+   S11 against the offset from the LO. The dotted line is the specification's -10 dB.
+
+.. figure:: plot_b1db.png
+
+   Blocker power that lowers the gain at 5 MHz offset by 1 dB, against the blocker's offset (model). The model compresses the LNA and the recombiner only, with cubic fits to their DC transfer, and leaves out the switches.
+
+.. figure:: plot_nf.png
+
+   Noise figure estimate for I + jQ, one sideband, against the offset (model). ngspice has no periodic noise analysis, so this is an estimate built from ``.noise`` of the LNA and the recombiner, folded through the model's switch-bank terms.
+
+.. figure:: channel_spectrum_tt.png
+
+   I + jQ over the antenna voltage in the first window of the channel testbench at tt (``scripts/plot_channel.py``). The tones at +5 and +20 MHz are wanted, and -5 MHz is the image.
+
+.. figure:: mixer_core_layout.png
+
+   The drawn mixer_core (``make picture``). The retiming gates and clock spines sit at the centre, and the eight path slices with their drivers, switches, inversion capacitors and cap_cmim banks (the large squares) lie in mirror symmetry on either side.
+
 Known limitations
 -----------------
+
+These figures miss their limits and are listed in ``signoff/pending``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+     - Cause
+   * - offset
+     - 18.5 mV, 10 of 30 samples above 10 mV
+     - at most 10 mV
+     - Receive mode moves the offset that the parked search nulled, by up to 13 mV. The shift comes from mismatch, and its source has not been found.
+   * - gain_20mhz, gain_20mhz_lsb
+     - -4.37 and -4.40 dB at slow_cold
+     - -4 to -2 dB
+     - Adjacent switch pulses overlap by 13 to 46 ps, and the charge that the banks share through rf widens or narrows the band differently at each corner.
+   * - s11_inband_lsb
+     - -9.83 dB at fast_cold
+     - at most -10 dB
+     - The same overlap loss holds the input resistance near 30 ohm at fast_cold.
+   * - pulse_overlap_4g
+     - +12.8 to +45.7 ps
+     - at most 0 ps
+     - With three driver stages, pulse survival at slow_cold and non-overlap at tt pull against each other.
+   * - retime_offset rows
+     - 36.9 to 141.9 ps
+     - 40 to 85 ps
+     - Setup and hold add up to half an LO period, so no latch delay holds both within the window over the PDK's spread. The setup and hold rows, which the pulses need, are met.
+
+The noise figure estimate of 7.3 to 9.8 dB is above the specification's stretch figure of 5 dB, which gates nothing. The LNA's input noise dominates it.

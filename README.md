@@ -32,7 +32,8 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 | offset_trim | circuits/offset_trim.spice | schematic |
 | bias | circuits/bias.spice | schematic |
 | channel | circuits/channel.spice | top level, included by the testbenches |
-| cal_logic | rtl/cal_logic.sv | RTL |
+| cal_logic | rtl/cal_logic.sv | RTL, taken through the stock OpenROAD flow (`flow/`) |
+| model | model/channel.sv | real-number SystemVerilog model, its parameters from block runs at each corner |
 
 ## Ports
 
@@ -47,55 +48,40 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 | cmp_i, cmp_q | digital out | high when the P output is above the N output |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+## Datasheet
+
+The [datasheet](doc/datasheet.rst) is the user guide to the channel: its modes, operating conditions, calibration, every row at each corner with its source and run, and the main curves.
+
 ## Results
 
-Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 496e5d1. There `signoff run signoff/channel.toml` ended SIGNOFF FAIL, because the out-of-reach rows named their attempts in words where signoff wants record files and one row below the LO was missing from `signoff/pending`, and `signoff/mixer_core.toml` ended SIGNOFF PASS. Commit 102e154 adds the records and the row, and its clean-clone run ended SIGNOFF OPEN and SIGNOFF PASS with the same figures. Every block is simulated from its schematic except mixer_core, which every testbench that includes it (channel, channel_lsb, offset, phase_gen_4g, phase_gen_3g, conduction, mixer_core) simulates from the extraction of its drawn layout, with the fingers that Magic extracts one by one merged back into one device each (`make extract`). No figure comes from the model, which is not built yet. A row that misses its limit is listed in `signoff/pending`.
+The channel rows below come from the run of `.ci/run` on a clean clone at commit 102e154. The model, logic and flow rows come from `signoff sim` runs of the `model`, `model_sweep`, `logic` and `flow` testbenches at commit 993617d, which left every circuit as it was at 102e154. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the extraction of its drawn layout. A row that misses its limit is listed in `signoff/pending`, and the datasheet lists every row.
 
-| Channel row | Limit | tt | slow_cold | slow_hot | fast_cold |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | s11_inband (S11 at +5 MHz, dB) | at most -10 | -10.71 | -10.78 | -10.92 | -11.26 |
 | tx_reflection (at +200 MHz, dB) | at least -4 | -0.99 | -1.82 | -1.39 | -0.77 |
 | gain (antenna to I, +5 MHz, dB) | at least 30 | 32.05 | 31.78 | 30.56 | 32.70 |
 | gain_20mhz (relative to 5 MHz, dB) | -4 to -2 | -2.54 | -4.37 (missed) | -3.52 | -2.25 |
-| function_typical, function (sideband rejection, dB) | at least 25 | 48.8 | 27.3 | 39.3 | 37.1 |
+| function (sideband rejection, dB) | at least 25 | 48.8 | 27.3 | 39.3 | 37.1 |
 | power (mW) | at most 70 (tt) | 36.8 | 25.7 | 28.2 | 44.5 |
 | blocker_drop (dB) | -1 to 1 | 0.41 | 0.06 | 0.26 | 0.89 |
 | s11_inband_lsb (S11 at -5 MHz, dB) | at most -10 | -10.59 | -18.70 | -13.47 | -9.83 (missed) |
 | gain_lsb (at -5 MHz, dB) | at least 30 | 31.42 | 31.42 | 30.02 | 31.71 |
 | gain_20mhz_lsb (dB) | -4 to -2 | -2.99 | -4.40 (missed) | -3.44 | -2.65 |
-| offset (mV, 30 samples) | at most 10 | 1.54 to 18.49, 10 samples above 10 (missed) | | | |
+| offset (mV, 30 samples at tt) | at most 10 | 1.54 to 18.49, 10 samples above 10 (missed) | | | |
+| model_gain (model minus transistors at -5 MHz, dB) | -1 to 1 | -0.07 | +0.60 | -0.38 | +0.04 |
+| noise_figure (model estimate, dB, stretch) | at most 5 | 8.65 | 8.07 | 9.80 | 7.33 |
+| logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | |
+| setup_slack, hold_slack (ns) | at least 0 | 5.159 (slow), 0.131 (fast) | | | |
+| route_violations | 0 | 0 | | | |
 
-| Block row | Limit | tt | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| stability (phase margin, deg) | at least 45 | 98.9 | 102.2 | 101.7 | 98.3 |
-| startup (bias ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
-| lna_startup (LNA path ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
-| lna_gain (A0) | 6 to 8 | 7.52 | 6.44 | 6.50 | 7.78 |
-| lna_bb_dc (V) | 0.15 to 0.25 | 0.171 | 0.241 | 0.160 | 0.180 |
-| retime_setup_4g (ps) | at least 40 | 74.9 | 44.8 | 42.0 | 91.0 |
-| retime_hold_4g (ps) | at least 10 | 52.8 | 93.7 | 82.3 | 36.9 |
-| retime_setup_3g (ps) | at least 40 | 117.8 | 91.3 | 87.7 | 133.5 |
-| retime_hold_3g (ps) | at least 10 | 54.5 | 84.6 | 81.8 | 39.5 |
-| retime_offset_4g, _max (ps, out of reach) | 40 to 85 | 52.8 to 87.5 | 44.8 to 130.4 | 42.0 to 110.8 | 36.9 to 99.4 |
-| retime_offset_3g, _max (ps, out of reach) | 40 to 85 | 54.5 to 130.1 | 84.6 to 109.4 | 81.8 to 107.3 | 39.5 to 141.8 |
-| parked_gates (margin, mV) | at least 0 | 317 | 363 | 326 | 310 |
-| pulse_overlap_4g (ps) | at most 0 | +34.9 | +12.8 | +45.7 | +23.7 |
-| conduction (ratio) | at least 0.8 | 1.163 | 0.931 | 1.130 | 1.101 |
-| gate_edge_rise, gate_edge_fall (ps) | at most 25 (tt) | 20.1, 21.1 | | | |
-| trim_lsb (mV) | at most 4 | 3.22 | 2.38 | 2.54 | 3.95 |
-| switch_resistance (mixer_core, ohm) | at most 7.5 | 2.88 | 4.75 | 4.88 | 1.90 |
-
-The fast_cold channel figures carry more numerical uncertainty than the tt ones. The trap setting was compared with `reltol=1e-4` at tt only, and at fast_cold a run made before the trim lost its static code inverters read a blocker drop of 0.14 dB and S11 below the LO of -10.05 dB (design notes, "Match and bandwidth with overlapping pulses").
+The block rows (stability, start-up, LNA, LO timing, conduction, trim and the switch resistance of the drawn core) are in the datasheet. The fast_cold channel figures carry more numerical uncertainty than the tt ones, because the channel testbenches integrate with trap at `reltol=1e-3`, which moved the 20 MHz ratio below the LO by 0.12 dB against gear at `reltol=1e-4` at fast_cold (design notes, "Tolerance at fast_cold").
 
 mixer_core passes DRC, LVS and its extraction in `signoff/mixer_core.toml` (SIGNOFF PASS in the same run). Its layout holds 82,944 um2 of MIM in 16 devices of 72 by 72 um.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
 The layout picture is made by `make picture` (`layout/picture.py`) from the GDS that `layout/mixer_core.py` draws.
-
-![I + jQ at tt](doc/channel_spectrum_tt.png)
-
-The spectrum shows the level of I + jQ over the antenna voltage in the first window of the channel testbench at tt (clean-clone run at commit 496e5d1, extracted mixer_core, other blocks from their schematics). It was made by `scripts/plot_channel.py` from that run's `channel.txt`. The tones at +5 and +20 MHz are wanted, and -5 MHz is the image.
 
 ## Simulation time
 
@@ -117,11 +103,15 @@ Two changes brought the channel runs into CI. The divider ring had oscillated wh
 
 ```
 make test         # what CI runs: unit tests, the logic test, then signoff run on every configuration in signoff/
-make sim          # channel testbench at tt (about 35 minutes of one core), prints its figures
+make sim          # channel testbench at tt (about 30 minutes of one core), prints its figures at the end
 make offset       # two samples of the offset testbench at tt
+make logic        # search and reset testbench of cal_logic in Icarus
+make flow         # cal_logic through the stock OpenROAD flow (about 2.5 core-minutes)
+make model-test   # the real-number model against hand formulas
+make plots        # datasheet curves and results table from the last signoff run
 make crossed      # block testbenches at the crossed corners, outside CI
 make layout       # draw mixer_core (build/layout/mixer_core.gds)
 make picture      # doc/mixer_core_layout.png from the drawn core
 ```
 
-`make test` installs the Python packages it imports (pytest, numpy) and needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, KLayout, Magic and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `make hand` prints the hand calculation of the match and bandwidth. `scripts/plot_channel.py` needs matplotlib (`pip install matplotlib`), which CI does not use.
+`make test` installs the Python packages it imports (pytest, numpy) and needs `signoff`, the project's sign-off tool, on the PATH, with ngspice, Icarus Verilog, Yosys, OpenROAD and its flow scripts under `$FLOW_HOME`, KLayout, Magic and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints. `make hand` prints the hand calculation of the match and bandwidth. `make plots` installs matplotlib, which CI does not use, and so does `scripts/plot_channel.py`, which draws the spectrum from a channel run's `channel.txt`.
