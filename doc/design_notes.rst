@@ -403,7 +403,7 @@ The first channel runs on the NAND3 LO path and the extracted core, with Rf at 3
      - -1.87 / -2.75
 
 - Raising Rf lifts the real part of the input impedance only a little (27 to 31 ohm at tt for 3.4 to 5.1 kohm), because the shunt loss stays, and it adds reactance through the lower baseband pole (-8 to -12 ohm at +5 MHz at tt, -19 to -27 ohm at slow_cold). At 5.1 kohm S11 missed at slow_cold for that reason.
-- The 4.2 kohm runs in the table came before the trim lost its static code inverters. The clean-clone run afterwards read the same S11, gain, 20 MHz ratio and blocker drop within 0.15 dB at tt, slow_cold and slow_hot, but at fast_cold S11 moved from -10.83 to -11.26 dB above the LO and from -10.05 to -9.83 dB below it, the 20 MHz ratio from -1.87 to -2.25 dB and the blocker drop from 0.14 to 0.89 dB. Those devices sit on static nodes, so the change at fast_cold is taken as the numerical uncertainty of the trap setting there, which was compared with ``reltol=1e-4`` at tt only. It stands in ``signoff/pending`` (tolerance_corners).
+- The 4.2 kohm runs in the table came before the trim lost its static code inverters. The clean-clone run afterwards read the same S11, gain, 20 MHz ratio and blocker drop within 0.15 dB at tt, slow_cold and slow_hot, but at fast_cold S11 moved from -10.83 to -11.26 dB above the LO and from -10.05 to -9.83 dB below it, the 20 MHz ratio from -1.87 to -2.25 dB and the blocker drop from 0.14 to 0.89 dB. Those devices sit on static nodes, so the change at fast_cold is taken as the numerical uncertainty of the trap setting there, which was compared with ``reltol=1e-4`` at tt only. A later gear run at fast_cold is in "Tolerance at fast_cold".
 - No Rf holds the 20 MHz ratio at every corner while the overlap loss differs from corner to corner. Rf stays at 4.2 kohm (Rin 488 ohm at tt, 608 to 616 ohm at the slow corners, 423 ohm at fast_cold, ``lna`` testbench), which meets S11 and gain at every corner with at least 0.03 dB to spare and leaves the 20 MHz ratio missed at slow_cold (-4.39 and -4.42 dB) and fast_cold (-1.87 dB above the LO). Three settings are recorded above, and the row stays pending with its best figure until the overlap is removed.
 
 Crossed corners
@@ -465,9 +465,9 @@ The block testbenches were run once, outside CI, at the crossings that the speci
      - +41.8 (slow_mos_fast_rc)
      - missed, as at the locked corners
 
-- bb DC falls to 0.0995 V with fast MOS at 1.08 V and 85 C. bb DC is the long-L input's gate-source voltage at the mirrored current, which spans 0.0995 to 0.243 V over the crossings against a 100 mV window. The off switches then keep less margin against a blocker. It is not mended and stands in ``signoff/pending`` (crossed_lna_bb_dc).
+- bb DC falls to 0.0995 V with fast MOS at 1.08 V and 85 C. bb DC is the long-L input's gate-source voltage at the mirrored current, which spans 0.0995 to 0.243 V over the crossings against a 100 mV window. The off switches then keep less margin against a blocker. It is not mended and stands in ``signoff/pending`` (crossed:spec:lna_bb_dc).
 - After the park stop and the Rf change, phase_gen_4g, conduction, lna, stability and startup were run again at the four crossings (``signoff sim extra/crossed.toml``). Setup read 42.5 to 90.9 ps, hold 36.8 to 83.1 ps, overlap +23.9 to +41.9 ps, cond_ratio 1.103 to 1.184, phase margin 98.0 to 103.7 degrees, both start-up ratios 1.00, A0 5.94 to 7.88 and bb DC 0.0995 to 0.243 V, so the same two LNA rows miss.
-- A0 falls to 5.87 (5.94 with Rf at 4.2 kohm) with slow MOS hot against fast passives. The gain is a ratio of rppd values only while the input's gm follows the constant-gm reference, and these crossings pull the two apart. The cause was not traced further. It is not mended and stands in ``signoff/pending`` (crossed_lna_gain).
+- A0 falls to 5.87 (5.94 with Rf at 4.2 kohm) with slow MOS hot against fast passives. The gain is a ratio of rppd values only while the input's gm follows the constant-gm reference, and these crossings pull the two apart. The cause was not traced further. It is not mended and stands in ``signoff/pending`` (crossed:spec:lna_gain).
 
 Calibration logic testbench
 ---------------------------
