@@ -290,66 +290,66 @@ Every row of the specification and every row of the project's own testbenches is
    * - model_gain
      - -1 to 1
      - dB
-     - not measured
-     -
-     -
-     -
-     -
-     -
+     - -0.0737
+     - 0.602
+     - -0.383
+     - 0.0431
+     - model against schematic, extracted mixer_core
+     - signoff sim 993617d
    * - noise_figure
      - at most 5 (stretch)
      - dB
-     - not measured
-     -
-     -
-     -
-     -
-     -
+     - 8.65 (missed)
+     - 8.07 (missed)
+     - 9.8 (missed)
+     - 7.33 (missed)
+     - model estimate from .noise
+     - signoff sim 993617d
    * - logic_bench
      - at most 0
      - 
-     - not measured
+     - 0
      -
      -
      -
-     -
-     -
+     - RTL in Icarus
+     - signoff sim 993617d
    * - logic_reset
      - at most 0
      - 
-     - not measured
+     - 0
      -
      -
      -
-     -
-     -
+     - RTL in Icarus
+     - signoff sim 993617d
    * - setup_slack
      - at least 0
      - ns
-     - not measured
+     - 5.16
      -
      -
      -
-     -
-     -
+     - OpenROAD flow
+     - signoff sim 993617d
    * - hold_slack
      - at least 0
      - ns
-     - not measured
+     - 0.131
      -
      -
      -
-     -
-     -
+     - OpenROAD flow
+     - signoff sim 993617d
    * - route_violations
      - at most 0
      - 
-     - not measured
+     - 0
      -
      -
      -
-     -
-     -
+     - OpenROAD flow
+     - signoff sim 993617d
    * - s11_inband_lsb
      - at most -10
      - dB
@@ -358,7 +358,7 @@ Every row of the specification and every row of the project's own testbenches is
      - -13.5
      - -9.83 (missed)
      - schematic, extracted mixer_core
-     - CI 102e154
+     - signoff sim 993617d
    * - gain_lsb
      - at least 30
      - dB
@@ -367,7 +367,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 30.0
      - 31.7
      - schematic, extracted mixer_core
-     - CI 102e154
+     - signoff sim 993617d
    * - gain_20mhz_lsb
      - -4 to -2
      - dB
@@ -376,7 +376,25 @@ Every row of the specification and every row of the project's own testbenches is
      - -3.44
      - -2.65
      - schematic, extracted mixer_core
-     - CI 102e154
+     - signoff sim 993617d
+   * - model_sweep_gain
+     - at least 30
+     - dB
+     - 31.9
+     - 32.6
+     - 30.1
+     - 32.4
+     - model
+     - signoff sim 993617d
+   * - model_sweep_gain_20mhz
+     - -4 to -2
+     - dB
+     - -2.47
+     - -3.8
+     - -3.07
+     - -2.01
+     - model
+     - signoff sim 993617d
    * - lna_startup
      - 0.95 to 1.05
      - 

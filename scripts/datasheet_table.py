@@ -127,12 +127,14 @@ def build(configs, runs):
     lines += ["     - Source", "     - Run"]
     for config, rows in configs:
         for row in rows:
-            found, label = None, None
+            found, by_corner = {}, {}
             for run_label, run_config, values in runs:
                 if run_config == config and row["name"] in values:
-                    found, label = values[row["name"]], run_label
+                    found.update(values[row["name"]])
+                    by_corner.update({corner: run_label for corner in values[row["name"]]})
+            label = ", ".join(dict.fromkeys(by_corner[corner] for corner in CORNERS if corner in by_corner))
             entries = [f"   * - {row['name']}", f"     - {limit_text(row)}", f"     - {row.get('unit', '')}"]
-            if found is None:
+            if not found:
                 entries += ["     - not measured"] + ["     -"] * (len(CORNERS) - 1) + ["     -", "     -"]
                 lines += entries
                 continue
@@ -157,7 +159,7 @@ def splice(text, table, generator):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", action="append", required=True, metavar="LABEL|CONFIG|CSV",
-                        help="a run's values.csv for a configuration; later entries replace rows of earlier ones")
+                        help="a run's values.csv for a configuration; later entries replace the corners they hold")
     parser.add_argument("--out", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
     print("reading configurations and values", flush=True)

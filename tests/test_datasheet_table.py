@@ -55,3 +55,19 @@ def test_missing_and_garbled(tmp_path):
         datasheet_table.read_values(write(tmp_path, "gain,nowhere,1,dB,schematic\n"))
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.splice("no markers", [], "x")
+
+
+def test_runs_merge_by_corner(tmp_path):
+    print("checking that a later run replaces only the corners it holds")
+    first = tmp_path / "first.csv"
+    first.write_text(HEADER + "gain,tt,31.2,dB,schematic\ngain,fast_cold,32.4,dB,schematic\n")
+    second = tmp_path / "second.csv"
+    second.write_text(HEADER + "gain,fast_cold,33.5,dB,schematic\n")
+    row = {"name": "gain", "figure": "channel.gain_5mhz_db", "min": 30}
+    runs = [("one", "c", datasheet_table.read_values(first)), ("two", "c", datasheet_table.read_values(second))]
+    text = "\n".join(datasheet_table.build([("c", [row])], runs))
+    assert "     - 31.2" in text and "     - 33.5" in text and "32.4" not in text
+    assert "     - one, two" in text
+    runs.append(("three", "c", datasheet_table.read_values(first)))
+    replaced = "\n".join(datasheet_table.build([("c", [row])], runs))
+    assert replaced.rstrip().endswith("- three")
