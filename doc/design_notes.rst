@@ -286,7 +286,7 @@ Offset testbench
 - Icarus never reset. With rst_n held low from time zero, Icarus sees no falling edge, so the state stayed unknown and the outputs read 0. The testbenches (``offset.sp`` and ``trim.sp``) now start rst_n high and pulse it low, and the ``trim`` search now ends within about one LSB at every corner (0.72 to 2.40 mV).
 - d_cosim drives every output low at time zero, so park read low at the operating point. ``benches/offset_logic.sv`` hands park out inverted, and the bridge inverts it back with an unknown level read as high.
 - With XSPICE devices in the deck, ngspice cuts trtol to 1, which doubled the receive-mode points (about 910 a ns against 485 in the channel testbench). ``xtrtol=7`` restores it.
-- The receive-mode residual is not the parked residual. The search leaves 1.0 to 4.4 mV parked, but receive mode moved the offset by up to 13 mV in four samples (Rf = 3.4 kohm). A run without mismatch moves by 0.1 mV, so the shift comes from mismatch. For one seed the shift at bb is at most 0.44 mV per path, in a Q-like pattern that the LNA multiplies by about -9 at x. A fixed fraction of the other code cannot follow these random shifts, so the cross-correction of cal_logic stays at 0. The source has not been found.
+- The receive-mode residual is not the parked residual. The search leaves 1.0 to 4.4 mV parked, but receive mode moved the offset by up to 13 mV in four samples (Rf = 3.4 kohm). A run without mismatch moves by 0.1 mV, so the shift comes from mismatch. For one seed the shift at bb is at most 0.44 mV per path, in a Q-like pattern that the LNA multiplies by about -9 at x. A fixed fraction of the other code cannot follow these random shifts, so the cross-correction of cal_logic stays at 0. The source was found later in the switches' gate-length draws (see "Receive-mode offset source").
 - Receive mode has not settled 30 ns after park falls. The offset swings for about 25 ns and then settles with a time constant of about 7 ns, and the window 40 ns later reads 1.47 mV higher (one seed at tt, xtrtol=7), against the 0.5 mV that the plan allows. Part of it is the 100 pF DC block of the testbench. rf floats while parked, so the block charges from the baseband nodes after park falls (rf reaches its DC of 0.171 V about 40 ns later in the channel testbench at tt).
 - The sample cost 16 minutes of one core with the configuration's gear and ``reltol=1e-4``. With ``method=trap reltol=1e-3 xtrtol=7`` in the deck it costs about 4.5 (hand-loaded machine, ``signoff sim``), and the two seeds that were run both ways moved by at most 0.14 mV, as below (Rf = 3.4 kohm).
 
@@ -643,3 +643,16 @@ Tolerance at fast_cold
 ----------------------
 
 The trap setting at ``reltol=1e-3`` had been compared with gear at ``reltol=1e-4`` at tt only. The lower-sideband transient was therefore run once more at fast_cold with gear at ``reltol=1e-4`` (``signoff sim`` on a copy of ``benches/channel_lsb.sp`` without its options line, extracted core). It read S11 at -5 MHz of -9.90 dB against -9.83 dB with trap, a gain of 31.81 against 31.71 dB and a 20 MHz ratio of -2.77 against -2.65 dB. The 20 MHz ratio moves by 0.12 dB, a little more than the 0.1 dB that the setting was held to at tt, and S11 below the LO misses -10 dB with either setting. The gear run took 70 core-minutes against about 17 for the trap run, so CI keeps trap.
+
+Receive-mode offset source
+--------------------------
+
+Sample 26 at tt (18.49 mV in CI) was rerun by hand from the offset testbench's own deck with the mismatch draws kept in one group of devices at a time. The other devices used copies of the kit's device models, made at run time outside the repository, which take the same random draws and multiply them by zero, so every device keeps exactly the draw it has in the full run. The kit's own ``mm_ok=0`` skips the draw instead, so every later device then receives another device's value, and it was not used.
+
+- The switches' gate-length draw alone moved Q by -14.8 of the -16.3 mV shift, their threshold draw by 0.3 mV, and the NAND3 gates and drivers by 1.2 mV.
+- The kit draws one gate-length error for each device instance (2 nm sigma, not scaled with area), and the merged extraction gives each 50-finger switch one instance, so the whole switch takes a 1.5% length error. The shift of bb[k] follows the length of switch k+1 minus that of switch k-1 (0.055 mV/nm, correlation 0.94), which fits channel charge carried through rf from one neighbouring baseband node to the other. The parked search cannot see it, because no switch toggles while parked.
+- Cutting the pulse overlap with a wider NAND3 clock pull-up (39, 24 and 1 ps, same draws) did not reduce the shift (-15.2, -23.9 and -14.5 mV).
+
+Keeping the 400 switch fingers apart in the merged extraction, as Magic extracts them, was tried (``doc/attempts/offset_switch_fingers.rst``). Over 19 samples the offset read 2.05 to 21.14 mV, 4 of them above 10 mV, and in sample 13 the merged NAND3 gates and drivers moved Q by 10.1 of 11.9 mV, so they are the next source. The channel testbench at tt on the separate fingers met every row, but S11 read -10.13 dB against -10.71 dB on the merged core, and the channel and offset testbenches took about 1.5 times as long. The separate fingers most likely carry the higher switch resistance that the mixer_core testbench read on Magic's own netlist (3.03 against 2.87 ohm). The merge was therefore kept, and the S11 margin of the merged core is about 0.6 dB smaller on the unmerged netlist.
+
+signoff's ``--samples`` refuses 1 and ``--seed 26`` gives seeds 260001 and 260002, so single samples were run by hand from signoff's deck with the seed changed.
