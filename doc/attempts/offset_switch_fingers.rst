@@ -39,7 +39,7 @@ The PDK draws one gate-length error per device instance, with a sigma of 2 nm th
 
 The pulse overlap does not carry this charge. A wider NAND3 clock pull-up cut the overlap of g0 and g1 at 0.52 V from 39 ps to 24 ps (14 um) and 1 ps (30 um) with the same draws, read from the saved gates of these runs, and the Q shift went from -15.2 mV to -23.9 mV and -14.5 mV.
 
-Magic extracts each switch as 50 devices of 5 um, and the PDK gives each of them its own draw. The attempt kept the fingers on rf apart in the merged extraction (an ``--apart rf`` option of ``merge_fingers.py`` on a side branch) and still merged every other device. The switch gate length then varies by about 0.28 nm instead of 2 nm, while the threshold spread stays the same because it scales with area. The merged NAND3 gates and drivers keep one draw each.
+Magic extracts each switch as 50 devices of 5 um, and the PDK gives each of them its own draw. The attempt kept the fingers on rf apart in the merged extraction (an ``--apart rf`` option of ``merge_fingers.py``, not kept) and still merged every other device. The switch gate length then varies by about 0.28 nm instead of 2 nm, while the threshold spread stays the same because it scales with area. The merged NAND3 gates and drivers keep one draw each.
 
 The new netlist draws different values for every sample, so the samples cannot be compared one by one. Samples 1 to 13 ran under ``signoff sim signoff/channel.toml offset --corner tt --samples 30 -j 1``, which was stopped after sample 13 for lack of time, and samples 25 to 30 ran by hand from the same deck with only the seed changed. Those 19 samples (extracted core, every other block its schematic) gave 2.05 to 21.14 mV, with 4 above 10 mV (samples 10, 12, 13 and 27 at 12.55, 10.33, 21.14 and 10.89 mV), against 1.54 to 18.49 mV with 10 of 30 above 10 mV before. The parked residual stayed between 0.69 and 4.28 mV. The row is still missed.
 
