@@ -54,7 +54,7 @@ The [datasheet](doc/datasheet.rst) is the user guide to the channel: its modes, 
 
 ## Results
 
-The channel rows below come from the run of `.ci/run` on a clean clone at commit 102e154. The model, logic and flow rows come from `signoff sim` runs of the `model`, `model_sweep`, `logic` and `flow` testbenches at commit 993617d, which left every circuit as it was at 102e154. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the extraction of its drawn layout. A row that misses its limit is listed in `signoff/pending`, and the datasheet lists every row.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit a32a4ab. There `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS. Later commits changed documents only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the extraction of its drawn layout. The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -85,19 +85,22 @@ The layout picture is made by `make picture` (`layout/picture.py`) from the GDS 
 
 ## Simulation time
 
-CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit 496e5d1 took 2,588 s of wall time on 8 cores and 282 core-minutes of CPU (`times` in `.ci/run`), 42 over the aim, and 262 of them went into the channel, channel_lsb and offset testbenches. On a 2-core machine it would need about 141 minutes, over CI's 120. The wall time of each run, each on one core with eight runs in parallel, was:
+CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit a32a4ab took 2,852 s of wall time on 8 cores, which other work shared, and 268 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), 28 over the aim. The channel, model and offset testbenches took most of them. On a 2-core machine CI would need about 134 minutes, over CI's 120. The wall time of each run, each on one core, was:
 
-| Testbench | Runs | Core-minutes a run | Core-minutes in all |
+| Testbench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
-| channel (490 ns) | 4 corners | 22 to 35 | 108 |
-| channel_lsb (260 ns) | 4 corners | 10 to 17 | 51 |
-| offset (about 215 ns parked, 40 ns in receive) | 30 samples at tt | 2.9 to 3.9 | 103 |
-| trim | 4 corners | 1.6 to 2.0 | 7 |
-| phase_gen_3g, phase_gen_4g, conduction | 4 corners each | 0.5 to 1.2 | 8 |
-| stability, lna, startup, startup fault | 4 corners each | under 0.6 | 1 |
-| mixer_core (merged extraction) | 4 corners | 0.3 to 0.5 | 2 |
+| channel (490 ns) | 4 corners | 24 to 36 | 114 |
+| model (block runs, model, 260 ns transient below the LO) | 4 corners | 10.5 to 17.3 | 52 |
+| offset (about 215 ns parked, 40 ns in receive) | 30 samples at tt | 2.8 to 4.4 | 112 |
+| trim | 4 corners | 1.7 to 2.2 | 8 |
+| phase_gen_3g, phase_gen_4g, conduction | 4 corners each | 0.4 to 1.1 | 8 |
+| model_sweep | 4 corners | 0.4 to 1.0 | 3 |
+| flow (OpenROAD, two threads) | once | 1.9 | 2 |
+| stability, lna, startup, logic | 4 corners, logic once | under 0.5 | 1 |
+| planted faults (startup, model_sweep at 4 corners, logic) | | | 1.6 |
+| mixer_core configuration (extraction, LVS, DRC, its row, its fault) | | | 2 |
 
-Two changes brought the channel runs into CI. The divider ring had oscillated whenever the LO stood still, so the 2 us transient operating point alone took about 70 core-minutes. Park now stops the ring, and every channel-level testbench starts parked. The channel testbenches integrate with trap at `reltol=1e-3` instead of gear at `reltol=1e-4`, which at tt moved no channel figure by more than 0.03 dB and took 35.5 core-minutes instead of about 120 for the channel run (design notes, "Simulation time"). The offset testbench does the same with `xtrtol=7`, because ngspice cuts trtol to 1 beside XSPICE devices, and two seeds moved by at most 0.14 mV. The channel still runs at about 2.7 to 4.3 s of one core a simulated ns, against the plan's 2.5, because the 4 GHz edges and the 10 ps maximum step that the DFTs need keep the steps at a few ps, and every Newton iteration costs about 8 ms of device evaluation.
+These wall times add up to more than the CPU time, because the runs shared the machine. Two changes brought the channel runs into CI. The divider ring had oscillated whenever the LO stood still, so the 2 us transient operating point alone took about 70 core-minutes. Park now stops the ring, and every channel-level testbench starts parked. The channel testbenches integrate with trap at `reltol=1e-3` instead of gear at `reltol=1e-4`, which at tt moved no channel figure by more than 0.03 dB and took 35.5 core-minutes instead of about 120 (design notes, "Simulation time"). At fast_cold the same setting moved the 20 MHz ratio below the LO by 0.12 dB against a gear run that took 70 core-minutes (design notes, "Tolerance at fast_cold"). The offset testbench also sets `xtrtol=7`, because ngspice cuts trtol to 1 beside XSPICE devices. The channel still runs at about 2.9 to 4.4 s of one core a simulated ns, against the plan's 2.5, because the 4 GHz edges and the 10 ps maximum step that the DFTs need keep the steps at a few ps, and every Newton iteration costs about 8 ms of device evaluation. The model testbench replaced the channel_lsb testbench and adds about one core-minute of block runs to its transient.
 
 ## Commands
 
