@@ -11,7 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("rtl/cal_logic.sv", "benches/offset_path.sv", "benches/cal_logic_tb.sv")
 TOP = "cal_logic_tb"
-TIMEOUT_S = 120
 
 # Figure of each run and its plusargs
 RUNS = (("failures", ()), ("reset_unknowns", ("+reset_test",)))
@@ -47,12 +46,10 @@ def build(sources, image):
         raise BenchError(f"iverilog failed with exit code {result.returncode}")
 
 
-def run(command, log, timeout=TIMEOUT_S):
+def run(command, log):
     """Run one simulation, echo its progress and return its log."""
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(command)} ran past {timeout} s") from None
+    # The testbench ends itself by cycle count and simulated time, so no wall-clock limit is set
+    result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
 

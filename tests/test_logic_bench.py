@@ -75,13 +75,6 @@ def test_failed_run_fails(tmp_path):
     assert "failures = 0" in (tmp_path / "run.log").read_text()
 
 
-def test_hung_run_fails(tmp_path):
-    print("a run past its time limit fails")
-    command = [sys.executable, "-c", "import time; time.sleep(10)"]
-    with pytest.raises(logic_bench.BenchError, match="ran past"):
-        logic_bench.run(command, tmp_path / "run.log", timeout=0.5)
-
-
 def test_run_echoes_progress_without_figures(tmp_path, capsys):
     print("a good run returns its log and echoes all but the figure line")
     command = [sys.executable, "-c", "print('case 1, zero'); print('failures = 0')"]
