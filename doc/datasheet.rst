@@ -34,8 +34,8 @@ The figures below are typical (tt, 1.2 V, 27 C, 1 GHz LO). Every corner, with it
    * - Supply power with a 1 GHz LO
      - 36.8
      - mW
-   * - Noise figure (model estimate)
-     - see `Characteristics`_
+   * - Noise figure, I + jQ, one sideband (model estimate from ``.noise``)
+     - 8.7
      - dB
 
 Ports
