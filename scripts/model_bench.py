@@ -16,6 +16,7 @@ from model_blocks import BlockError, deck, fill, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCE = ROOT / "model" / "channel.sv"
+FIVE_MHZ = model_blocks.NOISE_OFFSETS.index(5e6)
 
 
 def log_step(text):
@@ -72,7 +73,8 @@ def run_core(where, bb_dc):
     tokens.update({f"VB{k}": level for k, level in enumerate(levels)})
     body = fill(deck("bank.sp"), tokens)
     log = spice_run.run("model_bank", body, where)
-    values = model_blocks.prefixed(log, "bank_")
+    # meas echoes repeat other names, so read the bank figures by their prefix
+    values = spice_run.figures(log, "bank_")
     # each source's current flows out of bb into the source, so negate it
     currents = [-value for value in spice_run.need(values, *[f"bank_i{k}" for k in range(8)])]
     core["bank_y"] = model_blocks.bank_admittance(currents)
@@ -146,7 +148,7 @@ def block_parameters(where):
         "block_rf_ohm": lna["rf"],
         "block_rx_ohm": lna["rx"],
         "block_c_lna_pf": lna["c_lna"] * 1e12,
-        "block_lna_noise_5mhz_pa": lna["noise_lna"][2] ** 0.5 * 1e12,
+        "block_lna_noise_5mhz_pa": lna["noise_lna"][FIVE_MHZ] ** 0.5 * 1e12,
         "block_c_bb_pf": core["c_bb"] * 1e12,
         "block_c_rf_pf": core["c_rf"] * 1e12,
         "block_rsw_ohm": core["rsw"],
@@ -155,7 +157,7 @@ def block_parameters(where):
         "block_g_rec": rec["g_rec"],
         "block_w_half": rec["w_half"],
         "block_out_pole_mhz": rec["f_out"] / 1e6,
-        "block_rec_noise_5mhz_nv": rec["noise_rec"][2] ** 0.5 * 1e9,
+        "block_rec_noise_5mhz_nv": rec["noise_rec"][FIVE_MHZ] ** 0.5 * 1e9,
     }
     return parameters, block
 

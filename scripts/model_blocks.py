@@ -103,23 +103,6 @@ def compression_amplitude(a1, a3, drop_db=1.0):
     return math.sqrt((1 - 10 ** (-drop_db / 20)) / (1.5 * -ratio))
 
 
-def prefixed(log, prefix):
-    """Figures of a log whose names start with prefix, each printed once; meas echoes are left out."""
-    values = {}
-    for line in log.splitlines():
-        match = spice_run.FIGURE.match(line)
-        if not match or not match.group(1).startswith(prefix):
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise BlockError(f"{name} printed twice")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise BlockError(f"{name} is not a number: {text!r}") from None
-    return values
-
-
 def fill(text, values):
     """Deck text with every @NAME@ replaced; a token left over or a name unused fails."""
     for name, value in values.items():

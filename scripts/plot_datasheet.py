@@ -64,6 +64,18 @@ def transistor_points(values_path):
     return gain, s11
 
 
+def finish(figure, axes, xlabel, ylabel, title, out):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    print(f"wrote {out}")
+
+
 def sweep_plot(sweeps, points, column, ylabel, title, out, limit=None):
     figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
     for corner in CORNERS:
@@ -74,15 +86,7 @@ def sweep_plot(sweeps, points, column, ylabel, title, out, limit=None):
             axes.plot(x, y, "o", color=COLOURS[corner], markerfacecolor="none")
     if limit is not None:
         axes.axhline(limit, color="grey", linestyle=":", linewidth=1)
-    axes.set_xlabel("offset from the LO (MHz)")
-    axes.set_ylabel(ylabel)
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
-    print(f"wrote {out}")
+    finish(figure, axes, "offset from the LO (MHz)", ylabel, title, out)
 
 
 def line_plot(curves, xname, yname, xlabel, ylabel, title, out):
@@ -93,15 +97,7 @@ def line_plot(curves, xname, yname, xlabel, ylabel, title, out):
         if pairs:
             x, y = zip(*pairs)
             axes.plot(x, y, color=COLOURS[corner], label=corner)
-    axes.set_xlabel(xlabel)
-    axes.set_ylabel(ylabel)
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
-    print(f"wrote {out}")
+    finish(figure, axes, xlabel, ylabel, title, out)
 
 
 def main(argv):

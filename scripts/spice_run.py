@@ -90,12 +90,12 @@ def run(name, body, where, options=None):
     return log
 
 
-def figures(log):
-    """Values printed as 'name = number', each name once."""
+def figures(log, prefix=""):
+    """Values printed as 'name = number' whose names start with prefix, each name once."""
     values = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if not match:
+        if not match or not match.group(1).startswith(prefix):
             continue
         key, text = match.groups()
         try:

@@ -211,13 +211,3 @@ def test_noise_ratio():
     assert model_blocks.noise_ratio(resistance, 2 * expected, 27.0) == pytest.approx(2.0)
     with pytest.raises(BlockError):
         model_blocks.noise_ratio(resistance, 0.0, 27.0)
-
-
-def test_prefixed_figures():
-    print("bank figures among meas echoes")
-    log = "tr                  =  6.55e-09\ntr = 6.67e-09\nbank_i0 = -3.2e-4\nbank_rf_v = 0.163\n"
-    assert model_blocks.prefixed(log, "bank_") == {"bank_i0": -3.2e-4, "bank_rf_v": 0.163}
-    with pytest.raises(BlockError):
-        model_blocks.prefixed(log + "bank_i0 = 1e-4\n", "bank_")
-    with pytest.raises(BlockError):
-        model_blocks.prefixed("bank_i0 = abc\n", "bank_")
