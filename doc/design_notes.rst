@@ -476,6 +476,9 @@ The logic testbench (``benches/cal_logic_tb.sv``, run by ``scripts/logic_bench.p
 
 - No bug was found in cal_logic. ``read_slang`` and ``synth -top cal_logic`` with ``check -assert`` ran clean (169 generic cells and 32 flip-flops), and ``iverilog -Wall`` and ``verilator --lint-only -Wall`` reported nothing.
 - A rising edge of cal_start during a search, its hold cycle included, is ignored. The testbench starts a second search only after cal_done, and the datasheet says so.
+- The testbench first called ``$abs``, which is not a SystemVerilog system function, and Icarus rejected it. It now has its own magnitude function.
+- A conditional empty string in ``$display`` was padded by Icarus to the width of the other string, which left trailing spaces in the case labels. The label is now printed by two separate calls.
+- The Python runner first had a wall-clock limit of 120 s. It was removed, because the testbench ends itself by cycle count (60 cycles a search) and simulated time (200 us), and a limit in seconds would depend on the machine.
 - The planted fault (``tests/faults/logic_park_early.patch``) releases park one cycle early, at the edge that takes the last decision. It gives 62 failures, one a search. Other slips tried on a scratch copy and not kept gave 123 (the trial bit cleared on the wrong comparator sense), 123 (a swapped sign bit), 353 (cmp_clk never raised) and 1071 (cal_done not cleared on a restart) failures.
 
 Calibration logic flow

@@ -54,7 +54,7 @@ The [datasheet](doc/datasheet.rst) is the user guide to the channel: its modes, 
 
 ## Results
 
-Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit a32a4ab. There `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS. Later commits changed documents only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the extraction of its drawn layout. The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit a32a4ab. There `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS. Later commits changed documents and the structure of the measurement scripts, not the circuits, testbenches or limits. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the extraction of its drawn layout. The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
