@@ -85,7 +85,7 @@ The layout picture is made by `make picture` (`layout/picture.py`) from the GDS 
 
 ## Simulation time
 
-CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit a32a4ab took 2,852 s of wall time on 8 cores, which other work shared, and 268 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), 28 over the aim. The channel, model and offset testbenches took most of them. On a 2-core machine CI would need about 134 minutes, over CI's 120. The wall time of each run, each on one core, was:
+CI aims at 240 core-minutes, which is 30 minutes on 8 cores and all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit a32a4ab took 2,852 s of wall time on 8 cores, which other work shared, and 268 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), 28 over the aim. The channel, model and offset testbenches took most of them. A second clean-clone run at commit 2668450, with the machine to itself, reproduced every figure and took 2,717 s of wall time and 283 core-minutes, 43 over the aim. The CPU time therefore varies by a few percent from run to run, and on a 2-core machine CI would need about 134 to 142 minutes, over CI's 120. The wall time of each run, each on one core, was:
 
 | Testbench | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
