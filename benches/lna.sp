@@ -1,5 +1,6 @@
 * LNA path operating point and loop gain
 
+* bb_lna runs its MOS capacitor and its long signal devices in RF mode (rfmode=1)
 .include circuits/bias.spice
 .include circuits/bb_lna.spice
 

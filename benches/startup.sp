@@ -1,5 +1,6 @@
 * Bias start-up from a supply ramp
 
+* bb_lna runs its MOS capacitor and its long signal devices in RF mode (rfmode=1)
 .include circuits/bias.spice
 .include circuits/bb_lna.spice
 
