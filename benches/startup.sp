@@ -9,7 +9,7 @@ vramp vdd_ramp 0 pwl(0 0 1u {vdd})
 vload_ramp load_ramp 0 pwl(0 0 1u {vdd})
 xbias_ramp vbn_ramp vdd_ramp 0 bias
 
-* copy started in its on state
+* copy started in its on state, read at its operating point
 von vdd_on 0 {vdd}
 vload_on load_on 0 {vdd}
 xbias_on vbn_on vdd_on 0 bias
@@ -31,13 +31,28 @@ rant_on bb_on 0 10meg
 .control
 set num_threads=1
 save vbn_ramp vbn_on i(vramp) i(von) i(vlna_ramp) i(vlna_on) x_ramp x_on
+
+* read the on state at its operating point
+op
+let i_on = i(von)
+let ilna_on = i(vlna_on)
+set op_plot = $curplot
+
+* ramp with the copy that started on held at 0 V
+* RF-mode devices leave their operating point in the first femtoseconds of a transient,
+* and the copy started on then lost its time step, so it is read at DC instead.
+alter von dc = 0
+alter vload_on dc = 0
+alter vlna_on dc = 0
 tran 5n 5u
+let i_ramp = 1
+let ilna_ramp = 1
 meas tran i_ramp avg i(vramp) from=4u to=5u
-meas tran i_on avg i(von) from=4u to=5u
 meas tran vbn_ramp_end find v(vbn_ramp) at=5u
 meas tran ilna_ramp avg i(vlna_ramp) from=4u to=5u
-meas tran ilna_on avg i(vlna_on) from=4u to=5u
-if i_on < 0
+let i_on = {$op_plot}.i_on
+let ilna_on = {$op_plot}.ilna_on
+if i_on < 0 and i_ramp < 1
   let ratio = i_ramp / i_on
   let ramp_ua = -i_ramp * 1e6
   let on_ua = -i_on * 1e6
@@ -45,7 +60,7 @@ if i_on < 0
   echo "bias_on_ua = $&on_ua"
   echo "bias_ratio = $&ratio"
 end
-if ilna_on < 0
+if ilna_on < 0 and ilna_ramp < 1
   let lratio = ilna_ramp / ilna_on
   let lna_ramp_ua = -ilna_ramp * 1e6
   let lna_on_ua = -ilna_on * 1e6
