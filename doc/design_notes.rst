@@ -659,3 +659,271 @@ Sample 26 at tt (18.49 mV in CI) was rerun by hand from the offset testbench's o
 Keeping the 400 switch fingers apart in the merged extraction, as Magic extracts them, was tried (``doc/attempts/offset_switch_fingers.rst``). Over 19 samples the offset read 2.05 to 21.14 mV, 4 of them above 10 mV, and in sample 13 the merged NAND3 gates and drivers moved Q by 10.1 of 11.9 mV, so they are the next source. The channel testbench at tt on the separate fingers met every row, but S11 read -10.13 dB against -10.71 dB on the merged core, and the channel and offset testbenches took about 1.5 times as long. The separate fingers most likely carry the higher switch resistance that the mixer_core testbench read on Magic's own netlist (3.03 against 2.87 ohm). The merge was therefore kept, and the S11 margin of the merged core is about 0.6 dB smaller on the unmerged netlist.
 
 signoff's ``--samples`` refuses 1 and ``--seed 26`` gives seeds 260001 and 260002, so single samples were run by hand from signoff's deck with the seed changed.
+
+RF mode
+-------
+
+Every MOS capacitor, and every device of 1 um length or more whose gate or channel carries the signal, is simulated with the kit's RF mode (``rfmode=1`` on the instance line). A node carries the signal when the baseband tone moves it: bb, x, fb and the outputs, the follower node n (one PMOS Vsg above bb), the drain of the input device and the recombiner's degeneration nodes. A device whose gate and drain sit on bias nodes keeps the default model. The mixer core's inversion capacitors are set in its merged extraction and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Device
+     - L (um)
+     - RF mode
+     - Reason
+   * - bb_lna
+     - xm1
+     - 2
+     - yes
+     - input, gate on bb, drain on d1
+   * - bb_lna
+     - xmcx
+     - 5
+     - yes
+     - MOS capacitor on x, sets the LNA pole
+   * - bb_lna
+     - xmpl
+     - 4
+     - yes
+     - current-source load, drain on x
+   * - bb_lna
+     - xmpn
+     - 4
+     - yes
+     - follower current source, drain on n
+   * - bb_lna
+     - xmbc
+     - 1
+     - yes
+     - mirror cascode, gate on n
+   * - bb_lna
+     - xmb
+     - 2
+     - yes
+     - mirror unit, drain on cb, which follows n through xmbc
+   * - bb_lna
+     - xmfs
+     - 1
+     - yes
+     - follower sink, drain on fb
+   * - bb_lna
+     - xmpd, xmps
+     - 4
+     - no
+     - gate and drain on pg or vf, bias nodes
+   * - bb_lna
+     - xmnf
+     - 1
+     - no
+     - diode on vf, a bias node
+   * - bb_lna
+     - xmc, xmpf, xmsl
+     - 0.5
+     - no
+     - under 1 um
+   * - bb_lna
+     - xmf, xms
+     - 0.13
+     - no
+     - under 1 um
+   * - recombiner
+     - xsi7a to xsq3b (12 tails)
+     - 2
+     - yes
+     - drain on a degeneration node
+   * - recombiner
+     - xlip, xlin, xlqp, xlqn
+     - 1
+     - yes
+     - load, drain on an output
+   * - recombiner
+     - xbn, xbp
+     - 2, 1
+     - no
+     - bleed reference, gate and drain on vbn or pb
+   * - recombiner
+     - input pairs
+     - 0.3
+     - no
+     - under 1 um
+   * - bias
+     - every device
+     - 0.5 to 20
+     - no
+     - a bias block, every node is a bias node
+   * - phase_gen
+     - every device
+     - 0.13
+     - no
+     - under 1 um, and no MOS capacitor (the input capacitors are cap_cmim)
+
+One path with its bank share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``lna_bank`` testbench (``benches/lna_bank.sp``) runs an AC analysis of one bb_lna path with the bias block and the bank share of one node as drawn in the core: two cap_cmim of 72 by 72 um and the 200u/10u PMOS inversion capacitor in RF mode, gate on bb and the rest on vdd. The antenna reaches bb through 460 ohm and a 1 uF block, rx is tied to bb as in the ``lna`` testbench, and x carries 60 fF. It prints the conductance and capacitance that the bank share (``bank_``) and the path (``path_``) put on bb at 5 and 20 MHz, the path's A0, Rin and pole to x, and the ratio of the response at x to the antenna at 20 MHz over 5 MHz (``x_ratio_20mhz_db``). That ratio follows the channel's gain_20mhz_rel_db but is not the same figure, because the single path has no Rx cross feedback, C_rf or switches. The testbench has no row, and each run takes about 2 s of one core.
+
+The schematic runs of ``lna_bank`` at the four corners (``signoff sim signoff/channel.toml lna_bank --corner X``) are compared below with the same testbench on a scratch copy with every ``rfmode=1`` removed, in the bank share, bb_lna and the recombiner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - bank G at 5 MHz (uS), default / RF mode
+     - 0.33 / 54.8
+     - 0.05 / 58.1
+     - 0.10 / 64.2
+     - 0.80 / 47.8
+   * - bank G at 20 MHz (uS)
+     - 0.43 / 781.6
+     - 0.18 / 813.4
+     - 0.23 / 862.3
+     - 0.89 / 701.6
+   * - bank C at 5 MHz (pF)
+     - 39.97 / 40.93
+     - 40.91 / 41.82
+     - 40.45 / 41.29
+     - 39.36 / 40.41
+   * - bank C at 20 MHz (pF)
+     - 39.97 / 38.96
+     - 40.91 / 39.55
+     - 40.45 / 38.51
+     - 39.36 / 38.99
+   * - path G at 5 MHz (uS)
+     - 2002.6 / 1996.5
+     - 1599.7 / 1594.5
+     - 1583.5 / 1578.5
+     - 2319.8 / 2313.0
+   * - path G at 20 MHz (uS)
+     - 1562.0 / 1520.0
+     - 1196.0 / 1163.4
+     - 1206.9 / 1178.9
+     - 1838.6 / 1787.2
+   * - path C at 5 MHz (pF)
+     - -3.89 / -4.64
+     - -3.56 / -4.14
+     - -2.58 / -3.15
+     - -4.82 / -5.71
+   * - path C at 20 MHz (pF)
+     - -1.54 / -1.80
+     - -1.21 / -1.38
+     - -0.45 / -0.58
+     - -2.32 / -2.70
+   * - A0
+     - 7.521 / 7.519
+     - 6.445 / 6.443
+     - 6.499 / 6.497
+     - 7.801 / 7.798
+   * - Rin (ohm)
+     - 487.8 / 487.9
+     - 608.2 / 608.3
+     - 615.8 / 616.0
+     - 421.7 / 421.8
+   * - pole to x (MHz)
+     - 39.74 / 35.13
+     - 35.79 / 32.28
+     - 37.48 / 32.91
+     - 42.04 / 37.33
+   * - x_ratio_20mhz_db
+     - -3.90 / -4.51
+     - -4.74 / -5.28
+     - -4.75 / -5.28
+     - -3.29 / -3.91
+   * - change of the ratio (dB)
+     - -0.61
+     - -0.54
+     - -0.54
+     - -0.62
+   * - of which the bank share alone (dB)
+     - -0.45
+     - -0.36
+     - -0.32
+     - -0.51
+
+The last row comes from a third run of the scratch copy with RF mode only on the bank share. RF mode therefore moves the single path's 20 MHz ratio by -0.54 to -0.62 dB, in line with the design review's estimate of -0.4 to -0.6 dB for the channel. About three quarters of it is the inversion capacitor's loss, and the rest is the LNA pole, which falls by 3.5 to 4.7 MHz at every corner. Run one at a time at tt on the path alone, xmcx moved the pole from 39.7 to 36.2 MHz and xm1 to 38.5 MHz, while xmb, xmbc, xmpl, xmpn and xmfs each moved it by less than 0.1 MHz and the ratio by less than 0.002 dB. A0 and Rin do not change in their third digit.
+
+RF mode selects the kit's RF model card, which differs from the default card in more than the non-quasi-static charge (``swnqs``). Its charge width and length terms (``dwq``, ``dlq``) change with ``rfmode``, and it adds a gate resistance (``rshg``, ``rgo``) and substrate and junction resistances. A scratch copy of the kit's model files with ``swnqs`` set to 0 separated the parts at tt. On the inversion capacitor alone (AC at bb = 0.17 V) the conductance at 20 MHz was 0.33 uS with the default card, 228 uS with the RF card without its non-quasi-static charge, 595 uS without its gate resistance and 782 uS with the whole card, and the RF card without its non-quasi-static charge gave 25.5 pF at 5 MHz against 24.4 pF with the default card. On ``lna_bank`` the RF card without its non-quasi-static charge put the pole at 36.6 MHz and the ratio at -4.26 dB, so at tt about -0.25 dB of the -0.61 dB comes from the channel charge and -0.36 dB from the card's gate resistance and charge geometry. The geometry terms describe the kit's RF transistor layouts, so the figures above are only as honest as the drawn devices are close to those layouts. That matters most for xmcx, whose two 5.5 um fingers took about 9% more gate charge and lowered the pole by as much.
+
+Note that ngspice resolves the model card include inside the kit's device subcircuits against the last library directory it read, so a modified copy of the kit only takes effect when every ``.lib`` line of the deck points into the copy.
+
+Block testbenches before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block testbenches that include bb_lna, the recombiner and the bias were run with ``signoff sim signoff/channel.toml BENCH --corner X`` (schematic blocks, extracted mixer_core in ``model_sweep``) on a scratch copy of the commit before RF mode and on the branch after it. CPU time is user time from ``/usr/bin/time`` while other work kept all eight cores busy, so it varies by about a quarter from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - Figure
+     - Before
+     - After
+     - CPU before / after (s)
+   * - lna
+     - tt
+     - A0, Rin (ohm), pole to x (MHz)
+     - 7.515, 488.2, 39.74
+     - 7.513, 488.3, 35.13
+     - 1.9 / 2.0
+   * - lna
+     - slow_cold
+     - A0, Rin (ohm), pole to x (MHz)
+     - 6.443, 608.3, 35.79
+     - 6.442, 608.4, 32.28
+     - 2.2 / 2.1
+   * - startup
+     - tt
+     - bias_ratio, lna_ratio
+     - 1.00, 1.00
+     - 1.00, 1.00
+     - 4.1 / 5.0
+   * - startup
+     - slow_cold
+     - bias_ratio, lna_ratio
+     - 1.00, 1.00
+     - 1.00, 1.00
+     - 3.6 / 4.9
+   * - stability
+     - tt
+     - phase margin (deg)
+     - 98.88
+     - 98.23
+     - 11.4 / 47.5
+   * - stability
+     - slow_cold
+     - phase margin (deg)
+     - 102.22
+     - 101.65
+     - 33.1 / 162.3
+   * - model_sweep
+     - tt
+     - gain (dB), 20 MHz ratio (dB), pole to fb (MHz)
+     - 31.92, -2.47, 33.4
+     - 31.94, -2.66, 30.0
+     - 67 / 77
+   * - model_sweep
+     - slow_cold
+     - gain (dB), 20 MHz ratio (dB), pole to fb (MHz)
+     - 32.58, -3.80, 29.5
+     - 32.60, -4.03 (missed), 27.1
+     - 102 / 106
+   * - model_sweep
+     - slow_hot
+     - gain (dB), 20 MHz ratio (dB), pole to fb (MHz)
+     - 30.07, -3.07, 31.7
+     - 30.08, -3.32, 28.3
+     - 56 / 59
+   * - model_sweep
+     - fast_cold
+     - gain (dB), 20 MHz ratio (dB), pole to fb (MHz)
+     - 32.44, -2.01, 34.8
+     - 32.46, -2.17, 31.5
+     - 89 / 92
+
+bb DC did not move in its fourth digit. model_sweep_gain_20mhz now misses at slow_cold by 0.03 dB and stands in ``signoff/pending``. The model sees only the path's part of RF mode. Its Cbb is the imaginary part of the parked core's node admittance, so the inversion capacitor's loss does not reach it even once the core runs in RF mode, and the single-path runs above suggest the model's 20 MHz ratio then reads about 0.3 to 0.5 dB high. The channel and model testbenches were not run.
