@@ -927,3 +927,53 @@ The block testbenches that include bb_lna, the recombiner and the bias were run 
      - 89 / 92
 
 bb DC did not move in its fourth digit. model_sweep_gain_20mhz now misses at slow_cold by 0.03 dB and stands in ``signoff/pending``. The model sees only the path's part of RF mode. Its Cbb is the imaginary part of the parked core's node admittance, so the inversion capacitor's loss does not reach it even once the core runs in RF mode, and the single-path runs above suggest the model's 20 MHz ratio then reads about 0.3 to 0.5 dB high. The channel and model testbenches were not run.
+
+Simulation time in RF mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each device in RF mode adds internal nodes for its channel charge and its gate, substrate and junction resistances. The AC testbenches barely notice (``lna`` and ``lna_bank`` take about 2 s either way), but ``stability`` runs 96 AC sweeps over eight paths and took 4 to 5 times as long (table above). The transient cost was measured on two scratch decks at tt, each run with and without RF mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - RF mode on
+     - CPU (s)
+     - Transient iterations
+   * - 20 ns, eight paths with Rx, recombiner, eight bank shares (trap, ``reltol=1e-3``, 10 ps maximum step)
+     - nothing
+     - 11.4, 14.1
+     - 4,343
+   * -
+     - bank shares only
+     - 15.3, 16.7
+     - 4,662
+   * -
+     - bb_lna only
+     - 18.9, 22.5
+     - 4,427
+   * -
+     - recombiner only
+     - 21.8, 22.1
+     - 8,912
+   * -
+     - everything
+     - 31.6, 37.5
+     - 4,578
+   * - channel testbench cut to 30 ns (``signoff sim``, schematic blocks, extracted core without RF mode)
+     - nothing
+     - 186 (138 in the transient)
+     - 17,842
+   * -
+     - bb_lna and recombiner
+     - 231 (162 in the transient)
+     - 17,961
+
+On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, so the transient grows by about 17% and the whole run by about 24%. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 50 to 70 core-minutes more in all, on top of a CI that already needs 268 to 283 of its 240. Every device in RF mode carries the signal, so none is dropped. The least useful are the mirror devices xmb and xmbc (16 instances), which carry only the copy of bb on n and moved no figure of ``lna_bank`` by more than 0.002 dB.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- The ``startup`` testbench failed at tt and slow_cold with a time step too small 50 to 60 ps into the transient, on the copy of the path that starts in its on state. The kit's RF-mode devices do not start a transient at their operating point in this ngspice. A lone 20u/2u NMOS with fixed gate and drain voltages jumped from 179 uA to 364 mA of drain current in the first step and took about 0.4 ns to return, and one path with its bank share, started from its operating point at tt, swung x from 0.58 V to 1.17 V and was still 1.1 mV off at 100 ns and 0.12 mV off at 300 ns. The copy that starts on is now read at its operating point, and its supplies are held at 0 V during the ramp, so the ratio compares the same two states as before. The planted fault on the start-up device still fails the row at slow_cold (bias_ratio 0.0001) and passes at tt, as it did before.
+- The same kick reaches every transient that includes these blocks. The channel testbench's first window starts at 60 ns, between the 90 mV that one path on its own is off at x at 30 ns and the 1.1 mV at 100 ns. The kick is the same on every path and should largely cancel in the differential outputs, but no full channel run has checked it. The model's driven-bank run is shorter. With its bb forced through 1 mohm, one inversion capacitor in RF mode still pushed 0.62 mA on average into its source from 6 to 8 ns, where no current should flow, so that run needs a longer settling time once the core runs in RF mode.
+- model_sweep_gain_20mhz missed at slow_cold after RF mode (-4.03 dB against -4 to -2, -3.80 dB before). The gate charge of xmcx in the RF card lowered the LNA pole to fb from 29.5 to 27.1 MHz there. It is not mended here, because the pole, Rf and Rx are chosen again on the model with the LNA input that replaces the inversion capacitor, and the row stands in ``signoff/pending``.
