@@ -962,18 +962,18 @@ Each device in RF mode adds internal nodes for its channel charge and its gate, 
      - 4,578
    * - channel testbench cut to 30 ns (``signoff sim``, schematic blocks, extracted core without RF mode)
      - nothing
-     - 186 (138 in the transient)
+     - 186, 189 (138, 131 in the transient)
      - 17,842
    * -
      - bb_lna and recombiner
-     - 231 (162 in the transient)
+     - 231, 266 (162, 194 in the transient)
      - 17,961
 
-On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, so the transient grows by about 17% and the whole run by about 24%. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 50 to 70 core-minutes more in all, on top of a CI that already needs 268 to 283 of its 240. Every device in RF mode carries the signal, so none is dropped. The least useful are the mirror devices xmb and xmbc (16 instances), which carry only the copy of bb on n and moved no figure of ``lna_bank`` by more than 0.002 dB.
+On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, and the two pairs of runs put the growth at 17% and 48% for the transient and 24% and 41% for the whole run. The spread comes from the load that other work put on the machine. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 65 to 115 core-minutes more in all, on top of a CI that already needs 268 to 283 of its 240. Every device in RF mode carries the signal, so none is dropped. The least useful are the mirror devices xmb and xmbc (16 instances), which carry only the copy of bb on n and moved no figure of ``lna_bank`` by more than 0.002 dB.
 
 Design failures
 ~~~~~~~~~~~~~~~
 
 - The ``startup`` testbench failed at tt and slow_cold with a time step too small 50 to 60 ps into the transient, on the copy of the path that starts in its on state. The kit's RF-mode devices do not start a transient at their operating point in this ngspice. A lone 20u/2u NMOS with fixed gate and drain voltages jumped from 179 uA to 364 mA of drain current in the first step and took about 0.4 ns to return, and one path with its bank share, started from its operating point at tt, swung x from 0.58 V to 1.17 V and was still 1.1 mV off at 100 ns and 0.12 mV off at 300 ns. The copy that starts on is now read at its operating point, and its supplies are held at 0 V during the ramp, so the ratio compares the same two states as before. The planted fault on the start-up device still fails the row at slow_cold (bias_ratio 0.0001) and passes at tt, as it did before.
 - The same kick reaches every transient that includes these blocks. The channel testbench's first window starts at 60 ns, between the 90 mV that one path on its own is off at x at 30 ns and the 1.1 mV at 100 ns. The kick is the same on every path and should largely cancel in the differential outputs, but no full channel run has checked it. The model's driven-bank run is shorter. With its bb forced through 1 mohm, one inversion capacitor in RF mode still pushed 0.62 mA on average into its source from 6 to 8 ns, where no current should flow, so that run needs a longer settling time once the core runs in RF mode.
-- model_sweep_gain_20mhz missed at slow_cold after RF mode (-4.03 dB against -4 to -2, -3.80 dB before). The gate charge of xmcx in the RF card lowered the LNA pole to fb from 29.5 to 27.1 MHz there. It is not mended here, because the pole, Rf and Rx are chosen again on the model with the LNA input that replaces the inversion capacitor, and the row stands in ``signoff/pending``.
+- model_sweep_gain_20mhz missed at slow_cold after RF mode (-4.03 dB against -4 to -2, -3.80 dB before). RF mode on xmcx and xm1 lowered the LNA pole to fb from 29.5 to 27.1 MHz there. It is not mended here, because the pole, Rf and Rx are chosen again on the model with the LNA input that replaces the inversion capacitor, and the row stands in ``signoff/pending``.
