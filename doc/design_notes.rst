@@ -926,7 +926,7 @@ The block testbenches that include bb_lna, the recombiner and the bias were run 
      - 32.46, -2.17, 31.5
      - 89 / 92
 
-bb DC did not move in its fourth digit. model_sweep_gain_20mhz now misses at slow_cold by 0.03 dB and stands in ``signoff/pending``. The model sees only the path's part of RF mode. Its Cbb is the imaginary part of the parked core's node admittance, so the inversion capacitor's loss does not reach it even once the core runs in RF mode, and the single-path runs above suggest the model's 20 MHz ratio then reads about 0.3 to 0.5 dB high. The channel and model testbenches were not run.
+bb DC did not move in its fourth digit. model_sweep_gain_20mhz now misses at slow_cold by 0.03 dB and stands in ``signoff/pending``. The model sees only the path's part of RF mode. Its Cbb is the imaginary part of the parked core's node admittance, so the inversion capacitor's loss does not reach it even once the core runs in RF mode, and the single-path runs above suggest the model's 20 MHz ratio then reads about 0.3 to 0.5 dB high. The full channel and model testbenches were not run, so the channel rows still carry their figures from before RF mode.
 
 Simulation time in RF mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -969,7 +969,7 @@ Each device in RF mode adds internal nodes for its channel charge and its gate, 
      - 231, 266 (162, 194 in the transient)
      - 17,961
 
-On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, and the two pairs of runs put the growth at 17% and 48% for the transient and 24% and 41% for the whole run. The spread comes from the load that other work put on the machine. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 65 to 115 core-minutes more in all, on top of a CI that already needs 268 to 283 of its 240. Every device in RF mode carries the signal, so none is dropped. The least useful are the mirror devices xmb and xmbc (16 instances), which carry only the copy of bb on n and moved no figure of ``lna_bank`` by more than 0.002 dB.
+On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, and the two pairs of runs put the growth at 17% and 48% for the transient and 24% and 41% for the whole run. The spread comes from the load that other work put on the machine. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 70 to 120 core-minutes more in all, on top of a CI that already needs 268 to 283 of its 240. Every device in RF mode carries the signal, so none is dropped. The least useful are the mirror devices xmb and xmbc (16 instances), which carry only the copy of bb on n and moved no figure of ``lna_bank`` by more than 0.002 dB.
 
 Design failures
 ~~~~~~~~~~~~~~~
