@@ -663,7 +663,12 @@ signoff's ``--samples`` refuses 1 and ``--seed 26`` gives seeds 260001 and 26000
 RF mode
 -------
 
-Every MOS capacitor, and every device of 1 um length or more whose gate or channel carries the signal, is simulated with the kit's RF mode (``rfmode=1`` on the instance line). A node carries the signal when the baseband tone moves it: bb, x, fb and the outputs, the follower node n (one PMOS Vsg above bb), the drain of the input device and the recombiner's degeneration nodes. A device whose gate and drain sit on bias nodes keeps the default model. The mixer core's inversion capacitors are set in its merged extraction and are not listed here.
+Every MOS capacitor, and every device of 1 um length or more whose gate or channel carries the signal, is simulated with the kit's RF mode (``rfmode=1`` on the instance line). A node carries the signal when the baseband tone moves it: bb, x, fb and the outputs, the follower node n (one PMOS Vsg above bb), the drain of the input device and the recombiner's degeneration nodes. The rule covers two classes of device.
+
+- Class A is driven by the signal at its gate and carries the signal current in its channel (an input, cascode, follower or switch), or is a MOS capacitor.
+- Class B is a current source whose gate sits on a bias node and whose drain sits on a signal node. Its channel carries only its bias current, and the signal reaches it through its output conductance and drain junction.
+
+Both classes run in RF mode, because RF mode on class B moves the path's capacitance on bb and the noise of both blocks by more than 1% (next section). A device whose gate and drain sit on bias nodes keeps the default model. The mixer core's inversion capacitors are set in its merged extraction and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -671,93 +676,187 @@ Every MOS capacitor, and every device of 1 um length or more whose gate or chann
    * - Block
      - Device
      - L (um)
+     - Class
      - RF mode
      - Reason
    * - bb_lna
      - xm1
      - 2
+     - A
      - yes
      - input, gate on bb, drain on d1
    * - bb_lna
      - xmcx
      - 5
+     - A
      - yes
      - MOS capacitor on x, sets the LNA pole
    * - bb_lna
-     - xmpl
-     - 4
-     - yes
-     - current-source load, drain on x
-   * - bb_lna
-     - xmpn
-     - 4
-     - yes
-     - follower current source, drain on n
-   * - bb_lna
      - xmbc
      - 1
+     - A
      - yes
      - mirror cascode, gate on n
    * - bb_lna
+     - xmpl
+     - 4
+     - B
+     - yes
+     - load current source, gate on pg, drain on x
+   * - bb_lna
+     - xmpn
+     - 4
+     - B
+     - yes
+     - follower current source, gate on pg, drain on n
+   * - bb_lna
      - xmb
      - 2
+     - B
      - yes
-     - mirror unit, drain on cb, which follows n through xmbc
+     - mirror unit, gate on vbn, drain on cb, which follows n through xmbc
    * - bb_lna
      - xmfs
      - 1
+     - B
      - yes
-     - follower sink, drain on fb
+     - follower sink, gate on vf, drain on fb
    * - bb_lna
      - xmpd, xmps
      - 4
+     - none
      - no
      - gate and drain on pg or vf, bias nodes
    * - bb_lna
      - xmnf
      - 1
+     - none
      - no
      - diode on vf, a bias node
    * - bb_lna
      - xmc, xmpf, xmsl
      - 0.5
+     - none
      - no
      - under 1 um
    * - bb_lna
      - xmf, xms
      - 0.13
+     - none
      - no
      - under 1 um
    * - recombiner
      - xsi7a to xsq3b (12 tails)
      - 2
+     - B
      - yes
-     - drain on a degeneration node
+     - gate on vbn, drain on a degeneration node
    * - recombiner
      - xlip, xlin, xlqp, xlqn
      - 1
+     - B
      - yes
-     - load, drain on an output
+     - load, gate on pb, drain on an output
    * - recombiner
      - xbn, xbp
      - 2, 1
+     - none
      - no
      - bleed reference, gate and drain on vbn or pb
    * - recombiner
      - input pairs
      - 0.3
+     - none
      - no
      - under 1 um
    * - bias
      - every device
      - 0.5 to 20
+     - none
      - no
      - a bias block, every node is a bias node
    * - phase_gen
      - every device
      - 0.13
+     - none
      - no
      - under 1 um, and no MOS capacitor (the input capacitors are cap_cmim)
+
+Current sources in RF mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Whether class B needs RF mode was settled by measurement. The block testbenches were run with ``signoff sim signoff/channel.toml BENCH --corner X`` on the branch, with both classes in RF mode, and on a scratch copy with ``rfmode=1`` removed from class B only (schematic blocks, extracted mixer_core in ``model_sweep``). Class B would have been dropped if its RF mode had moved no printed figure by more than 0.02 dB for gains and ratios, or by more than 1% for poles, capacitances, conductances and noise densities, at any corner. The table gives the change that RF mode on class B makes, from class A alone to both classes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - lna_bank path C on bb at 5 MHz
+     - -0.80%
+     - -0.83%
+     - -1.05%
+     - -0.88%
+   * - lna_bank path C on bb at 20 MHz
+     - -0.56%
+     - -0.47%
+     - -1.33%
+     - -0.44%
+   * - lna_bank path G on bb at 20 MHz
+     - -0.18%
+     - -0.21%
+     - -0.20%
+     - -0.22%
+   * - lna_bank pole to x
+     - -0.26%
+     - -0.32%
+     - -0.39%
+     - -0.29%
+   * - lna_bank x_ratio_20mhz_db
+     - -0.003 dB
+     - -0.006 dB
+     - -0.007 dB
+     - -0.002 dB
+   * - model_sweep model gain at 5 MHz
+     - 0.000 dB
+     - 0.000 dB
+     - +0.001 dB
+     - 0.000 dB
+   * - model_sweep model 20 MHz ratio
+     - -0.006 dB
+     - -0.009 dB
+     - -0.010 dB
+     - -0.005 dB
+   * - block_lna_pole_x_mhz
+     - -0.27%
+     - -0.30%
+     - -0.43%
+     - -0.30%
+   * - block_lna_noise_5mhz_pa
+     - -1.88%
+     - -1.82%
+     - -1.40%
+     - -2.02%
+   * - block_out_pole_mhz
+     - -0.24%
+     - -0.30%
+     - -0.32%
+     - -0.35%
+   * - block_g_rec
+     - 0.00%
+     - 0.00%
+     - 0.00%
+     - 0.00%
+   * - block_rec_noise_5mhz_nv
+     - +1.09%
+     - +1.24%
+     - +0.81%
+     - +1.43%
+
+The path's capacitance on bb is a small negative figure (-3.1 to -5.7 pF at 5 MHz, -0.58 to -2.7 pF at 20 MHz), so its 1% is only 0.03 pF at slow_hot, but it is a printed capacitance and it crosses the bar there. The noise densities cross it at three or four corners, and they are the larger effect. A current source whose drain sits on a signal node puts its own channel noise into that node, so the model card of xmpl, xmpn, xmfs and the recombiner's tails and loads sets part of each block's noise. Class B therefore stays in RF mode. With RF mode taken off one bb_lna current source at a time at slow_hot, path C at 5 MHz moved by 0.015 pF for xmfs, 0.014 pF for xmpl, 0.004 pF for xmpn and under 0.001 pF for xmb, so no single device crosses the bar on its own. Every other figure moved by less than half its bar: gains and ratios by at most 0.010 dB, poles by at most 0.43%, the bank share and bb DC not at all. The ``lna`` testbench at tt read A0 7.5132 against 7.5126, Rin 488.26 against 488.30 ohm and the pole to x 35.22 against 35.13 MHz. Each ``lna`` and ``lna_bank`` run took about 2 s of CPU either way, and each ``model_sweep`` run 55 to 117 s, between 3% less and 11% more with class B in RF mode, which is within the spread from run to run.
 
 One path with its bank share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -971,9 +1070,74 @@ Each device in RF mode adds internal nodes for its channel charge and its gate, 
 
 On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, and the two pairs of runs put the growth at 17% and 48% for the transient and 24% and 41% for the whole run. The spread comes from the load that other work put on the machine. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 70 to 120 core-minutes more in all, on top of a CI that already needs 268 to 283 of its 240. Every device in RF mode carries the signal, so none is dropped. The least useful are the mirror devices xmb and xmbc (16 instances), which carry only the copy of bb on n and moved no figure of ``lna_bank`` by more than 0.002 dB.
 
+Start of a transient in RF mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An RF-mode device leaves its operating point at the first time point of every transient in this ngspice. A lone 20u/2u NMOS at tt with its gate and drain held at 0.6 V shows the mechanism (hand deck outside the repository). Its operating point gives 306.7 uA, the same as the default card. In the first step of 10 fs the five charge unknowns of the non-quasi-static model fall from their operating-point values to 0.01 to 0.3% of them, the drain current jumps to 173 mA, and the channel charge refills in about 0.5 ns. With gear the current is then back at 306.7 uA. With trap, the method of the channel-level testbenches, it keeps alternating from one time point to the next between 143 and 470 uA around a mean of exactly 306.7 uA, still 327 uA peak to peak from 50 to 100 ns. Trap with ``xmu=0.49`` damps this to under 1 pA after 5 ns.
+
+The kit's RF card sets ``swnqs`` to 5, and the model then computes the channel charge at five points along the channel, each as ``idt()`` of its continuity equation with the quasi-static charge as initial condition. Read in their sources, OpenVAF compiles such an ``idt()`` into an extra unknown that is forced to its initial condition, with a reactive part of zero, while integration is off, and ngspice's OSDI interface keeps integration off at the operating point and at the first time point of a transient, whose reactive part it stores as the charge history. At the second time point integration is on, the history is zero while the unknown holds the whole charge, so the integration formula sees the channel charge appear within one femtosecond step and drives it to almost zero. The fault lies in the hand-over from the operating point to the transient in the compiled model and the simulator, not in the circuit or the kit's card, and it cannot be mended in the project. The same happens after ``optran``, whose own settling transient does not help, because the measured transient starts again from a stored history of zero. Initial conditions do not help either. Started with ``uic`` from the same node voltages, the lone device began at +6.5 mA instead of -0.31 mA and took the same 0.5 ns to settle.
+
+The channel testbench deck that ``signoff sim signoff/channel.toml channel --corner tt`` writes (schematic blocks, extracted core) was cut to 30 ns and run with both classes in RF mode, with class A only and without RF mode. It was then run for 60 ns with park held high throughout, so that the receive start at 1 ns does not hide the kick. In the first nanosecond of the 30 ns runs x0 rose from 0.578 V to 1.106 V with both classes and to 0.945 V with class A only, vbn from 0.454 V to 0.617 V and 0.467 V, and both outputs fell together by 81 mV and 26 mV. Without RF mode nothing moved by more than 0.1 mV before park fell. After park falls the channel's own start moves x0 by about 0.2 V and the differential output by about 80 mV within 30 ns, so the kick cannot be read there. At 30 ns x0 read 0.7388 V, 0.7436 V and 0.7408 V and the differential output 83.98, 82.88 and 82.39 mV. The parked runs give the settling of the kick alone. The table gives the mean difference from the parked run without RF mode over the nanosecond before each time, with both classes in RF mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (ns)
+     - x0 (mV)
+     - outputs, common (mV)
+     - outputs, differential (uV)
+     - vbn (mV)
+     - bb0 (mV)
+   * - peak
+     - +528
+     - -81
+     - -207
+     - +163
+     - +5.7
+   * - 10
+     - -9.8
+     - +11.9
+     - -0.1
+     - -1.42
+     - +1.16
+   * - 20
+     - -9.8
+     - +13.4
+     - -27.7
+     - -1.32
+     - +0.30
+   * - 30
+     - -4.5
+     - +5.7
+     - -15.1
+     - -0.57
+     - -0.18
+   * - 40
+     - -1.5
+     - +1.4
+     - -4.7
+     - -0.16
+     - -0.33
+   * - 50
+     - -0.42
+     - +0.10
+     - -0.5
+     - -0.01
+     - -0.34
+   * - 60
+     - -0.18
+     - -0.07
+     - +0.5
+     - +0.02
+     - -0.30
+
+The kick is the same on every path, so the differential output sees at most 0.21 mV of it, and under 5 uV from 40 ns on. It has therefore settled, as far as the figures can tell, before the offset search's first decisions 40 to 60 ns after the start and before the channel's first window at 60 ns, where the common mode is still 0.07 mV off and bb 0.3 mV. The 60 ns of settling that the channel-level testbenches already allow is the remedy, and no testbench change is needed for the kick. With class A alone the kick was smaller and shorter. x0 peaked at +368 mV but was within 1.8 mV at 10 ns and 0.14 mV at 20 ns, vbn peaked at +13 mV and the differential output at 34 uV. Most of the slow part therefore comes from the class B devices whose gates sit on vbn (the recombiner's tails and xmb). Their charge jump lifts vbn by 163 mV, and vbn then returns with a time constant of about 10 ns.
+
+Trap's alternation from point to point also reaches the channel. In the parked run it put 1 to 13 mA peak to peak on the supply current from one time point to the next (1.7 uA without RF mode) and 0.3 uV on x0. The run with ``xmu=0.49`` added to the options line removed it (1.7 uA and 0.02 uV) and moved no node by more than 0.25 mV, the peak at the first steps, or by more than 3 uV after 40 ns. The mean supply current and every node settled as without ``xmu``. The alternation is far below any figure's resolution in the node voltages, so ``xmu`` is not needed for the figures. It would, however, keep the supply current's samples clean, and a change of the channel-level options is a change to files outside this block, to be checked at every corner first.
+
 Design failures
 ~~~~~~~~~~~~~~~
 
 - The ``startup`` testbench failed at tt and slow_cold with a time step too small 50 to 60 ps into the transient, on the copy of the path that starts in its on state. The kit's RF-mode devices do not start a transient at their operating point in this ngspice. A lone 20u/2u NMOS with fixed gate and drain voltages jumped from 179 uA to 364 mA of drain current in the first step and took about 0.4 ns to return, and one path with its bank share, started from its operating point at tt, swung x from 0.58 V to 1.17 V and was still 1.1 mV off at 100 ns and 0.12 mV off at 300 ns. The copy that starts on is now read at its operating point, and its supplies are held at 0 V during the ramp, so the ratio compares the same two states as before. The planted fault on the start-up device still fails the row at slow_cold (bias_ratio 0.0001) and passes at tt, as it did before.
-- The same kick reaches every transient that includes these blocks. The channel testbench's first window starts at 60 ns, between the 90 mV that one path on its own is off at x at 30 ns and the 1.1 mV at 100 ns. The kick is the same on every path and should largely cancel in the differential outputs, but no full channel run has checked it. The model's driven-bank run is shorter. With its bb forced through 1 mohm, one inversion capacitor in RF mode still pushed 0.62 mA on average into its source from 6 to 8 ns, where no current should flow, so that run needs a longer settling time once the core runs in RF mode.
+- The same kick reaches every transient that includes these blocks. In the channel testbench at tt it settles before the first window and before the offset search's first decisions ("Start of a transient in RF mode" above). The model's driven-bank run is shorter. With its bb forced through 1 mohm, one inversion capacitor in RF mode still pushed 0.62 mA on average into its source from 6 to 8 ns, where no current should flow, so that run needs a longer settling time once the core runs in RF mode.
 - model_sweep_gain_20mhz missed at slow_cold after RF mode (-4.03 dB against -4 to -2, -3.80 dB before). RF mode on xmcx and xm1 lowered the LNA pole to fb from 29.5 to 27.1 MHz there. It is not mended here, because the pole, Rf and Rx are chosen again on the model with the LNA input that replaces the inversion capacitor, and the row stands in ``signoff/pending``.
