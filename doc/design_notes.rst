@@ -1068,12 +1068,40 @@ Each device in RF mode adds internal nodes for its channel charge and its gate, 
      - 231, 266 (162, 194 in the transient)
      - 17,961
 
-On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, and the two pairs of runs put the growth at 17% and 48% for the transient and 24% and 41% for the whole run. The spread comes from the load that other work put on the machine. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 70 to 120 core-minutes more in all, on top of a CI that already needs 268 to 283 of its 240. Every device in RF mode carries the signal, so none is dropped. The least useful are the mirror devices xmb and xmbc (16 instances), which carry only the copy of bb on n and moved no figure of ``lna_bank`` by more than 0.002 dB.
+On the small deck RF mode costs about 2.6 times, mostly in the matrix solution, and the recombiner's tails and loads cost the most. In the channel the core and the phase generator dominate, and the two pairs of runs put the growth at 17% and 48% for the transient and 24% and 41% for the whole run. The spread comes from the load that other work put on the machine.
+
+The three cases of the RF-mode rule were then timed on the same 30 ns cut of the channel testbench deck that ``signoff sim signoff/channel.toml channel --corner tt`` writes (schematic blocks, extracted core without RF mode, ``rusage all`` after the transient), run by hand with signoff's ``.spiceinit``. Each case ran three times, two at a time, while other work kept the machine busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RF mode on
+     - CPU of the whole run (s)
+     - Of it in the transient (s)
+     - Matrix factoring in the transient (s)
+     - Transient iterations
+   * - nothing
+     - 196, 133, 180
+     - 157, 102, 143
+     - 10.3, 6.3, 9.9
+     - 17,842
+   * - class A only (xm1, xmcx, xmbc)
+     - 213, 207, 202
+     - 182, 167, 163
+     - 20.6, 19.5, 19.1
+     - 17,886
+   * - classes A and B (this branch)
+     - 294, 238, 273
+     - 242, 192, 222
+     - 47.3, 36.7, 45.0
+     - 17,961
+
+The iterations hardly change, so the cost is in each iteration, and the matrix factoring, which grows with the internal nodes of the RF-mode devices, grows fastest. On the medians RF mode on both classes adds 52% to the whole run and class A alone 15%, so class B carries about 70% of the cost. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 70 to 120 core-minutes more in all with both classes, on top of a CI that already needs 268 to 283 of its 240, and about 30% of that with class A alone. Class B stays in RF mode because of the figures it moves ("Current sources in RF mode" above), so the cost stands.
 
 Start of a transient in RF mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An RF-mode device leaves its operating point at the first time point of every transient in this ngspice. A lone 20u/2u NMOS at tt with its gate and drain held at 0.6 V shows the mechanism (hand deck outside the repository). Its operating point gives 306.7 uA, the same as the default card. In the first step of 10 fs the five charge unknowns of the non-quasi-static model fall from their operating-point values to 0.01 to 0.3% of them, the drain current jumps to 173 mA, and the channel charge refills in about 0.5 ns. With gear the current is then back at 306.7 uA. With trap, the method of the channel-level testbenches, it keeps alternating from one time point to the next between 143 and 470 uA around a mean of exactly 306.7 uA, still 327 uA peak to peak from 50 to 100 ns. Trap with ``xmu=0.49`` damps this to under 1 pA after 5 ns.
+An RF-mode device leaves its operating point at the first time point of every transient in this ngspice. A lone 20u/2u NMOS at tt with its gate and drain held at 0.6 V shows the mechanism (hand deck outside the repository). Its operating point gives 306.7 uA, the same as the default card. In the first step of 10 fs the charge unknowns of the non-quasi-static model fall from their operating-point values to under 0.3% of them, the drain current jumps to 173 mA, and the channel charge refills in about 0.5 ns. With gear the current is then back at 306.7 uA. With trap, the method of the channel-level testbenches, it keeps alternating from one time point to the next between 143 and 470 uA around a mean of exactly 306.7 uA, still 327 uA peak to peak from 50 to 100 ns. Trap with ``xmu=0.49`` damps this to under 1 pA after 5 ns.
 
 The kit's RF card sets ``swnqs`` to 5, and the model then computes the channel charge at five points along the channel, each as ``idt()`` of its continuity equation with the quasi-static charge as initial condition. Read in their sources, OpenVAF compiles such an ``idt()`` into an extra unknown that is forced to its initial condition, with a reactive part of zero, while integration is off, and ngspice's OSDI interface keeps integration off at the operating point and at the first time point of a transient, whose reactive part it stores as the charge history. At the second time point integration is on, the history is zero while the unknown holds the whole charge, so the integration formula sees the channel charge appear within one femtosecond step and drives it to almost zero. The fault lies in the hand-over from the operating point to the transient in the compiled model and the simulator, not in the circuit or the kit's card, and it cannot be mended in the project. The same happens after ``optran``, whose own settling transient does not help, because the measured transient starts again from a stored history of zero. Initial conditions do not help either. Started with ``uic`` from the same node voltages, the lone device began at +6.5 mA instead of -0.31 mA and took the same 0.5 ns to settle.
 
