@@ -785,7 +785,7 @@ Both classes run in RF mode, because RF mode on class B moves the path's capacit
 Current sources in RF mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Whether class B needs RF mode was settled by measurement. The block testbenches were run with ``signoff sim signoff/channel.toml BENCH --corner X`` on the branch, with both classes in RF mode, and on a scratch copy with ``rfmode=1`` removed from class B only (schematic blocks, extracted mixer_core in ``model_sweep``). Class B would have been dropped if its RF mode had moved no printed figure by more than 0.02 dB for gains and ratios, or by more than 1% for poles, capacitances, conductances and noise densities, at any corner. The table gives the change that RF mode on class B makes, from class A alone to both classes.
+Whether class B needs RF mode was settled by measurement. The block testbenches were run with ``signoff sim signoff/channel.toml BENCH --corner X`` on the branch, with both classes in RF mode, and on a scratch copy with ``rfmode=1`` removed from class B only (schematic blocks, extracted mixer_core in ``model_sweep``). Class B would have been dropped if its RF mode had moved no printed figure by more than 0.02 dB for gains and ratios, or by more than 1% for poles and for capacitances and conductances at 5 and 20 MHz, at any corner. The noise densities were held to the same 1%. The table gives the change that RF mode on class B makes, from class A alone to both classes.
 
 .. list-table::
    :header-rows: 1
@@ -856,7 +856,7 @@ Whether class B needs RF mode was settled by measurement. The block testbenches 
      - +0.81%
      - +1.43%
 
-The path's capacitance on bb is a small negative figure (-3.1 to -5.7 pF at 5 MHz, -0.58 to -2.7 pF at 20 MHz), so its 1% is only 0.03 pF at slow_hot, but it is a printed capacitance and it crosses the bar there. The noise densities cross it at three or four corners, and they are the larger effect. A current source whose drain sits on a signal node puts its own channel noise into that node, so the model card of xmpl, xmpn, xmfs and the recombiner's tails and loads sets part of each block's noise. Class B therefore stays in RF mode. With RF mode taken off one bb_lna current source at a time at slow_hot, path C at 5 MHz moved by 0.015 pF for xmfs, 0.014 pF for xmpl, 0.004 pF for xmpn and under 0.001 pF for xmb, so no single device crosses the bar on its own. Every other figure moved by less than half its bar: gains and ratios by at most 0.010 dB, poles by at most 0.43%, the bank share and bb DC not at all. The ``lna`` testbench at tt read A0 7.5132 against 7.5126, Rin 488.26 against 488.30 ohm and the pole to x 35.22 against 35.13 MHz. Each ``lna`` and ``lna_bank`` run took about 2 s of CPU either way, and each ``model_sweep`` run 55 to 117 s, between 3% less and 11% more with class B in RF mode, which is within the spread from run to run.
+The path's capacitance on bb is a small negative figure (-3.1 to -5.7 pF at 5 MHz, -0.58 to -2.7 pF at 20 MHz), so its 1% is only 0.03 pF at slow_hot, but it is a printed capacitance and it crosses the bar there. The LNA's noise crosses the same 1% at every corner and the recombiner's at three, and they are the larger effect. A current source whose drain sits on a signal node puts its own channel noise into that node, so the model card of xmpl, xmpn, xmfs and the recombiner's tails and loads sets part of each block's noise. Class B therefore stays in RF mode. With RF mode taken off one bb_lna current source at a time at slow_hot, path C at 5 MHz moved by 0.015 pF for xmfs, 0.014 pF for xmpl, 0.004 pF for xmpn and under 0.001 pF for xmb, so no single device crosses the bar on its own. The gains, ratios and poles moved by about half their bars at most (0.010 dB and 0.43%), and the bank share and bb DC did not move. The ``lna`` testbench at tt read A0 7.5126 with both classes against 7.5132 with class A alone, Rin 488.30 against 488.26 ohm and the pole to x 35.13 against 35.22 MHz. Each ``lna`` and ``lna_bank`` run took about 2 s of CPU either way, and each ``model_sweep`` run 55 to 117 s, between 3% less and 11% more with class B in RF mode, which is within the spread from run to run.
 
 One path with its bank share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
