@@ -1161,7 +1161,7 @@ The channel testbench deck that ``signoff sim signoff/channel.toml channel --cor
 
 The kick is the same on every path, so the differential output sees at most 0.21 mV of it, and under 5 uV from 40 ns on. It has therefore settled, as far as the figures can tell, before the offset search's first decisions 40 to 60 ns after the start and before the channel's first window at 60 ns, where the common mode is still 0.07 mV off and bb 0.3 mV. The 60 ns of settling that the channel-level testbenches already allow is the remedy, and no testbench change is needed for the kick. With class A alone the kick was smaller and shorter. x0 peaked at +368 mV but was within 1.8 mV at 10 ns and 0.14 mV at 20 ns, vbn peaked at +13 mV and the differential output at 34 uV. Most of the slow part therefore comes from the class B devices whose gates sit on vbn (the recombiner's tails and xmb). Their charge jump lifts vbn by 163 mV, and vbn then returns with a time constant of about 10 ns.
 
-Trap's alternation from point to point also reaches the channel. In the parked run it put 1 to 13 mA peak to peak on the supply current from one time point to the next (1.7 uA without RF mode) and 0.3 uV on x0. The run with ``xmu=0.49`` added to the options line removed it (1.7 uA and 0.02 uV) and moved no node by more than 0.25 mV, the peak at the first steps, or by more than 3 uV after 40 ns. The mean supply current and every node settled as without ``xmu``. The alternation is far below any figure's resolution in the node voltages, so ``xmu`` is not needed for the figures. It would, however, keep the supply current's samples clean, and a change of the channel-level options is a change to files outside this block, to be checked at every corner first.
+Trap's alternation from point to point also reaches the channel. In the parked run with both classes the supply current stood 1 to 13 mA away from the mean of its two neighbouring time points (median over each nanosecond), against 1.7 uA without RF mode, and x0 0.3 uV. The parked run with ``xmu=0.49`` added to the options line brought this back to 1.7 uA and 0.02 uV and moved no saved node by more than 0.25 mV in the first steps, 36 uV after 1 ns or 5 uV after 40 ns, so the kick and its settling are unchanged. In the 30 ns receive run, however, ``xmu=0.49`` moved the differential output by up to 0.24 mV of about 84 mV, because it also damps the integration of the receive signal. The alternation is far below any figure's resolution in the node voltages, so ``xmu`` is not needed for the figures, and a change of the channel-level options would have to be checked at every corner first.
 
 Design failures
 ~~~~~~~~~~~~~~~
