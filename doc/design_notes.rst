@@ -1101,7 +1101,7 @@ The iterations hardly change, so the cost is in each iteration, and the matrix f
 Start of a transient in RF mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An RF-mode device leaves its operating point at the first time point of every transient in this ngspice. A lone 20u/2u NMOS at tt with its gate and drain held at 0.6 V shows the mechanism (hand deck outside the repository). Its operating point gives 306.7 uA, the same as the default card. In the first step of 10 fs the charge unknowns of the non-quasi-static model fall from their operating-point values to under 0.3% of them, the drain current jumps to 173 mA, and the channel charge refills in about 0.5 ns. With gear the current is then back at 306.7 uA. With trap, the method of the channel-level testbenches, it keeps alternating from one time point to the next between 143 and 470 uA around a mean of exactly 306.7 uA, still 327 uA peak to peak from 50 to 100 ns. Trap with ``xmu=0.49`` damps this to under 1 pA after 5 ns.
+An RF-mode device leaves its operating point at the first time point of every transient in this ngspice (ngspice-45 with the kit's OSDI files). A lone 20u/2u NMOS at tt with its gate and drain held at 0.6 V shows the mechanism (hand deck outside the repository). Its operating point gives 306.7 uA, the same as the default card. In the first step of 10 fs the charge unknowns of the non-quasi-static model fall from their operating-point values to under 0.3% of them, the drain current jumps to 173 mA, and the channel charge refills in about 0.5 ns. With gear the current is then back at 306.7 uA. With trap, the method of the channel-level testbenches, it keeps alternating from one time point to the next between 143 and 470 uA around a mean of exactly 306.7 uA, still 327 uA peak to peak from 50 to 100 ns. Trap with ``xmu=0.49`` damps this to under 1 pA after 5 ns.
 
 The kit's RF card sets ``swnqs`` to 5, and the model then computes the channel charge at five points along the channel, each as ``idt()`` of its continuity equation with the quasi-static charge as initial condition. In the public sources of OpenVAF and of ngspice's OSDI interface, which fit what the lone device shows (the kit's OSDI files do not name the compiler version that built them), OpenVAF compiles such an ``idt()`` into an extra unknown that is forced to its initial condition, with a reactive part of zero, while integration is off, and ngspice's OSDI interface keeps integration off at the operating point and at the first time point of a transient, whose reactive part it stores as the charge history. At the second time point integration is on, the history is zero while the unknown holds the whole charge, so the integration formula sees the channel charge appear within one femtosecond step and drives it to almost zero. The fault lies in the hand-over from the operating point to the transient in the compiled model and the simulator, not in the circuit or the kit's card, and it cannot be mended in the project. The same happens after ``optran``, whose own settling transient does not help, because the measured transient starts again from a stored history of zero. Initial conditions do not help either. Started with ``uic`` from the same node voltages, the lone device began at +6.5 mA instead of -0.31 mA and took the same 0.5 ns to settle.
 
