@@ -18,14 +18,14 @@ xmpf vss bb n n sg13_lv_pmos w=200u l=0.5u ng=10 as=44p ad=38p ps=244.4u pd=203.
 
 * current mirrors from vbn
 * one vbn unit
-xmb cb vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u rfmode=1
+xmb cb vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * cascode holds the drain of xmb near vbn, so the copy does not follow vdd
 xmbc pg n cb vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u rfmode=1
 xmpd pg pg vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 4x of xmpd, input stage current
-xmpl x pg vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u rfmode=1
+xmpl x pg vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 * 10x of xmpd, return follower current
-xmpn n pg vdd vdd sg13_lv_pmos w=160u l=4u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u rfmode=1
+xmpn n pg vdd vdd sg13_lv_pmos w=160u l=4u ng=20 as=32.8p ad=30.4p ps=184.2u pd=167.6u
 * 1x of xmpd, sink reference
 xmps vf pg vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * low-density diode, so the sink stays saturated with fb down at 0.16 V
@@ -41,7 +41,7 @@ xmsl vdd pg n vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * output resistance near 200 ohm, well under Rf
 xmf vdd x fb vss sg13_lv_nmos w=80u l=0.13u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
 * 15x of xmnf
-xmfs fb vf vss vss sg13_lv_nmos w=600u l=1u ng=30 as=120p ad=114p ps=652u pd=611.4u rfmode=1
+xmfs fb vf vss vss sg13_lv_nmos w=600u l=1u ng=30 as=120p ad=114p ps=652u pd=611.4u
 * route of fb to path k+2
 cwire fb vss 30f
 

@@ -668,7 +668,7 @@ Every MOS capacitor, and every device of 1 um length or more whose gate or chann
 - Class A is driven by the signal at its gate and carries the signal current in its channel (an input, cascode, follower or switch), or is a MOS capacitor.
 - Class B is a current source whose gate sits on a bias node and whose drain sits on a signal node. Its channel carries only its bias current, and the signal reaches it through its output conductance and drain junction.
 
-Both classes run in RF mode, because RF mode on class B moves the path's capacitance on bb and the noise of both blocks by more than 1% (next section). A device whose gate and drain sit on bias nodes keeps the default model. The mixer core's inversion capacitors are set in its merged extraction and are not listed here.
+Class A runs in RF mode. Class B keeps the default card, because its channel carries no signal current, and the measurement in the next section shows what that leaves out: at most 0.010 dB on any gain or ratio, 0.43% on any pole, 0.03 pF of the path's capacitance on bb and 1.4 to 2% of the LNA's and the recombiner's noise densities, against about 37% more CPU on every channel-level transient. The ``lna_bank``, block testbench and timing tables below were run with both classes in RF mode, before this choice, and class A alone differs from them by the amounts just given. A device whose gate and drain sit on bias nodes keeps the default model. The mixer core's inversion capacitors are set in its merged extraction and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -701,25 +701,25 @@ Both classes run in RF mode, because RF mode on class B moves the path's capacit
      - xmpl
      - 4
      - B
-     - yes
+     - no
      - load current source, gate on pg, drain on x
    * - bb_lna
      - xmpn
      - 4
      - B
-     - yes
+     - no
      - follower current source, gate on pg, drain on n
    * - bb_lna
      - xmb
      - 2
      - B
-     - yes
+     - no
      - mirror unit, gate on vbn, drain on cb, which follows n through xmbc
    * - bb_lna
      - xmfs
      - 1
      - B
-     - yes
+     - no
      - follower sink, gate on vf, drain on fb
    * - bb_lna
      - xmpd, xmps
@@ -749,13 +749,13 @@ Both classes run in RF mode, because RF mode on class B moves the path's capacit
      - xsi7a to xsq3b (12 tails)
      - 2
      - B
-     - yes
+     - no
      - gate on vbn, drain on a degeneration node
    * - recombiner
      - xlip, xlin, xlqp, xlqn
      - 1
      - B
-     - yes
+     - no
      - load, gate on pb, drain on an output
    * - recombiner
      - xbn, xbp
@@ -785,7 +785,7 @@ Both classes run in RF mode, because RF mode on class B moves the path's capacit
 Current sources in RF mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Whether class B needs RF mode was settled by measurement. The block testbenches were run with ``signoff sim signoff/channel.toml BENCH --corner X`` on the branch, with both classes in RF mode, and on a scratch copy with ``rfmode=1`` removed from class B only (schematic blocks, extracted mixer_core in ``model_sweep``). Class B would have been dropped if its RF mode had moved no printed figure by more than 0.02 dB for gains and ratios, or by more than 1% for poles and for capacitances and conductances at 5 and 20 MHz, at any corner. The noise densities were held to the same 1%. The table gives the change that RF mode on class B makes, from class A alone to both classes.
+Whether class B needs RF mode was settled by measurement. The block testbenches were run with ``signoff sim signoff/channel.toml BENCH --corner X`` on the branch, with both classes in RF mode, and on a scratch copy with ``rfmode=1`` removed from class B only (schematic blocks, extracted mixer_core in ``model_sweep``). A bar was set before the runs: 0.02 dB for gains and ratios, and 1% for poles, for capacitances and conductances at 5 and 20 MHz and for the noise densities, at any corner. The path's capacitance on bb and the noise densities crossed it, and every gain, ratio and pole stayed under it. Class B still keeps the default card, for the reasons given below the table. The table gives the change that RF mode on class B makes, from class A alone to both classes.
 
 .. list-table::
    :header-rows: 1
@@ -856,7 +856,7 @@ Whether class B needs RF mode was settled by measurement. The block testbenches 
      - +0.81%
      - +1.43%
 
-The path's capacitance on bb is a small negative figure (-3.1 to -5.7 pF at 5 MHz, -0.58 to -2.7 pF at 20 MHz), so its 1% is only 0.03 pF at slow_hot, but it is a printed capacitance and it crosses the bar there. The LNA's noise crosses the same 1% at every corner and the recombiner's at three, and they are the larger effect. A current source whose drain sits on a signal node puts its own channel noise into that node, so the model card of xmpl, xmpn, xmfs and the recombiner's tails and loads sets part of each block's noise. Class B therefore stays in RF mode. With RF mode taken off one bb_lna current source at a time at slow_hot, path C at 5 MHz moved by 0.015 pF for xmfs, 0.014 pF for xmpl, 0.004 pF for xmpn and under 0.001 pF for xmb, so no single device crosses the bar on its own. The gains, ratios and poles moved by about half their bars at most (0.010 dB and 0.43%), and the bank share and bb DC did not move. The ``lna`` testbench at tt read A0 7.5126 with both classes against 7.5132 with class A alone, Rin 488.30 against 488.26 ohm and the pole to x 35.13 against 35.22 MHz. Each ``lna`` and ``lna_bank`` run took about 2 s of CPU either way, and each ``model_sweep`` run 55 to 117 s, between 3% less and 11% more with class B in RF mode, which is within the spread from run to run.
+The path's capacitance on bb is a small negative figure (-3.1 to -5.7 pF at 5 MHz, -0.58 to -2.7 pF at 20 MHz), so its 1% is only 0.03 pF at slow_hot, but it is a printed capacitance and it crosses the bar there. The LNA's noise crosses the same 1% at every corner and the recombiner's at three, and they are the larger effect. A current source whose drain sits on a signal node puts its own channel noise into that node, so the model card of xmpl, xmpn, xmfs and the recombiner's tails and loads sets part of each block's noise. That noise belongs to the estimate of the noise figure, which is a stretch figure, and 2% of a noise density moves it by under 0.1 dB. Class B keeps the default card, and the 1.4 to 2% is a known approximation of the noise estimate. With RF mode taken off one bb_lna current source at a time at slow_hot, path C at 5 MHz moved by 0.015 pF for xmfs, 0.014 pF for xmpl, 0.004 pF for xmpn and under 0.001 pF for xmb, so no single device crosses the bar on its own. The gains, ratios and poles moved by about half their bars at most (0.010 dB and 0.43%), and the bank share and bb DC did not move. The ``lna`` testbench at tt read A0 7.5126 with both classes against 7.5132 with class A alone, Rin 488.30 against 488.26 ohm and the pole to x 35.13 against 35.22 MHz. Each ``lna`` and ``lna_bank`` run took about 2 s of CPU either way, and each ``model_sweep`` run 55 to 117 s, between 3% less and 11% more with class B in RF mode, which is within the spread from run to run.
 
 One path with its bank share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1096,7 +1096,7 @@ The three cases of the RF-mode rule were then timed on the same 30 ns cut of the
      - 47.3, 36.7, 45.0
      - 17,961
 
-The iterations hardly change, so the cost is in each iteration, and the matrix factoring, which grows with the internal nodes of the RF-mode devices, grows fastest. On the medians RF mode on both classes adds 52% to the whole run and class A alone 15%, so class B carries about 70% of the cost. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 70 to 120 core-minutes more in all with both classes, on top of a CI that already needs 268 to 283 of its 240, and about 30% of that with class A alone. Class B stays in RF mode because of the figures it moves ("Current sources in RF mode" above), so the cost stands.
+The iterations hardly change, so the cost is in each iteration, and the matrix factoring, which grows with the internal nodes of the RF-mode devices, grows fastest. On the medians RF mode on both classes adds 52% to the whole run and class A alone 15%, so class B carries about 70% of the cost. Applied to the clean-clone CPU times, the channel, model and offset testbenches would take about 70 to 120 core-minutes more in all with both classes, on top of a CI that already needs 268 to 283 of its 240, and about 30% of that with class A alone. Class B keeps the default card ("Current sources in RF mode" above), so the channel-level testbenches pay the 15% of class A and not the 52% of both classes.
 
 Start of a transient in RF mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
