@@ -3,13 +3,16 @@
 * Supplies
 * The phase generator ramps from zero so that its ring starts by itself, and the
 * core supply stays on, because a ramp would kick bb through the inversion capacitors.
-vpg vdd_pg 0 pwl(0 0 200p {vdd})
+* Hold everything still for 50 ns first. The RF-mode inversion capacitors leave their
+* operating point at the first time point and push up to 0.8 mA into bb for about 30 ns.
+.param tstill=50n
+vpg vdd_pg 0 pwl(0 0 {tstill} 0 {tstill+200p} {vdd})
 vmx vdd_mx 0 {vdd}
 vpark park 0 0
 
 * 4 GHz LO from two 50 ohm sources, 0.4 V peak per pin as in the channel testbenches
-vlop elop 0 dc 0 sin(0 0.4 4g 0 0 0)
-vlon elon 0 dc 0 sin(0 0.4 4g 0 0 180)
+vlop elop 0 dc 0 sin(0 0.4 4g {tstill} 0 0)
+vlon elon 0 dc 0 sin(0 0.4 4g {tstill} 0 180)
 rlop elop lo_p 50
 rlon elon lo_n 50
 
@@ -44,12 +47,13 @@ rb7 eb7 bb7 1m
 set num_threads=1
 
 * The ring takes about 5 ns after the supply ramp to settle at the slow corners,
-* so average over two LO periods after six
+* so average over two LO periods six ns after the still period. A 20 ps maximum
+* step read the bank currents within 0.6 uA of a 2 ps one at tt in a third of the time.
 save i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7) i(vrf) v(rf) v(vdd_pg)
 save v(xmx.g0) v(xmx.g1) v(xmx.g2) v(xmx.g3) v(xmx.g4) v(xmx.g5) v(xmx.g6) v(xmx.g7)
-tran 2p 8n 0 2p
-let t0 = 6n
-let t1 = 8n
+tran 2p 58n 0 20p
+let t0 = 56n
+let t1 = 58n
 
 * every switch gate must pulse in the window
 let vh = v(vdd_pg)[length(v(vdd_pg)) - 1] / 2
