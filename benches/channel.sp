@@ -9,7 +9,9 @@ vt200 t2 t3 sin(0 {a_small} 1.200g)
 vblk t3 0 sin(0 {a_block} 1.200g 260n)
 
 * step control, checked against reltol=1e-4 at tt (design notes, simulation time)
-.options method=trap reltol=1e-3
+* xmu=0.49 damps trap's undamped ringing of the RF-mode devices' channel charge,
+* which leave their operating point at the first time point (design notes, RF mode).
+.options method=trap reltol=1e-3 xmu=0.49 klu
 
 .control
 set num_threads=1
@@ -19,8 +21,9 @@ save v(emf) v(rf) i(vamm) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
 save v(vdd) v(park) v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
 
 * Reach the parked operating point by a transient with the sources held. The
-* direct solution fails, and this one is checked below.
-optran 0 0 0 1n 2u 0
+* direct solution fails, and this one is checked below. Steps of 2 ns reach the
+* point of 1 ns steps within 0.1 mV, and 10 ns steps fail with RF-mode devices.
+optran 0 0 0 2n 2u 0
 tran 5p 490n 0 10p
 
 * print the start state
