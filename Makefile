@@ -26,12 +26,21 @@ layout: build/layout/mixer_core.gds
 build/layout/mixer_core.gds: layout/mixer_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/mixer_core.py
 
-# Extract the drawn core and merge its fingers for the channel testbenches
-extract: build/extracted/mixer_core_merged.spice
+# Extract the drawn core, then write its merged view for the testbenches and its
+# per-finger view, once as mixer_core_fingers beside it and once as mixer_core
+extract: build/extracted/mixer_core_merged.spice build/extracted/mixer_core_fingers.spice build/extracted/mixer_core_fingers_cell.spice
 
-build/extracted/mixer_core_merged.spice: build/layout/mixer_core.gds circuits/mixer_core.spice scripts/merge_fingers.py
+build/extracted/mixer_core.spice: build/layout/mixer_core.gds circuits/mixer_core.spice
 	signoff extract signoff/mixer_core.toml mixer_core -D merged=
-	$(PYTHON) scripts/merge_fingers.py build/extracted/mixer_core.spice $@
+
+build/extracted/mixer_core_merged.spice: build/extracted/mixer_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+build/extracted/mixer_core_fingers.spice: build/extracted/mixer_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py --apart --name mixer_core_fingers $< $@
+
+build/extracted/mixer_core_fingers_cell.spice: build/extracted/mixer_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py --apart $< $@
 
 picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/picture.py
