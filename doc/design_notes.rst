@@ -659,3 +659,171 @@ Sample 26 at tt (18.49 mV in CI) was rerun by hand from the offset testbench's o
 Keeping the 400 switch fingers apart in the merged extraction, as Magic extracts them, was tried (``doc/attempts/offset_switch_fingers.rst``). Over 19 samples the offset read 2.05 to 21.14 mV, 4 of them above 10 mV, and in sample 13 the merged NAND3 gates and drivers moved Q by 10.1 of 11.9 mV, so they are the next source. The channel testbench at tt on the separate fingers met every row, but S11 read -10.13 dB against -10.71 dB on the merged core, and the channel and offset testbenches took about 1.5 times as long. The separate fingers most likely carry the higher switch resistance that the mixer_core testbench read on Magic's own netlist (3.03 against 2.87 ohm). The merge was therefore kept, and the S11 margin of the merged core is about 0.6 dB smaller on the unmerged netlist.
 
 signoff's ``--samples`` refuses 1 and ``--seed 26`` gives seeds 260001 and 260002, so single samples were run by hand from signoff's deck with the seed changed.
+
+Merged and per-finger views of the drawn core
+---------------------------------------------
+
+The channel testbenches simulate the drawn core from its extraction. Magic gives every finger a device of its own (2,432 MOS), and ``make extract`` writes three views of that netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File under build/extracted
+     - Subcircuit
+     - Use
+   * - mixer_core_merged.spice
+     - mixer_core
+     - every configuration (113 MOS)
+   * - mixer_core_fingers.spice
+     - mixer_core_fingers
+     - beside the merged view in the core_views testbench
+   * - mixer_core_fingers_cell.spice
+     - mixer_core
+     - channel runs on the per-finger view, ``-D core=build/extracted/mixer_core_fingers_cell.spice``
+
+Both views carry ``rfmode=1`` on every MOS capacitor and every device of 1 um length or more, which in the core are the 160 fingers of the PMOS inversion capacitors. The channel configuration selects the view through its ``core`` entry of [vars], and its default is the merged view. ``signoff sim`` accepts ``-D`` as ``signoff run`` does.
+
+A merged device is one finger of the group written with ``m`` set to the finger count and the mean areas and perimeters of its fingers (drain and source sides kept apart, swapped fingers turned round). Fingers are merged only with fingers of the same nets, length, width and ``ng``, and fingers without junction areas (``as=0``) form groups of their own, because the kit then computes all four values from w and ng. A finger whose perimeter is below its width would be kept apart, because PSP clips its STI edge length at zero for each finger and a sum would not. None of the present core's fingers is clipped.
+
+Why the merge changed the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first merge wrote each group as one device with w summed and ng set to the finger count. The kit's lv model card divides the outer fringe capacitance by ng (``cfrw = 2e-16/ng``, 0.2 fF for each um of width on each side of a lone finger), so a 50-finger device kept 1/50 of the fringe that fifty extracted fingers carry. On-resistance does not depend on it, which is why one 250 um device with ng=50 and fifty 5 um fingers read the same. The junction sums, the swapped fingers and the MOS capacitors were handled correctly. The kit's RF mode also depends on ng (the charge length gains 40 nm below three fingers), so with rfmode=1 on the inversion capacitors only a merge that keeps ng=1 matches the fingers.
+
+The difference was found on path 0 cut out of the extraction (its NAND3, taper, switch, bank and every wire capacitor to those nets, other nets grounded), run by hand in ngspice at tt with the signoff header. These slice decks were scratch runs and are not kept in the repository. The clock ran at 4 GHz with 25 ps edges and both rails held high, and rf and bb0 were held at 0.2 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice figure at tt
+     - Per-finger
+     - ng merge
+     - m merge
+   * - On-resistance, switch on, DC (ohm)
+     - 3.585
+     - 3.585
+     - 3.585
+   * - Capacitance at rf, switch off, 1 GHz (fF)
+     - 203.0
+     - 154.1
+     - 203.0
+   * - Switch gate rise, 10 to 90% (ps)
+     - 26.3
+     - 19.7
+     - 26.3
+   * - Switch gate fall, 90 to 10% (ps)
+     - 28.0
+     - 20.8
+     - 28.0
+   * - Last-stage gate (b0) rise and fall (ps)
+     - 69.4, 49.9
+     - 52.2, 34.9
+     - 69.4, 49.9
+   * - Clock to switch gate, mid-swing (ps)
+     - 116.3
+     - 97.0
+     - 116.3
+   * - Switch gate pulse width, mid-swing (ps)
+     - 169.0
+     - 155.6
+     - 169.0
+
+A lone switch in the same way read 199.4 fF at rf as fifty fingers against 150.5 fF as one ng=50 device, and 155.3 against 106.4 fF with every junction area set to zero, so the 49 fF is not in the junctions. The whole core read 1,730 fF at rf with every switch off on the per-finger view and 1,339 fF on the ng merge. The lost fringe also sat between gate and drain of every driver, so the ng merge gave faster, narrower and earlier gate pulses.
+
+On the mixer_core testbench at tt (``signoff sim``, no rfmode) the switch resistance read 2.543 ohm on Magic's netlist, 2.543 ohm on the m merge and 2.881 ohm on the ng merge. Wider pulses overlap more, and this testbench's figure rewards overlap. The 3.03 ohm recorded earlier for Magic's own netlist was not reproduced on the present layout. With rfmode=1 on the inversion capacitors the merged core reads 2.469 ohm. The per-finger run took 315 s of one core against about 30 s merged.
+
+The kit's mismatch draws follow the same instances. The threshold and mobility sigmas scale with 1/sqrt(m w l), so they are unchanged. The width draw (4 nm) now falls on a 5 um finger instead of a 250 um device, 0.08% of the width against the 1.5% of the length draw that sets the switches' share of the offset.
+
+One MOS capacitor finger of path 6 carries the whole diffusion of vdd (as = 4,471 um2, ps = 14.3 mm), which Magic puts on one terminal. Its drain, source and bulk are all vdd, so it carries no signal, and it is left as extracted.
+
+View rows
+~~~~~~~~~
+
+The core_views testbench (``benches/core_views.sp``) drives the merged core and the per-finger core side by side from copies of the mixer_core testbench's sources. It takes the switch resistance of each view as the mixer_core testbench does, with the 4 GHz drive. C_rf is the susceptance at the rf pin over 2 pi f at 1 GHz, at the operating point with every switch off (clock and rails low) and rf and every bb at 0.2 V. The rows view_switch_resistance (at most 0.1 ohm apart) and view_rf_capacitance (at most 2% apart) in the mixer_core configuration hold the two views together. ``signoff sim signoff/mixer_core.toml core_views`` (extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rsw merged (ohm)
+     - Rsw per-finger (ohm)
+     - Difference (ohm)
+     - C_rf merged (fF)
+     - C_rf per-finger (fF)
+     - Difference (%)
+     - CPU (min)
+   * - tt
+     - 2.4686
+     - 2.4686
+     - 0
+     - 1,731.9
+     - 1,731.9
+     - 3e-12
+     - 8.8
+   * - slow_cold
+     - 4.1023
+     - 4.1024
+     - 4.7e-5
+     - 1,742.7
+     - 1,742.7
+     - 3e-10
+     - 9.7
+   * - slow_hot
+     - 3.5937
+     - 3.5937
+     - 0
+     - 1,756.5
+     - 1,756.5
+     - 3e-12
+     - 8.1
+   * - fast_cold
+     - 2.0091
+     - 2.0091
+     - 0
+     - 1,714.0
+     - 1,714.0
+     - 7e-13
+     - 10.1
+
+The two views agree to the printed digits, as they must, because every merged device is its fingers' own model instance with m copies. The per-finger core takes almost all of the 36 core-minutes, which CI's budget has to carry. Before the mend the same comparison would have failed both rows (Rsw 2.881 against 2.543 ohm and C_rf 1,339 against 1,730 fF at tt, from the runs above).
+
+Channel on both views
+~~~~~~~~~~~~~~~~~~~~~
+
+Schematic blocks with the extracted core, merged view / per-finger view, channel testbench at tt (``signoff sim signoff/channel.toml channel --corner tt``, the per-finger run with ``-D core=build/extracted/mixer_core_fingers_cell.spice``, both from the tree of commit 170803a, whose ``benches/channel.sp`` is that of commit ac54da4, with the merged areas written to six digits instead of nine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Merged view
+     - Per-finger view
+   * - s11_5mhz_db
+     - -9.431 (missed, at most -10)
+     - no value
+   * - reflection_200mhz_db
+     - -1.216
+     - no value
+   * - gain_5mhz_db
+     - 31.93
+     - no value
+   * - gain_20mhz_rel_db
+     - -3.13
+     - no value
+   * - sideband_rejection_db
+     - 49.70
+     - no value
+   * - power_mw
+     - 41.70
+     - no value
+   * - blocker_drop_db
+     - 0.843
+     - no value
+   * - CPU (min)
+     - 29.8
+     - 88.2, stopped
+
+The per-finger run was stopped by the testbench's 90-minute limit before the end of its 490 ns transient, so it gave no figure. Its operating point took about 5 minutes, and the transient ran for the rest. The merged view stands for it through the view rows above, which is a statement about the core and not a run of the channel.
+
+Against the clean-clone figures on the earlier merge (S11 -10.71 dB, 20 MHz ratio -2.54 dB, power 36.8 mW), the mended core reads S11 1.3 dB worse, a 20 MHz ratio 0.6 dB lower and 4.9 mW more power. The two changes were not run apart. The lower 20 MHz ratio is the size that the design review gives for the inversion capacitors' channel loss. The extra power fits the fringe that the gate drivers now charge every LO cycle. S11 misses the specification's -10 dB at tt, and with it the conduction testbench at tt (``signoff sim``, merged view) reads gate edges of 26.27 ps rising and 28.81 ps falling against 25 ps, where the earlier merge met them. All three are in the pending list. The other corners and the other testbenches that include the core (model, model_sweep, offset, phase_gen_3g, phase_gen_4g) were not rerun on the mended core.
+
