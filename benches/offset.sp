@@ -72,9 +72,22 @@ save v(vdd) v(park) v(cmp_clk) v(nlop) v(out_ip) v(out_in) v(out_qp) v(out_qn) v
 save v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
 
 * Reach the parked operating point by a transient with the sources held. The
-* direct solution fails, and this one is checked by the post script.
-optran 0 0 0 1n 2u 0
-tran 5n 256n
+* direct solution fails, and this one is checked by the post script. Steps of
+* 10 ns reach the same point as 1 ns steps in about a tenth of the time.
+optran 0 0 0 10n 2u 0
+
+* run parked and then 55 ns in receive mode
+* The run pauses after the operating point and again at park fall, so that the
+* log splits the CPU time between the three parts.
+stop when time > 1n
+tran 5n 271n
+rusage time totiter accept
+delete all
+stop when time > 215n
+resume
+rusage time totiter accept
+delete all
+resume
 rusage all
 
 * print the start state

@@ -28,6 +28,16 @@ vz5 rx5 fb3 dc 0 ac 0
 vz6 rx6 fb4 dc 0 ac 0
 vz7 rx7 fb5 dc 0 ac 0
 
+* rf hold in park and star hold in receive mode, as in the channel
+* The extracted rf wire and the antenna behind its DC block load the rf hold.
+xrfpark rf park star 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+crf rf 0 0.36p
+cblock rf nant 100p
+rsrc nant 0 50
+xparkinvn park_b park 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xparkinvp park_b park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstarhold star park_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * bank capacitance, antenna through the bank, recombiner load
 cbb0 bb0 0 40p
 rant0 bb0 ant0 {rant}

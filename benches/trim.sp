@@ -204,7 +204,7 @@ if done_time gt start_time
   echo "trim_level_q = $&level_q"
 end
 * Static power of one trim with its bias
-* At the smallest level every unit but the half unit is dumped into the trim's own supply.
+* At the smallest level only the half unit conducts, and it draws from the output pins.
 if (full_i gt half_i) & (half_q gt full_q) & (full_i gt 0) & (full_q lt 0)
   let trim_power_mw = 1000 * vdd_level * (scale_current + bias_current + (half_i - half_q) / 1071)
   echo "trim_power_mw = $&trim_power_mw"

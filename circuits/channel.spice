@@ -16,6 +16,19 @@ xlna5 bb5 x5 fb5 fb3 star park vbn vdd vss bb_lna
 xlna6 bb6 x6 fb6 fb4 star park vbn vdd vss bb_lna
 xlna7 bb7 x7 fb7 fb5 star park vbn vdd vss bb_lna
 
+* rf hold in park
+* Park ties rf to the star node, so rf and the antenna's DC block rest at the
+* baseband common mode and receive mode starts without recharging them.
+xrfpark rf park star vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 230 ohm in park, 3.9 fF on rf with park low (one-device AC run, tt)
+
+* star hold in receive mode
+* Park falling kicks the floating star about 0.19 V below vss through the
+* channel charge of the star switches, which then leak into every baseband node
+* for over 100 ns. The star therefore sits at vss while park is low.
+xparkinvn park_b park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, gate load only
+xparkinvp park_b park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xstarhold star park_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 kohm against about 0.2 pF of star
+
 * x and fb routing to the recombiner and the neighbours
 cwx0 x0 vss 40f
 cwx1 x1 vss 40f

@@ -2,21 +2,8 @@
 .subckt offset_trim out_ip out_in out_qp out_qn ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq4 cq5 cq6
 + cmp_clk cmp_i cmp_q vbn vdd vss
 
-* I code inverters
-* The code input drives the on side directly and one inverter drives the dump side.
-xbufi0n ci0_b ci0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, gate load only
-xbufi0p ci0_b ci0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for mobility
-xbufi1n ci1_b ci1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufi1p ci1_b ci1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufi2n ci2_b ci2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufi2p ci2_b ci2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufi3n ci3_b ci3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufi3p ci3_b ci3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufi4n ci4_b ci4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufi4p ci4_b ci4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufi5n ci5_b ci5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufi5p ci5_b ci5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufi6n ci6_b ci6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* I sign inverter
+xbufi6n ci6_b ci6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, gate load only
 xbufi6p ci6_b ci6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * I binary current sources
@@ -28,19 +15,16 @@ xsrci3 tail_i3 vbn vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.67p ad=1.52p ps=15.
 xsrci4 tail_i4 vbn vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 xsrci5 tail_i5 vbn vss vss sg13_lv_nmos w=32u l=2u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u $ single device, identical fingers keep the ratio exact
 
-* I bit steering
-xoni0 sum_i ci0 tail_i0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steered to the sum node or dumped to vdd
-xdumpi0 vdd ci0_b tail_i0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* I bit switches
+* An off bit leaves its source in triode at zero current instead of dumping it
+* to vdd. Codes move only during the search, where each bit has a whole
+* cal_clk cycle to settle before its strobe.
+xoni0 sum_i ci0 tail_i0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ onto the sum node while the bit is set
 xoni1 sum_i ci1 tail_i1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdumpi1 vdd ci1_b tail_i1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xoni2 sum_i ci2 tail_i2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdumpi2 vdd ci2_b tail_i2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xoni3 sum_i ci3 tail_i3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdumpi3 vdd ci3_b tail_i3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xoni4 sum_i ci4 tail_i4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdumpi4 vdd ci4_b tail_i4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoni5 sum_i ci5 tail_i5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sized for 120 uA at fast_cold
-xdumpi5 vdd ci5_b tail_i5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * I sign steering
 xsgnip out_ip ci6 sum_i vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sign high pulls from the P pin, up to 240 uA
@@ -48,9 +32,12 @@ xsgnin out_in ci6_b sum_i vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p p
 cisum sum_i vss 15f $ wire from the binary array to the sign switches
 
 * I preamplifier
+* Every pair of 1 um or longer that carries the output signal uses the kit's RF
+* mode (rfmode=1, NQS). The tails keep the plain model, because their gate sits
+* on vbn and their current does not follow the signal.
 xpreit pre_tail_i vbn vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ 16 fingers, the reference current
-xpreip pre_in out_ip pre_tail_i vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 80 um2 for 0.6 mV pair sigma
-xprein pre_ip out_in pre_tail_i vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matched to the P input
+xpreip pre_in out_ip pre_tail_i vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u rfmode=1 $ 80 um2 for 0.6 mV pair sigma
+xprein pre_ip out_in pre_tail_i vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u rfmode=1 $ matched to the P input
 xrpreip vdd pre_in vss rppd w=0.5u l=56u $ 30 kohm, gain 5.4 and 0.9 V output (trim bench, tt)
 xrprein vdd pre_ip vss rppd w=0.5u l=56u
 
@@ -64,6 +51,9 @@ xrampip vdd amp_in vss rppd w=0.5u l=56u $ 30 kohm, same output level as the fir
 xrampin vdd amp_ip vss rppd w=0.5u l=56u
 
 * I StrongARM comparator
+* Every device here keeps the plain model. With the input pair in RF mode the
+* offset run stops at the first strobe, and with the latch pairs in RF mode its
+* transient operating point fails (timestep too small in both).
 xtaili tail_cmp_i cmp_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-on, not matched
 xinip int_in amp_ip tail_cmp_i vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2, offset divided by both stage gains
 xinin int_ip amp_in tail_cmp_i vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -92,20 +82,8 @@ xsri2b hold_i cmp_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xsri2c sr_i2 set_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsri2d hold_i cmp_i sr_i2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Q code inverters
-xbufq0n cq0_b cq0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, gate load only
-xbufq0p cq0_b cq0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for mobility
-xbufq1n cq1_b cq1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufq1p cq1_b cq1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufq2n cq2_b cq2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufq2p cq2_b cq2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufq3n cq3_b cq3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufq3p cq3_b cq3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufq4n cq4_b cq4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufq4p cq4_b cq4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufq5n cq5_b cq5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufq5p cq5_b cq5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbufq6n cq6_b cq6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Q sign inverter
+xbufq6n cq6_b cq6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, gate load only
 xbufq6p cq6_b cq6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Q binary current sources
@@ -117,19 +95,13 @@ xsrcq3 tail_q3 vbn vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.67p ad=1.52p ps=15.
 xsrcq4 tail_q4 vbn vss vss sg13_lv_nmos w=16u l=2u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u
 xsrcq5 tail_q5 vbn vss vss sg13_lv_nmos w=32u l=2u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u $ single device, identical fingers keep the ratio exact
 
-* Q bit steering
-xonq0 sum_q cq0 tail_q0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steered to the sum node or dumped to vdd
-xdumpq0 vdd cq0_b tail_q0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Q bit switches
+xonq0 sum_q cq0 tail_q0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ onto the sum node while the bit is set
 xonq1 sum_q cq1 tail_q1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdumpq1 vdd cq1_b tail_q1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xonq2 sum_q cq2 tail_q2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdumpq2 vdd cq2_b tail_q2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xonq3 sum_q cq3 tail_q3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdumpq3 vdd cq3_b tail_q3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xonq4 sum_q cq4 tail_q4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdumpq4 vdd cq4_b tail_q4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xonq5 sum_q cq5 tail_q5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sized for 120 uA at fast_cold
-xdumpq5 vdd cq5_b tail_q5 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Q sign steering
 xsgnqp out_qp cq6 sum_q vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sign high pulls from the P pin, up to 240 uA
@@ -138,8 +110,8 @@ cqsum sum_q vss 15f $ wire from the binary array to the sign switches
 
 * Q preamplifier
 xpreqt pre_tail_q vbn vss vss sg13_lv_nmos w=8u l=2u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ 16 fingers, the reference current
-xpreqp pre_qn out_qp pre_tail_q vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 80 um2 for 0.6 mV pair sigma
-xpreqn pre_qp out_qn pre_tail_q vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matched to the P input
+xpreqp pre_qn out_qp pre_tail_q vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u rfmode=1 $ 80 um2 for 0.6 mV pair sigma
+xpreqn pre_qp out_qn pre_tail_q vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u rfmode=1 $ matched to the P input
 xrpreqp vdd pre_qn vss rppd w=0.5u l=56u $ 30 kohm, gain 5.4 and 0.9 V output (trim bench, tt)
 xrpreqn vdd pre_qp vss rppd w=0.5u l=56u
 

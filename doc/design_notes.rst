@@ -659,3 +659,43 @@ Sample 26 at tt (18.49 mV in CI) was rerun by hand from the offset testbench's o
 Keeping the 400 switch fingers apart in the merged extraction, as Magic extracts them, was tried (``doc/attempts/offset_switch_fingers.rst``). Over 19 samples the offset read 2.05 to 21.14 mV, 4 of them above 10 mV, and in sample 13 the merged NAND3 gates and drivers moved Q by 10.1 of 11.9 mV, so they are the next source. The channel testbench at tt on the separate fingers met every row, but S11 read -10.13 dB against -10.71 dB on the merged core, and the channel and offset testbenches took about 1.5 times as long. The separate fingers most likely carry the higher switch resistance that the mixer_core testbench read on Magic's own netlist (3.03 against 2.87 ohm). The merge was therefore kept, and the S11 margin of the merged core is about 0.6 dB smaller on the unmerged netlist.
 
 signoff's ``--samples`` refuses 1 and ``--seed 26`` gives seeds 260001 and 260002, so single samples were run by hand from signoff's deck with the seed changed.
+
+Park hold and offset settling
+-----------------------------
+
+Park now holds rf at the baseband common mode. An NMOS of 4 by 0.13 um (``xrfpark`` in ``circuits/channel.spice``, gate on park) ties rf to the star node, which sits at the baseband common mode while park is high (0.170 V at tt). Its on-resistance is about 230 ohm (213 to 253 ohm with rf at 0.17 to 0.25 V), so the 100 pF DC block of the testbenches charges with about 25 ns, and the operating point already puts rf there. With park low it adds 3.9 fF to rf (3.70 to 3.93 fF with rf at 0.10 to 0.40 V, star held and park at 0 V), against the 0.1 pF allowed. These figures come from a one-device AC and operating-point run of the kit's tt model at 0.1 to 1 GHz, run by hand with ngspice. The device joins only rf and star, so each baseband node still sees its 460 ohm to one common point, and the star carries only common-mode current through it. ``stability`` at tt (``signoff sim``, schematic, with the device and the antenna's DC block added to its park network) read the same lowest margin before and after (98.88 degrees, in park with the star off), and the peak of the Rx loops in park moved from -24.95 to -24.92 dB.
+
+Park falling kicked the floating star to -0.19 V through the channel charge of the eight star switches, and the star had recovered only to -0.08 V 80 ns later (offset testbench, tt, seeds 1 and 2). Below vss the star switches conduct weakly, so every baseband node leaked into the star for the whole receive window. The star is now held at vss while park is low (``xstarhold`` with a minimum inverter on park), and it reaches 0 V within 2 ns of park falling.
+
+You can check the settling with the outputs averaged over 2 ns windows after park falls. With rf held, rf stays within 1 mV of its receive-mode level (0.171 V) from 6 ns on, so the DC block no longer recharges. The outputs still swing by up to 12 mV, peaking 10 to 12 ns after park falls, and then settle with a time constant of about 7 ns. After 40 ns a slower wander of up to about 1 mV over 20 to 30 ns remains (seed 1, I: -7.06 mV at 40 ns, -6.09 mV at 48 ns and -4.71 mV at 74 ns). The reading window is therefore 40 to 45 ns after park falls and the confirming window 50 to 55 ns, each five periods of the 1 GHz LO, so that a decay of 7 ns would show as three quarters of its remaining size. ``offset_after_mv`` comes from the reading window, ``offset_late_mv`` from the confirming one, and ``offset_settle_mv`` is the larger move of I or Q between them. The row ``offset_settle`` holds it at 0.5 mV over the 30 samples.
+
+.. list-table:: Settling at tt (``signoff sim``, seeds 1 and 2, extracted mixer_core, the rest schematic)
+   :header-rows: 1
+
+   * - Circuit
+     - Sample
+     - offset_after_mv
+     - offset_late_mv
+     - offset_settle_mv
+   * - rf held, star floating
+     - 1
+     - 14.76
+     - 15.36
+     - 0.59
+   * - rf held, star floating
+     - 2
+     - 1.98
+     - 2.92
+     - 0.94
+   * - rf held, star held
+     - 1
+     - 17.28
+     - 16.89
+     - 0.42
+   * - rf held, star held
+     - 2
+     - 1.99
+     - 1.78
+     - 0.21
+
+Adding or removing a device changes the draws of every later device, because the kit deals its mismatch draws in netlist order. A seed before and after a netlist change is therefore a different sample, and only the spread over many samples can be compared.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offset figures from the parked search and the receive-mode window."""
+"""Offset figures from the parked search and two receive-mode windows."""
 
 import argparse
 import os
@@ -16,8 +16,11 @@ COLUMNS = (
 GATES = ("v(xdut.xcore.g0)", "v(xdut.xcore.g1)")
 BEFORE_NS = (-10.0, -0.5)
 PARKED_NS = (-5.0, -0.5)
-RECEIVE_NS = (30.0, 40.0)
-LATE_NS = (70.0, 80.0)
+# Receive mode settles with about 7 ns after a swing that peaks near 12 ns, so
+# the reading window starts 40 ns after park falls and the confirming window two
+# time constants later. Both hold whole periods of the 1 GHz LO.
+RECEIVE_NS = (40.0, 45.0)
+LATE_NS = (50.0, 55.0)
 PULSE_NS = (20.0, 22.0)
 STARTUP_NS = 20.0
 LO_LEVEL_V = 0.1
@@ -70,12 +73,17 @@ def mean(time, value, start, stop):
     return np.trapezoid(np.interp(t, time, value), t) / (stop - start)
 
 
-def worse_offset_mv(table, start, stop):
-    """Magnitude of the mean of out_p - out_n, worse of I and Q, in mV."""
+def offsets(table, start, stop):
+    """Means of out_p - out_n over a window, I and Q, in V."""
     t = table["time"]
     off_i = mean(t, table["v(out_ip)"] - table["v(out_in)"], start, stop)
     off_q = mean(t, table["v(out_qp)"] - table["v(out_qn)"], start, stop)
-    return 1e3 * max(abs(off_i), abs(off_q))
+    return np.array([off_i, off_q])
+
+
+def worse_offset_mv(table, start, stop):
+    """Magnitude of the mean of out_p - out_n, worse of I and Q, in mV."""
+    return 1e3 * np.max(np.abs(offsets(table, start, stop)))
 
 
 def check_pulses(table, park_fall, vdd):
@@ -102,7 +110,7 @@ def check_lo_start(table, park_fall):
         raise PostError(f"the LO starts at {1e9 * start:.2f} ns, not as park falls at {1e9 * park_fall:.2f} ns")
 
 
-def figures(table, late=False):
+def figures(table):
     t = table["time"]
     vdd = table["v(vdd)"][0]
     half = vdd / 2
@@ -129,9 +137,13 @@ def figures(table, late=False):
     # offsets before, parked and in receive mode
     result["offset_before_mv"] = worse_offset_mv(table, strobe + 1e-9 * BEFORE_NS[0], strobe + 1e-9 * BEFORE_NS[1])
     result["offset_parked_mv"] = worse_offset_mv(table, park_fall + 1e-9 * PARKED_NS[0], park_fall + 1e-9 * PARKED_NS[1])
-    result["offset_after_mv"] = worse_offset_mv(table, park_fall + 1e-9 * RECEIVE_NS[0], park_fall + 1e-9 * RECEIVE_NS[1])
-    if late:
-        result["offset_late_mv"] = worse_offset_mv(table, park_fall + 1e-9 * LATE_NS[0], park_fall + 1e-9 * LATE_NS[1])
+    reading = offsets(table, park_fall + 1e-9 * RECEIVE_NS[0], park_fall + 1e-9 * RECEIVE_NS[1])
+    confirming = offsets(table, park_fall + 1e-9 * LATE_NS[0], park_fall + 1e-9 * LATE_NS[1])
+    result["offset_after_mv"] = 1e3 * np.max(np.abs(reading))
+    result["offset_late_mv"] = 1e3 * np.max(np.abs(confirming))
+
+    # settling, larger move of I and Q from the reading to the confirming window
+    result["offset_settle_mv"] = 1e3 * np.max(np.abs(confirming - reading))
     result["park_fall_ns"] = 1e9 * park_fall
 
     # accepted timepoints per ns, parked after reset and in receive mode
@@ -143,9 +155,7 @@ def figures(table, late=False):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--late", action="store_true", help="also average a window 40 ns after the receive window")
-    late = parser.parse_args().late
+    argparse.ArgumentParser(description=__doc__).parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
     # check the bias and the parked ring at the start of the run
@@ -160,7 +170,7 @@ def main():
 
     print(f"offset_post: reading {folder}/offset.txt", file=sys.stderr)
     table = read_table(os.path.join(folder, "offset.txt"), COLUMNS, min_rows=100)
-    for figure, value in figures(table, late).items():
+    for figure, value in figures(table).items():
         print(f"{figure} = {value:.4f}")
 
 

@@ -27,8 +27,10 @@ def make_run(before=(5e-3, -3e-3), parked=(1e-3, -2e-3), after=(4e-3, -7e-3), la
     ones = np.ones_like(t)
     park = np.where(t < PARK_FALL, VDD, 0.0)
     cmp_clk = np.where((t > STROBE) & (t < STROBE + 10e-9), VDD, 0.0)
-    off_i = np.select([t < STROBE, t < PARK_FALL, t < PARK_FALL + 60e-9], [before[0], parked[0], after[0]], late[0])
-    off_q = np.select([t < STROBE, t < PARK_FALL, t < PARK_FALL + 60e-9], [before[1], parked[1], after[1]], late[1])
+    # the late level starts between the reading and the confirming window
+    switch = PARK_FALL + 0.5e-9 * (offset_post.RECEIVE_NS[1] + offset_post.LATE_NS[0])
+    off_i = np.select([t < STROBE, t < PARK_FALL, t < switch], [before[0], parked[0], after[0]], late[0])
+    off_q = np.select([t < STROBE, t < PARK_FALL, t < switch], [before[1], parked[1], after[1]], late[1])
 
     # receive mode adds LO ripple at 1 GHz, which whole periods remove
     lo = np.where(t > PARK_FALL, ripple * np.sin(2 * np.pi * 1e9 * (t - PARK_FALL)), 0.0)
@@ -63,6 +65,8 @@ def test_known_offsets():
     assert result["offset_before_mv"] == pytest.approx(5.0, abs=0.01)
     assert result["offset_parked_mv"] == pytest.approx(2.0, abs=0.01)
     assert result["offset_after_mv"] == pytest.approx(7.0, abs=0.01)
+    assert result["offset_late_mv"] == pytest.approx(7.0, abs=0.01)
+    assert result["offset_settle_mv"] == pytest.approx(0.0, abs=0.01)
     assert result["park_fall_ns"] == pytest.approx(215.0, abs=0.02)
     assert result["parked_points_per_ns"] == pytest.approx(100.0, rel=0.01)
     assert result["receive_points_per_ns"] == pytest.approx(100.0, rel=0.01)
@@ -74,9 +78,30 @@ def test_worse_of_i_and_q_in_both_orders(after, worse):
 
 
 def test_late_window():
-    result = offset_post.figures(make_run(after=(4e-3, 0.0), late=(4.3e-3, 0.0)), late=True)
+    result = offset_post.figures(make_run(after=(4e-3, 0.0), late=(4.3e-3, 0.0)))
     assert result["offset_after_mv"] == pytest.approx(4.0, abs=0.01)
     assert result["offset_late_mv"] == pytest.approx(4.3, abs=0.01)
+    assert result["offset_settle_mv"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("after, late, settle", [
+    ((4e-3, -7e-3), (4.2e-3, -7.9e-3), 0.9),
+    ((-7e-3, 4e-3), (-7.9e-3, 4.2e-3), 0.9),
+    ((2e-3, -3e-3), (1.4e-3, -3.1e-3), 0.6),
+    ((-3e-3, 2e-3), (-3.1e-3, 1.4e-3), 0.6),
+])
+def test_settle_takes_the_larger_move_in_both_orders(after, late, settle):
+    print(f"checking the settling figure for {after} V then {late} V")
+    result = offset_post.figures(make_run(after=after, late=late))
+    assert result["offset_settle_mv"] == pytest.approx(settle, abs=0.01)
+
+
+def test_settle_keeps_the_sign_of_each_output():
+    # a sign change of the same size moves the output by twice its magnitude
+    result = offset_post.figures(make_run(after=(0.3e-3, 1e-3), late=(-0.3e-3, 1e-3)))
+    assert result["offset_after_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["offset_late_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["offset_settle_mv"] == pytest.approx(0.6, abs=0.01)
 
 
 @pytest.mark.parametrize("pulsing", [("v(xdut.xcore.g0)",), ("v(xdut.xcore.g1)",), ()])
@@ -107,9 +132,11 @@ def test_strobe_after_park_fails():
         offset_post.figures(table)
 
 
-def test_short_run_fails():
+@pytest.mark.parametrize("run_ns", [35.0, 44.0, 54.0])
+def test_short_run_fails(run_ns):
+    print(f"checking a run that ends {run_ns:.0f} ns after park falls")
     table = make_run()
-    keep = table["time"] < PARK_FALL + 35e-9
+    keep = table["time"] < PARK_FALL + 1e-9 * run_ns
     with pytest.raises(offset_post.PostError, match="outside the run"):
         offset_post.figures({name: value[keep] for name, value in table.items()})
 
@@ -133,6 +160,8 @@ def test_script_prints_figures(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "offset_after_mv = 7.0" in done.stdout
+    assert "offset_late_mv = 7.0" in done.stdout
+    assert "offset_settle_mv = 0.0" in done.stdout
     assert "start_parked = 1" in done.stdout
 
 
@@ -157,6 +186,7 @@ def test_missing_log_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "offset_after_mv" not in done.stdout
+    assert "offset_settle_mv" not in done.stdout
 
 
 def test_missing_table_fails(tmp_path):
@@ -164,6 +194,7 @@ def test_missing_table_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "offset_after_mv" not in done.stdout
+    assert "offset_settle_mv" not in done.stdout
 
 
 def test_garbled_table_fails(tmp_path):
@@ -172,6 +203,7 @@ def test_garbled_table_fails(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "offset_after_mv" not in done.stdout
+    assert "offset_settle_mv" not in done.stdout
 
 
 def test_dead_gate_prints_no_figure(tmp_path):
@@ -182,3 +214,15 @@ def test_dead_gate_prints_no_figure(tmp_path):
     assert done.returncode != 0
     assert "does not pulse" in done.stdout
     assert "offset_after_mv" not in done.stdout
+
+
+def test_nan_in_the_confirming_window_fails(tmp_path):
+    print("running the script on a run with a value lost in the confirming window")
+    table = make_run()
+    lost = np.argmax(table["time"] > PARK_FALL + 1e-9 * offset_post.LATE_NS[0] + 1e-9)
+    table["v(out_qn)"][lost] = np.nan
+    write_table(tmp_path / "offset.txt", table)
+    (tmp_path / "run.log").write_text(make_log())
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "offset_settle_mv" not in done.stdout
