@@ -663,7 +663,7 @@ signoff's ``--samples`` refuses 1 and ``--seed 26`` gives seeds 260001 and 26000
 Park hold and offset settling
 -----------------------------
 
-Park now holds rf at the baseband common mode. An NMOS of 4 by 0.13 um (``xrfpark`` in ``circuits/channel.spice``, gate on park) ties rf to the star node, which sits at the baseband common mode while park is high (0.170 V at tt). Its on-resistance is about 230 ohm (213 to 253 ohm with rf at 0.17 to 0.25 V), so the 100 pF DC block of the testbenches charges with about 25 ns, and the operating point already puts rf there. With park low it adds 3.9 fF to rf (3.70 to 3.93 fF with rf at 0.10 to 0.40 V, star held and park at 0 V), against the 0.1 pF allowed. These figures come from a one-device AC and operating-point run of the kit's tt model at 0.1 to 1 GHz, run by hand with ngspice. The device joins only rf and star, so each baseband node still sees its 460 ohm to one common point, and the star carries only common-mode current through it. ``stability`` at tt (``signoff sim``, schematic, with the device and the antenna's DC block added to its park network) read the same lowest margin before and after (98.88 degrees, in park with the star off), and the peak of the Rx loops in park moved from -24.95 to -24.92 dB.
+Park now holds rf at the baseband common mode. An NMOS of 4 by 0.13 um (``xrfpark`` in ``circuits/channel.spice``, gate on park) ties rf to the star node, which sits at the baseband common mode while park is high (0.170 V at tt). Its on-resistance is about 230 ohm (213 to 253 ohm with rf at 0.17 to 0.25 V), so the 100 pF DC block of the testbenches charges with about 25 ns, and the operating point already puts rf there. With park low it adds 3.9 fF to rf (3.70 to 3.93 fF with rf at 0.10 to 0.40 V, star held and park at 0 V), against the 0.1 pF allowed. These figures come from a one-device AC and operating-point run of the kit's tt model at 0.1 to 1 GHz, run by hand with ngspice. The device joins only rf and star, so each baseband node still sees its 460 ohm to one common point, and the star carries only common-mode current through it. ``stability`` at tt (``signoff sim``, schematic, with the device and the antenna's DC block added to its park network) read the same lowest margin before and after (98.88 degrees, park low without the antenna), and the peak of the Rx loops in park moved from -24.95 to -24.92 dB. The star hold below, added there as well, changed no loop.
 
 Park falling kicked the floating star to -0.19 V through the channel charge of the eight star switches, and the star had recovered only to -0.08 V 80 ns later (offset testbench, tt, seeds 1 and 2). Below vss the star switches conduct weakly, so every baseband node leaked into the star for the whole receive window. The star is now held at vss while park is low (``xstarhold`` with a minimum inverter on park), and it reaches 0 V within 2 ns of park falling.
 
@@ -699,3 +699,145 @@ You can check the settling with the outputs averaged over 2 ns windows after par
      - 0.21
 
 Adding or removing a device changes the draws of every later device, because the kit deals its mismatch draws in netlist order. A seed before and after a netlist change is therefore a different sample, and only the spread over many samples can be compared.
+
+Offset trim for the channel runs
+--------------------------------
+
+Every device of the trim is evaluated at every timepoint of every channel-level run, although the codes and the comparators only hold a level outside the search. The code inverters of bits 0 to 5 and their dump switches were therefore removed (36 devices, 136 instances down to 100). An off bit now leaves its current source in triode at zero current, and the code drives only its on switch. The sign bit keeps its inverter, because both sign switches need it. ``trim`` at tt (``signoff sim``, schematic) read an LSB of 3.218 mV afterwards, against 3.22 mV in CI at commit a32a4ab, a search residual of 0.92 mV and a comparator offset of 0.32 mV. The trim's own power fell, because no unit is dumped into vdd at small codes.
+
+Every device of 1 um or longer whose gate or channel carries the signal should run with the kit's RF mode (``rfmode=1``, the NQS model). The trim holds no MOS capacitor. The decisions are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Length
+     - Model
+     - Reason
+   * - preamplifier input pairs (``xpreip``, ``xprein``, ``xpreqp``, ``xpreqn``)
+     - 2 um
+     - RF mode
+     - gates on the output pins
+   * - second-stage pairs (``xampip``, ``xampin``, ``xampqp``, ``xampqn``)
+     - 1 um
+     - plain
+     - carry the signal, but with them in RF mode the offset run stopped at the first or a later strobe (timestep too small, seeds 1 and 2)
+   * - StrongARM input pairs and latch pairs
+     - 1 um
+     - plain
+     - carry the decision, but with the input pairs in RF mode the run stopped at the first strobe, and with the latch pairs the transient operating point failed
+   * - preamplifier and second-stage tails
+     - 2 um
+     - plain
+     - gate on vbn and a constant current
+   * - DAC current sources
+     - 2 um
+     - plain
+     - gate on vbn, drain behind the saturated sign switch, which holds the sum node at a fixed level (0.73 V at tt)
+   * - switches, inverters, reset devices and the set-reset latch
+     - 0.13 um
+     - plain
+     - shorter than 1 um
+
+With the four input pairs in RF mode the operating point took about 940 instead of about 830 iterations (about one core-second more), and the receive part took the same number of iterations within 2%. The figures of seed 2 moved by up to 1 mV in the confirming window (offset testbench at tt, same draws, ``offset_late_mv`` 1.78 to 0.80 mV), which is the size of the slow wander described in "Park hold and offset settling". The failures of the NQS model at the strobe belong to the kit's model or to ngspice, and the other pairs stay on the plain model until they are understood.
+
+Offset testbench time
+---------------------
+
+The offset testbench now runs 55 ns in receive mode instead of 40 ns, because the confirming window ends 55 ns after park falls. Each run pauses after its operating point and at park fall, so its log splits the CPU time into the operating point, the parked search and receive mode. The figures below are ngspice's analysis time of seeds 1 and 2 at tt (``signoff sim ... --samples 2 -j 2``, extracted mixer_core, the rest schematic). Other simulations shared the machine, and the time per iteration of the same netlist varied by about 15% between runs, so the iteration counts are given as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist and deck
+     - Operating point (s)
+     - Parked (s)
+     - Receive (s)
+     - Receive iterations a ns
+     - Whole run (s)
+   * - before these changes (commit b4ab245), 40.5 ns of receive mode
+     - 47, 48
+     - 219, 223 (parked and receive)
+     -
+     -
+     - 266, 270
+   * - rf held, 80.5 ns of receive mode
+     - 61, 57
+     - 26.9, 27.5
+     - 411, 427
+     - 677, 694
+     - 499, 511
+   * - optran in 10 ns steps, trim without dump paths, 55.5 ns
+     - 6.4, 5.3
+     - 21.9, 20.9
+     - 274, 280
+     - 662, 683
+     - 302, 306
+   * - star held, 80.5 ns
+     - 6.1, 6.1
+     - 22.5, 22.5
+     - 348, 347
+     - 680, 692
+     - 376, 376
+   * - preamplifier pairs in RF mode, 55.5 ns (the deck as kept)
+     - 7.4, 6.9
+     - 22.0, 23.4
+     - 255, 262
+     - 667, 681
+     - 284, 292
+   * - as kept, but ``reltol=2e-3``
+     - 5.7, 4.8
+     - 19.8, 18.9
+     - 163, 159
+     - 468, 472
+     - 188, 183
+
+- The operating point came from a transient of 2 us in 1 ns steps with the sources held, which took about 2,000 steps and 5,900 iterations. In 10 ns steps it takes about 60 steps and 850 iterations, and every node of the parked operating point agreed with the 1 ns run within 1 nV. Only the Q set-reset latch of the comparator came up in its other state, which the first strobe overwrites.
+- The parked search stands still between events. Its 820 accepted points (3.8 a ns) follow the cal_clk edges, the code steps and the strobes, with the steps growing from about 20 ps after each edge to about 1.8 ns before the next one, so nothing else moves while parked.
+- Removing 36 devices from the trim did not change the time per iteration by more than the spread between runs.
+- ``reltol=2e-3`` cut the receive part by about 40%, but moved offset_after_mv by 1.9 and 3.2 mV and offset_settle_mv to 7.0 and 5.6 mV, so the deck keeps ``reltol=1e-3``.
+
+A sample therefore takes about 4.7 to 4.9 core-minutes against the 2 planned, and the 30 samples about 145 core-minutes against the 60 that the budget holds. Receive mode takes 88% of it at about 4.6 s of one core a ns, and the settling of the channel, not the run, sets its length.
+
+The kept deck was run on seeds 1 to 4 at tt (``signoff sim signoff/channel.toml offset --corner tt --samples 4 -j 2``, extracted mixer_core, the rest schematic, 1,219 s of user time for the four runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - offset_before_mv
+     - offset_parked_mv
+     - offset_after_mv
+     - offset_late_mv
+     - offset_settle_mv
+     - Analysis time (s)
+   * - 1
+     - 1.19
+     - 2.25
+     - 17.08
+     - 17.23
+     - 0.54
+     - 281
+   * - 2
+     - 11.90
+     - 1.46
+     - 1.71
+     - 0.80
+     - 0.91
+     - 294
+   * - 3
+     - 4.94
+     - 1.92
+     - 6.05
+     - 6.35
+     - 0.43
+     - 329
+   * - 4
+     - 15.96
+     - 1.25
+     - 11.10
+     - 11.30
+     - 0.21
+     - 327
+
+``offset`` misses on samples 1 and 4, for the switches' length draws described in "Receive-mode offset source". ``offset_settle`` misses on samples 1 and 2 and stands in ``signoff/pending``. The 1 mV wander after 40 ns is the next thing to trace, because it limits both the settling row and the length of the run.
