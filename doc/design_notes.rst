@@ -703,7 +703,7 @@ Adding or removing a device changes the draws of every later device, because the
 Offset trim for the channel runs
 --------------------------------
 
-Every device of the trim is evaluated at every timepoint of every channel-level run, although the codes and the comparators only hold a level outside the search. The code inverters of bits 0 to 5 and their dump switches were therefore removed (36 devices, 136 instances down to 100). An off bit now leaves its current source in triode at zero current, and the code drives only its on switch. The sign bit keeps its inverter, because both sign switches need it. ``trim`` at tt (``signoff sim``, schematic) read an LSB of 3.218 mV afterwards, against 3.22 mV in CI at commit a32a4ab, a search residual of 0.92 mV and a comparator offset of 0.32 mV. The trim's own power fell, because no unit is dumped into vdd at small codes.
+Every device of the trim is evaluated at every timepoint of every channel-level run, although the codes and the comparators only hold a level outside the search. The code inverters of bits 0 to 5 and their dump switches were therefore removed (36 devices, 136 instances down to 100). An off bit now leaves its current source in triode at zero current, and the code drives only its on switch. The sign bit keeps its inverter, because both sign switches need it. ``trim`` at tt (``signoff sim``, schematic) read an LSB of 3.218 mV afterwards, against 3.22 mV in CI at commit a32a4ab, a search residual of 0.92 mV and a comparator offset of 0.32 mV. The trim's own power fell, because no unit is dumped into vdd at small codes. The ``trim`` deck that signoff wrote at tt, run by hand with ngspice before and after both changes of this section, side by side on the same machine, took 210 and 178 s of analysis time, with the same LSB (3.218 mV) and comparator offsets of 0.315 and 0.317 mV.
 
 Every device of 1 um or longer whose gate or channel carries the signal should run with the kit's RF mode (``rfmode=1``, the NQS model). The trim holds no MOS capacitor. The decisions are:
 
