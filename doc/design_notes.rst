@@ -667,7 +667,7 @@ Park now holds rf at the baseband common mode. An NMOS of 4 by 0.13 um (``xrfpar
 
 Park falling kicked the floating star to -0.19 V through the channel charge of the eight star switches, and the star had recovered only to -0.08 V 80 ns later (offset testbench, tt, seeds 1 and 2). Below vss the star switches conduct weakly, so every baseband node leaked into the star for the whole receive window. The star is now held at vss while park is low (``xstarhold`` with a minimum inverter on park), and it reaches 0 V within 2 ns of park falling.
 
-You can check the settling with the outputs averaged over 2 ns windows after park falls. With rf held, rf stays within 1 mV of its receive-mode level (0.171 V) from 6 ns on, so the DC block no longer recharges. The outputs still swing by up to 12 mV, peaking 10 to 12 ns after park falls, and then settle with a time constant of about 7 ns. After 40 ns a slower wander of up to about 1 mV over 20 to 30 ns remains (seed 1, I: -7.06 mV at 40 ns, -6.09 mV at 48 ns and -4.71 mV at 74 ns). The reading window is therefore 40 to 45 ns after park falls and the confirming window 50 to 55 ns, each five periods of the 1 GHz LO, so that a decay of 7 ns would show as three quarters of its remaining size. ``offset_after_mv`` comes from the reading window, ``offset_late_mv`` from the confirming one, and ``offset_settle_mv`` is the larger move of I or Q between them. The row ``offset_settle`` holds it at 0.5 mV over the 30 samples.
+You can check the settling with the outputs averaged over 2 ns windows after park falls. With rf held, rf stays within 1 mV of its receive-mode level (0.171 V) from 6 ns on, so the DC block no longer recharges. The outputs still swing by up to 12 mV, peaking 10 to 12 ns after park falls, and then settle with a time constant of about 7 ns. After 40 ns a slower wander of up to about 1 mV over 20 to 30 ns remains (seed 1, I: -7.06 mV at 40 ns, -6.09 mV at 48 ns and -4.71 mV at 74 ns). Seeds 3 and 4 of the final run below also show a slower decay, with I still moving by about 0.1 mV a ns 40 ns after park falls (seed 4: -7.85 mV at 24 ns, -5.90 mV at 40 ns and -5.31 mV at 48 ns). The reading window is therefore 40 to 45 ns after park falls and the confirming window 50 to 55 ns, each five periods of the 1 GHz LO, so that a decay of 7 ns would show as three quarters of its remaining size. ``offset_after_mv`` comes from the reading window, ``offset_late_mv`` from the confirming one, and ``offset_settle_mv`` is the larger move of I or Q between them. The row ``offset_settle`` holds it at 0.5 mV over the 30 samples.
 
 .. list-table:: Settling at tt (``signoff sim``, seeds 1 and 2, extracted mixer_core, the rest schematic)
    :header-rows: 1
