@@ -78,7 +78,7 @@ optran 0 0 0 10n 2u 0
 
 * run parked and then 55 ns in receive mode
 * The run pauses after the operating point and again at park fall, so that the
-* log splits the CPU time between the three parts.
+* log splits the CPU time between the three parts (park falls near 215.4 ns).
 stop when time > 1n
 tran 5n 271n
 rusage time totiter accept

@@ -24,7 +24,7 @@ xrfpark rf park star vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 * star hold in receive mode
 * Park falling kicks the floating star about 0.19 V below vss through the
 * channel charge of the star switches, which then leak into every baseband node
-* for over 100 ns. The star therefore sits at vss while park is low.
+* for the whole receive window. The star therefore sits at vss while park is low.
 xparkinvn park_b park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, gate load only
 xparkinvp park_b park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstarhold star park_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 kohm against about 0.2 pF of star
