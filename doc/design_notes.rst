@@ -797,7 +797,7 @@ The offset testbench now runs 55 ns in receive mode instead of 40 ns, because th
 - Removing 36 devices from the trim did not change the time per iteration by more than the spread between runs.
 - ``reltol=2e-3`` cut the receive part by about 40%, but moved offset_after_mv by 1.9 and 3.2 mV and offset_settle_mv to 7.0 and 5.6 mV, so the deck keeps ``reltol=1e-3``.
 
-A sample therefore takes about 4.7 to 4.9 core-minutes against the 2 planned, and the 30 samples about 145 core-minutes against the 60 that the budget holds. Receive mode takes 88% of it at about 4.6 s of one core a ns, and the settling of the channel, not the run, sets its length.
+A sample therefore takes about 4.7 to 5.5 core-minutes (seeds 1 to 4 below) against the 2 planned, and the 30 samples about 150 core-minutes against the 60 that the budget holds. Receive mode takes about 90% of it at 4.6 to 5.4 s of one core a ns, and the settling of the channel, not the run, sets its length.
 
 The kept deck was run on seeds 1 to 4 at tt (``signoff sim signoff/channel.toml offset --corner tt --samples 4 -j 2``, extracted mixer_core, the rest schematic, 1,219 s of user time for the four runs):
 
