@@ -840,4 +840,4 @@ The kept deck was run on seeds 1 to 4 at tt (``signoff sim signoff/channel.toml 
      - 0.21
      - 327
 
-``offset`` misses on samples 1 and 4, for the switches' length draws described in "Receive-mode offset source". ``offset_settle`` misses on samples 1 and 2 and stands in ``signoff/pending``. The 1 mV wander after 40 ns is the next thing to trace, because it limits both the settling row and the length of the run.
+``offset`` misses on samples 1 and 4, for the switches' length draws described in "Receive-mode offset source". ``offset_settle`` misses on samples 1 and 2 and stands in ``signoff/pending``. The 1 mV wander after 40 ns is the next thing to trace, because it limits both the settling row and the length of the run. A run of seeds 1 and 2 with gear at ``reltol=1e-4`` (the configuration's setting) was stopped in receive mode by the testbench's 15-minute limit, so it is not yet known whether the wander is numerical.
