@@ -16,7 +16,8 @@ rlon nlon lo_n 50
 * calibration clock at 100 MHz, reset pulse and start
 * Icarus sees no edge on an input that starts low, so rst_n starts high and
 * pulses low to reset the logic.
-vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
+* The clock stops one cycle after park falls, since the logic is idle then.
+vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n 23)
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 2n 0 2.2n {vdd})
 vstart start_src 0 pwl(0 0 3n 0 3.2n {vdd})
 rclk clk_src cal_clk 100
@@ -62,7 +63,9 @@ rstrobe strobe_src cmp_clk 100
 cdone cal_done 0 10f
 
 * step control, checked against the configuration's setting at tt (design notes, offset testbench)
-.options method=trap reltol=1e-3 xtrtol=7
+* xmu=0.49 damps trap's undamped ringing of the RF-mode devices' channel charge,
+* which leave their operating point at the first time point (design notes, RF mode).
+.options method=trap reltol=1e-3 xtrtol=7 xmu=0.49 klu
 
 .control
 set num_threads=1
@@ -73,8 +76,8 @@ save v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r
 
 * Reach the parked operating point by a transient with the sources held. The
 * direct solution fails, and this one is checked by the post script. Steps of
-* 10 ns reach the same point as 1 ns steps in about a tenth of the time.
-optran 0 0 0 10n 2u 0
+* 2 ns reach the point of 1 ns steps, and 10 ns steps fail with RF-mode devices.
+optran 0 0 0 2n 2u 0
 
 * run parked and then 55 ns in receive mode
 * The run pauses after the operating point and again at park fall, so that the
