@@ -153,6 +153,91 @@ The first cut, working at tt and fast_cold, was read netlist by netlist with its
      - The latch delay is budgeted at one FO4 with the NAND3 load.
      - ``phase_gen_4g`` and ``phase_gen_3g`` setup rows
 
+Review of the built channel
+---------------------------
+
+The whole channel was read again once it was built, with the drawn core, the model, the logic and its flow, its clean-clone CI run, the offset waveforms of the first samples and the model's noise terms at tt. Each case below has its failing case, the fix that the plan now carries, and the run that covers it. A case marked open is not covered yet, and its rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Adjacent switch pulses overlap at every corner (+12.8 ps at slow_cold to +45.7 ps at slow_hot at 4 GHz). Two conducting switches share charge through rf, which loads rf with about 63 ohm at tt and holds the input resistance at 27 to 36 ohm, so S11 below the LO misses at fast_cold and the 20 MHz ratio at slow_cold.
+     - serious
+     - A designed gap of 0 to 15 ps at the switch threshold at every corner at 3 and 4 GHz, with the conduction held, then Rf and Rx centred again.
+     - open: ``phase_gen_4g`` row pulse_overlap_4g (pending) and a 3 GHz row, every channel row with its margin
+   * - D2
+     - The offset run gives each merged 50-finger switch one length draw, about seven times the error of its drawn gates. The offset misses on 10 of 30 samples (18.49 mV at worst).
+     - serious
+     - The offset run gives every merged device whose length or width error moves the offset the statistics of its fingers.
+     - open: ``offset`` row on 30 samples (pending), and a make target that compares that view with the per-finger extraction
+   * - D3
+     - rf floats while parked, so after park falls the DC block and the banks recharge with a time constant near 20 ns, and the offset outputs still move by up to 0.43 mV a ns in the 30 to 40 ns window.
+     - serious
+     - Park holds rf at the baseband common mode through a park-gated device to the star node, and the offset is read in a window that a later window confirms within 0.5 mV.
+     - ``offset`` testbench: rf held by ``xrfpark`` in park, the offset read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it, both printed for each sample, and the project's own row offset_settle (at most 0.5 mV over 30 samples)
+   * - D4
+     - CI took 268 and 283 core-minutes in two clean-clone runs, over the 240 that CI's 120 minutes hold on a 2-core machine.
+     - serious
+     - A hard budget of 240 core-minutes with about 215 planned, reached through a parked circuit that stands still, fewer evaluated instances, no maximum step where local error control suffices, and saved nodes cut to what a figure needs.
+     - open: ``.ci/run`` prints its core-minutes against 240, and the README keeps the core-minutes of each testbench from the clean-clone run. The budget is not met yet (README, "Simulation time")
+   * - D5
+     - The noise figure estimate reads 8.65 dB at tt (7.3 to 9.8 dB over the corners) against the stretch of 5 dB, with the LNA's input noise as 4.75 of a noise factor of 7.33.
+     - serious
+     - About 10 mS of LNA input gm a path, quiet current sources and a recombiner with less noise at its input pairs, with the match and bandwidth centred again.
+     - open: ``model`` noise_figure at every corner with its noise terms printed
+   * - D6
+     - The switch threshold falls by about 0.15 V from -40 to 85 C, so a fixed guard that removes the overlap at slow_hot leaves slow_cold under 0.8 of conduction.
+     - serious
+     - A guard that tracks temperature and the switch threshold, or edges fast enough that the drift fits, measured at each corner's own bb DC.
+     - open: pulse_overlap rows and ``conduction`` at every corner
+   * - D7
+     - The merged core read a better match than its own per-finger extraction (S11 -10.71 against -10.13 dB at tt, switch resistance 2.87 against 3.03 ohm), while the kit's model gives one 50-finger device and 50 single fingers the same on-resistance.
+     - serious
+     - The kit divides the outer fringe capacitance of a device by its finger count, so one device of 50 fingers lost 49/50 of the fringe that 50 single fingers carry. ``scripts/merge_fingers.py`` now writes a merged device as one finger with m copies, which keeps the fringe and the sums of the junctions.
+     - ``core_views`` testbench in ``signoff/mixer_core.toml`` (rows view_switch_resistance, at most 0.1 ohm, and view_rf_capacitance, at most 2%, at every corner), and the channel testbench at tt on both views (design notes)
+   * - D8
+     - The bank's 200 by 10 um PMOS inversion capacitors were simulated without their channel loss. The kit's RF mode gives 0.78 mS at 20 MHz at tt, which moves the 20 MHz ratio by about -0.4 to -0.6 dB.
+     - serious
+     - Every MOS capacitor and every device of 1 um length or more whose gate or channel carries the signal is simulated with rfmode=1. The LNA input gate is to replace the inversion capacitor (D9).
+     - ``lna_bank`` AC testbench of one path with its bank share at every corner, with and without RF mode (design notes, "RF mode"), every channel-level testbench with RF mode on, and the channel rows in the clean-clone run
+   * - D9
+     - Ten millisiemens of LNA input gm at gm/Id of 10 puts its gate, which is bb, at 0.33 to 0.45 V, outside the 0.15 to 0.25 V window.
+     - serious
+     - About 0.25 uA a square at L = 2 um, about 0.47 mA and 3.7 mm a path at slow_hot, with its gate replacing the inversion capacitor and A0 held near 7.
+     - open: ``lna`` rows, blocker_drop and noise_figure at every corner
+   * - D10
+     - The offset run on one instance a finger adds about 2,170 instances, about 420 core-minutes for 30 samples.
+     - serious
+     - Merged devices that carry the statistics of their fingers through a copy of the kit's subcircuit made at run time, compared with the per-finger view outside CI.
+     - open: the offset row and the view comparison target
+   * - D11
+     - The recovery from low-impedance mode needs about 400 ns of switching, 20 to 30 core-minutes a corner.
+     - moderate
+     - Reflection in low-impedance mode with the switches static at every corner, recovery at tt only.
+     - open: low-impedance mode is not built
+   * - D12
+     - A lowz device in the drivers would slow the edge that ends each pulse and sets the gap.
+     - moderate
+     - lowz holds the rails and both clocks high in phase_gen and leaves the drawn chain alone.
+     - open: low-impedance mode is not built
+   * - D13
+     - Raising Rf for a larger LNA gain buys little noise, because Rf carries about 4 of the LNA's 159 pA^2/Hz, and it costs blocker margin.
+     - moderate
+     - gm rises with the load lowered and A0 held near 7.
+     - open: blocker_drop at every corner after the LNA change
+   * - D14
+     - The match holds over about 12 MHz of a 20 MHz channel. S11 reads -3.5 dB at +20 MHz at tt.
+     - serious
+     - Rf, Rx and the LNA pole chosen together on the model for S11 of at most -10 dB at +/-10 MHz with the 20 MHz ratio held.
+     - open: tones at +/-10 MHz in the channel and model transients, with rows of their own
+
 Noted without a change
 ----------------------
 
