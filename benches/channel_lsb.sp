@@ -23,6 +23,7 @@ save v(vdd) v(park) v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xd
 * point of 1 ns steps within 0.1 mV, and 10 ns steps fail with RF-mode devices.
 optran 0 0 0 2n 2u 0
 tran 5p 260n 0 10p
+rusage time totiter accept
 
 * print the start state
 let vdd_start = v(vdd)[0]
