@@ -74,7 +74,7 @@ model-test: deps
 
 # Run two mismatch samples of the offset testbench at tt
 offset: build
-	@echo "offset testbench: two samples at tt, about 4.5 minutes of one core each"
+	@echo "offset testbench: two samples at tt, about 4.5 minutes of one core each, 55 ns of it in receive mode"
 	signoff sim signoff/channel.toml offset --corner tt --samples 2 -j 2
 
 # Take the calibration logic through the stock flow, about 2.5 core-minutes

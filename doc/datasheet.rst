@@ -130,7 +130,7 @@ Modes
      - static or absent
      - offset search, every switch off, star load on
 
-In receive mode the eight switches conduct in turn, and the baseband banks hold the downconverted signal. With park high the LO buffer inputs are held low and the divider ring stands still, so no switch can turn on whatever the bench LO does. Each baseband node is then tied through a 430 ohm rppd and a park-gated switch to one floating star node. The star loads each differential pattern as the antenna does in receive mode, so the offset that the search nulls is close to the receive-mode offset.
+In receive mode the eight switches conduct in turn, and the baseband banks hold the downconverted signal. With park high the LO buffer inputs are held low and the divider ring stands still, so no switch can turn on whatever the bench LO does. Each baseband node is then tied through a 430 ohm rppd and a park-gated switch to one floating star node. The star loads each differential pattern as the antenna does in receive mode, so the offset that the search nulls is close to the receive-mode offset. Park also ties rf to the star node through a 4 um switch, so rf and your DC block rest at the baseband common mode and receive mode starts without recharging them. In receive mode the star is held at vss.
 
 After park falls, the LO buffer's self-bias takes about 12 ns to settle the clock duty cycle, so the first pulses are short. Allow at least 60 ns before you rely on the gain and the match.
 

@@ -1519,3 +1519,81 @@ The kept deck was run on seeds 1 to 4 at tt (``signoff sim signoff/channel.toml 
      - 327
 
 ``offset`` misses on samples 1 and 4, for the switches' length draws described in "Receive-mode offset source". ``offset_settle`` misses on samples 1 and 2 and stands in ``signoff/pending``. The 1 mV wander after 40 ns is the next thing to trace, because it limits both the settling row and the length of the run. A run of seeds 1 and 2 with gear at ``reltol=1e-4`` (the configuration's setting) was stopped in receive mode by the testbench's 15-minute limit, so it is not yet known whether the wander is numerical.
+
+Step control with RF mode
+-------------------------
+
+The channel-level testbenches integrate with trap. Trap never damps a mode that is much faster than its step, and the channel charge of an RF-mode device is such a mode once it has been kicked at the first time point (see "Start of a transient in RF mode"). A lone 20u/2u NMOS at tt with its gate at 0.5 V and its drain at 0.6 V (hand deck outside the repository) shows it. Its operating point gives 178.8 uA, and the current that ngspice interpolates at 1, 3, 10 and 20 ns then reads 138.7 uA with a 10 ps time step, 165.1 uA with 5 ps and 178.4 uA with 1 ps, because the unknowns alternate from one time point to the next. With gear, or with trap and ``xmu=0.49``, it reads 178.83 uA at every one of those times. The channel and offset testbenches therefore set ``xmu=0.49``, which mixes a little backward Euler into trap and damps the alternation.
+
+``xmu`` is a change of the integration method, so it was compared with the setting before it on the channel testbench at tt on the circuit before RF mode (commit b4ab245, deck written by ``signoff sim``, run by hand with signoff's ``.spiceinit``). The same runs tried the levers of the simulation-time budget. Each took one core while other work shared the machine, so the CPU time varies by about 15% from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (min)
+     - Accepted / rejected points
+     - s11_5mhz_db
+     - gain_5mhz_db
+     - gain_20mhz_rel_db
+     - blocker_drop_db
+   * - trap, reltol=1e-3, 10 ps maximum step (before)
+     - 35.7
+     - not printed
+     - -10.714
+     - 32.045
+     - -2.541
+     - 0.409
+   * - no maximum step (100 ps)
+     - 38.7
+     - 56,851 / 25,740
+     - not read
+     - not read
+     - not read
+     - not read
+   * - KLU, operating point in 2 ns steps
+     - @FULLK_CPU@
+     - @FULLK_PTS@
+     - @FULLK_S11@
+     - @FULLK_GAIN@
+     - @FULLK_G20@
+     - @FULLK_BLK@
+   * - xmu=0.49, KLU, operating point in 10 ns steps
+     - 34.6
+     - 62,094 / 19,792
+     - -10.820
+     - 32.128
+     - -2.588
+     - 0.409
+   * - trtol=10, xmu=0.49, KLU, 10 ns steps
+     - 28.9
+     - 54,826 / 9,573
+     - -10.835
+     - 32.125
+     - -2.595
+     - 0.424
+   * - trtol=14, KLU, 10 ns steps
+     - 26.9
+     - 53,469 / 6,562
+     - -10.813
+     - 32.098
+     - -2.578
+     - 0.346
+   * - trtol=14, xmu=0.49, KLU, 10 ns steps
+     - 26.7
+     - 53,337 / 6,045
+     - -10.843
+     - 32.123
+     - -2.596
+     - 0.456
+
+Reflection, power and sideband rejection moved by at most 0.002 dB, 0.04 mW and within the spread that earlier tolerance runs showed (48.8 to 59.1 dB, with the image under 0.4% of the wanted tone). The results are:
+
+- The 10 ps maximum step stays. Without it the steps grew between edges and a third of them were rejected, and the run took longer.
+- A 6 ps maximum step took 10% longer over the first 100 ns (17,437 accepted points against 12,444), and Newton tolerances ``vntol=1e-5`` and ``abstol=1e-9`` saved under 1% of the iterations over the first 30 ns.
+- A larger ``trtol`` cut the rejected points and about 20% of the time, but moved S11 by 0.12 dB at 10 and 0.13 dB at 14 together with ``xmu``, more than the 0.1 dB allowed, so it was not taken.
+- ``xmu=0.49`` with KLU moved S11 by 0.105 dB and the gain by 0.083 dB. It is taken because it is needed for a correct answer with RF-mode devices and it saves no time, and you should read S11 at tt as carrying about 0.1 dB of numerical uncertainty.
+- KLU factors the matrix in 60% of the time of the default sparse solver (4.8 against 8.1 s in the first 30 ns), about 5% of a run.
+- The transient operating point in 2 ns steps instead of 1 ns reached the same node voltages to 1 uV with RF-mode devices and takes about 20 s instead of 42 s. Steps of 10 ns reached them within 0.1 mV on the circuit before RF mode, but failed with the RF-mode devices (transient solution failed at tt), and 5 ns steps passed at tt only, so 2 ns is used.
+
+The driven-bank run of the model (``benches/model/bank.sp``) reads the switch currents from the sources that force every bb node. The RF-mode inversion capacitors leave their operating point at the first time point and push up to 0.77 mA into each bb node, 0.60 mA still between 6 and 8 ns and 15 uA at 20 ns (lone capacitor at tt, gear), so the bank currents of the old 8 ns run changed sign (bank_i0 +257 uA against -321 uA before RF mode). The run now holds the phase generator off and the LO still for 50 ns before the ring starts, and reads the currents 6 ns after that. A 20 ps maximum step reads them within 0.6 uA of a 2 ps step (tt, by hand) in 51 s of CPU instead of 173 s.
