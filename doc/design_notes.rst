@@ -1552,12 +1552,12 @@ The channel-level testbenches integrate with trap. Trap never damps a mode that 
      - not read
      - not read
    * - KLU, operating point in 2 ns steps
-     - @FULLK_CPU@
-     - @FULLK_PTS@
-     - @FULLK_S11@
-     - @FULLK_GAIN@
-     - @FULLK_G20@
-     - @FULLK_BLK@
+     - 36.0
+     - 60,879 / 18,258
+     - -10.791
+     - 32.151
+     - -2.659
+     - 0.332
    * - xmu=0.49, KLU, operating point in 10 ns steps
      - 34.6
      - 62,094 / 19,792
@@ -1592,7 +1592,7 @@ Reflection, power and sideband rejection moved by at most 0.002 dB, 0.04 mW and 
 - The 10 ps maximum step stays. Without it the steps grew between edges and a third of them were rejected, and the run took longer.
 - A 6 ps maximum step took 10% longer over the first 100 ns (17,437 accepted points against 12,444), and Newton tolerances ``vntol=1e-5`` and ``abstol=1e-9`` saved under 1% of the iterations over the first 30 ns.
 - A larger ``trtol`` cut the rejected points and about 20% of the time, but moved S11 by 0.12 dB at 10 and 0.13 dB at 14 together with ``xmu``, more than the 0.1 dB allowed, so it was not taken.
-- ``xmu=0.49`` with KLU moved S11 by 0.105 dB and the gain by 0.083 dB. It is taken because it is needed for a correct answer with RF-mode devices and it saves no time, and you should read S11 at tt as carrying about 0.1 dB of numerical uncertainty.
+- KLU and the shorter operating-point steps alone moved the gain by 0.106 dB and the 20 MHz ratio by 0.118 dB. KLU solves the same equations with another pivot order, so this is the size of the numerical spread of trap at ``reltol=1e-3``, and you should read the channel's dB figures as carrying about 0.1 dB of it. ``xmu=0.49`` then moved no figure by more than 0.07 dB against KLU alone and saves no time. It is taken because it is needed for a correct answer with RF-mode devices.
 - KLU factors the matrix in 60% of the time of the default sparse solver (4.8 against 8.1 s in the first 30 ns), about 5% of a run.
 - The transient operating point in 2 ns steps instead of 1 ns reached the same node voltages to 1 uV with RF-mode devices and takes about 20 s instead of 42 s. Steps of 10 ns reached them within 0.1 mV on the circuit before RF mode, but failed with the RF-mode devices (transient solution failed at tt), and 5 ns steps passed at tt only, so 2 ns is used.
 
