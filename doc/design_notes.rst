@@ -1597,3 +1597,14 @@ Reflection, power and sideband rejection moved by at most 0.002 dB, 0.04 mW and 
 - The transient operating point in 2 ns steps instead of 1 ns reached the same node voltages to 1 uV with RF-mode devices and takes about 20 s instead of 42 s. Steps of 10 ns reached them within 0.1 mV on the circuit before RF mode, but failed with the RF-mode devices (transient solution failed at tt), and 5 ns steps passed at tt only, so 2 ns is used.
 
 The driven-bank run of the model (``benches/model/bank.sp``) reads the switch currents from the sources that force every bb node. The RF-mode inversion capacitors leave their operating point at the first time point and push up to 0.77 mA into each bb node, 0.60 mA still between 6 and 8 ns and 15 uA at 20 ns (lone capacitor at tt, gear), so the bank currents of the old 8 ns run changed sign (bank_i0 +257 uA against -321 uA before RF mode). The run now holds the phase generator off and the LO still for 50 ns before the ring starts, and reads the currents 6 ns after that. A 20 ps maximum step reads them within 0.6 uA of a 2 ps step (tt, by hand) in 51 s of CPU instead of 173 s.
+
+The mended core at every corner
+-------------------------------
+
+With every block changed together (merged core as m copies of one finger, inversion capacitors and the class A devices in RF mode, rf held in park, star held in receive mode, trim without dump paths), the channel, model and block testbenches were run at all four corners with ``signoff sim`` (schematic blocks with the extracted merged core, commit 3364434 and the same circuits at 7151187). Their failing rows are the pending list of that commit, and the clean-clone run gives the final figures.
+
+- At 4 GHz the retiming chain no longer brings a whole pulse to every switch at slow_cold and slow_hot. ``conduction`` reports no complete gate pulse on any path at slow_cold, ``phase_gen_4g`` misses gate pulses at both slow corners, and the model's driven-bank run stops because a switch gate does not pulse. The same run with every ``rfmode=1`` removed from the core (by hand, slow_cold) gave the same result, so the cause is the outer fringe that the mended merge restored, which slows every gate edge by about a third (19.7 to 26.3 ps rising at tt on one slice). At 3 GHz the pulses still reach the switches at every corner. The channel at slow_cold then reads a gain of 27.66 dB, S11 of -3.98 dB and a sideband rejection of 13.9 dB, and at slow_hot S11 of -6.80 dB and a blocker drop of 1.98 dB.
+- The merged view now follows Magic's one-instance-a-finger netlist, which gives every finger the kit's outer fringe term (``cfrw``, 0.2 fF a device divided by ``ng``). A layout that the kit's own LVS reads as one device of ng fingers would carry that term once. Which of the two the silicon follows is not settled here, and the pulse chain must work with the per-finger figure, because the offset and view rows follow the drawn fingers.
+- At tt the mended core reads S11 of -9.33 dB, a gain of 31.93 dB, a 20 MHz ratio of -3.29 dB and 41.1 mW (channel testbench, merged view, 29.1 core-minutes on a loaded machine).
+- model_gain misses at tt (+1.75 dB) and fast_cold (+1.32 dB), where it read -0.07 and +0.04 dB on the earlier merge. In the model's block runs at tt the overlap conductance of the driven bank fell from 4.45 to 3.33 mS, C_rf rose from 1.35 to 1.74 pF and the LNA pole to fb fell from 33.4 to 30.1 MHz, while the transistor gain below the LO fell from 31.42 to 31.13 dB. The model also takes only the imaginary part of the bank's own admittance, so it leaves out the inversion capacitors' RF-mode loss (55 uS at 5 MHz a node). The cause of the divergence is not settled, and the row stands in the pending list.
+- The short testbenches of the core (``mixer_core``, ``core_views``, ``conduction``, ``phase_gen_4g`` and ``phase_gen_3g``) measure within 8 ns of the start, where the RF-mode inversion capacitors' kick at the first time point still moves bb. The switch resistance at tt read 2.469 ohm in ``core_views`` with RF mode against 2.543 ohm in ``mixer_core`` on the same merge without it (one run each). A shortened ``core_views`` run of 3.1 ns found bb at 0.145 to 0.153 V at slow_cold and stopped on its bias check, so that testbench keeps its 5.1 ns.
