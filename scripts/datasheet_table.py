@@ -14,7 +14,7 @@ START = ".. results table start"
 END = ".. results table end"
 
 # Testbenches that simulate the extracted mixer_core
-WITH_CORE = {"channel", "channel_lsb", "model", "offset", "phase_gen_4g", "phase_gen_3g", "conduction", "mixer_core"}
+WITH_CORE = {"channel", "channel_lsb", "model", "offset", "phase_gen_4g", "phase_gen_3g", "conduction", "mixer_core", "core_views"}
 SOURCES = {
     "model_sweep": "model",
     "logic": "RTL in Icarus",
