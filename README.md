@@ -37,7 +37,7 @@ The channel tunes from 0.75 to 1.0 GHz LO (a 3 to 4 GHz bench LO divided by four
 
 ## Views of the drawn core
 
-`make extract` has Magic extract the drawn mixer_core with one device a finger (`build/extracted/mixer_core.spice`) and then writes two views of it with `scripts/merge_fingers.py`. The merged view (`mixer_core_merged.spice`) writes the parallel fingers of each device as one finger with m copies, so it keeps the fringe capacitance that the kit gives every finger and runs about 20 times faster. The per-finger view (`mixer_core_fingers_cell.spice`, and `mixer_core_fingers.spice` under a name of its own) keeps every finger. Both put the inversion capacitors in the kit's RF mode. Every channel-level testbench simulates the merged view, and the `core_views` testbench of `signoff/mixer_core.toml` holds the two views within 0.1 ohm of switch resistance and 2% of the rf node's capacitance at every corner. `signoff sim signoff/channel.toml BENCH -D core=build/extracted/mixer_core_fingers_cell.spice` runs a testbench on the per-finger view.
+`make extract` has Magic extract the drawn mixer_core with one device a finger (`build/extracted/mixer_core.spice`) and then writes two views of it with `scripts/merge_fingers.py`. The merged view (`mixer_core_merged.spice`) writes the parallel fingers of each device as one finger with m copies, so it keeps the fringe capacitance that the kit gives every finger, and the mixer_core testbench ran about ten times faster on it than on the per-finger view (27 s against 4 to 5 minutes, design notes, "Simulation time"). The per-finger view (`mixer_core_fingers_cell.spice`, and `mixer_core_fingers.spice` under a name of its own) keeps every finger. Both put the inversion capacitors in the kit's RF mode. Every channel-level testbench simulates the merged view, and the `core_views` testbench of `signoff/mixer_core.toml` holds the two views within 0.1 ohm of switch resistance and 2% of the rf node's capacitance at every corner. `signoff sim signoff/channel.toml BENCH -D core=build/extracted/mixer_core_fingers_cell.spice` runs a testbench on the per-finger view.
 
 Every MOS capacitor, and every device of 1 um length or more whose gate carries the signal or whose channel carries signal current, is simulated with the kit's RF mode (`rfmode=1`), in the schematics and in both views of the core. Current sources whose gate sits on a bias node keep the default card (design notes, "RF mode").
 
