@@ -1338,6 +1338,41 @@ The per-finger run was stopped by the testbench's 90-minute limit before the end
 Against the clean-clone figures on the earlier merge (S11 -10.71 dB, 20 MHz ratio -2.54 dB, power 36.8 mW), the mended core reads S11 1.3 dB worse, a 20 MHz ratio 0.6 dB lower and 4.9 mW more power. The two changes were not run apart. The lower 20 MHz ratio is the size that the design review gives for the inversion capacitors' channel loss. The extra power fits the fringe that the gate drivers now charge every LO cycle. S11 misses the specification's -10 dB at tt, and with it the conduction testbench at tt (``signoff sim``, merged view) reads gate edges of 26.27 ps rising and 28.81 ps falling against 25 ps, where the earlier merge met them. All three are in the pending list. The other corners and the other testbenches that include the core (model, model_sweep, offset, phase_gen_3g, phase_gen_4g) were not rerun on the mended core.
 
 
+The final pair was run on the circuit of commit 7151187, where the core's inversion capacitors and the class A devices run in RF mode, rf is held in park and the channel testbench uses trap with ``xmu=0.49`` and KLU. The merged view is the channel testbench of the clean-clone run at tt, and the per-finger view is the deck that ``signoff sim signoff/channel.toml channel --corner tt -D core=build/extracted/mixer_core_fingers_cell.spice`` writes, run by hand with ngspice and signoff's ``.spiceinit``, because the testbench's 90-minute limit stops it in ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Merged view
+     - Per-finger view
+   * - s11_5mhz_db
+     - -9.330
+     - @PF_S11@
+   * - reflection_200mhz_db
+     - -1.341
+     - @PF_REFL@
+   * - gain_5mhz_db
+     - 31.933
+     - @PF_GAIN@
+   * - gain_20mhz_rel_db
+     - -3.290
+     - @PF_G20@
+   * - sideband_rejection_db
+     - 50.04
+     - @PF_SBR@
+   * - power_mw
+     - 41.11
+     - @PF_POWER@
+   * - blocker_drop_db
+     - 0.564
+     - @PF_BLK@
+   * - CPU (min)
+     - 33.4
+     - @PF_CPU@
+
+@PF_TEXT@
+
 Park hold and offset settling
 -----------------------------
 

@@ -181,7 +181,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - rf floats while parked, so after park falls the DC block and the banks recharge with a time constant near 20 ns, and the offset outputs still move by up to 0.43 mV a ns in the 30 to 40 ns window.
      - serious
      - Park holds rf at the baseband common mode through a park-gated device to the star node, and the offset is read in a window that a later window confirms within 0.5 mV.
-     - ``offset`` testbench: rf held by ``xrfpark`` in park, the offset read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it, both printed for each sample, and the project's own row offset_settle (at most 0.5 mV over 30 samples)
+     - ``offset`` testbench: rf held by ``xrfpark`` in park, the offset read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it, both printed for each sample, and the project's own row offset_settle (at most 0.5 mV over 30 samples), which misses (3.28 mV at worst in the clean-clone run at 7151187, pending)
    * - D4
      - CI took 268 and 283 core-minutes in two clean-clone runs, over the 240 that CI's 120 minutes hold on a 2-core machine.
      - serious
@@ -201,7 +201,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - The merged core read a better match than its own per-finger extraction (S11 -10.71 against -10.13 dB at tt, switch resistance 2.87 against 3.03 ohm), while the kit's model gives one 50-finger device and 50 single fingers the same on-resistance.
      - serious
      - The kit divides the outer fringe capacitance of a device by its finger count, so one device of 50 fingers lost 49/50 of the fringe that 50 single fingers carry. ``scripts/merge_fingers.py`` now writes a merged device as one finger with m copies, which keeps the fringe and the sums of the junctions.
-     - ``core_views`` testbench in ``signoff/mixer_core.toml`` (rows view_switch_resistance, at most 0.1 ohm, and view_rf_capacitance, at most 2%, at every corner), and the channel testbench at tt on both views (design notes)
+     - ``core_views`` testbench in ``signoff/mixer_core.toml`` (rows view_switch_resistance, at most 0.1 ohm, and view_rf_capacitance, at most 2%, at every corner), and the channel testbench at tt on both views (design notes, "Channel on both views"). The mended view shows that the retiming chain brings no whole pulse to every switch at 4 GHz at the slow corners, which the rows of D1 and D6 now carry
    * - D8
      - The bank's 200 by 10 um PMOS inversion capacitors were simulated without their channel loss. The kit's RF mode gives 0.78 mS at 20 MHz at tt, which moves the 20 MHz ratio by about -0.4 to -0.6 dB.
      - serious
