@@ -861,7 +861,7 @@ The path's capacitance on bb is a small negative figure (-3.1 to -5.7 pF at 5 MH
 One path with its bank share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``lna_bank`` testbench (``benches/lna_bank.sp``) runs an AC analysis of one bb_lna path with the bias block and the bank share of one node as drawn in the core: two cap_cmim of 72 by 72 um and the 200u/10u PMOS inversion capacitor in RF mode, gate on bb and the rest on vdd. The antenna reaches bb through 460 ohm and a 1 uF block, rx is tied to bb as in the ``lna`` testbench, and x carries 60 fF. It prints the conductance and capacitance that the bank share (``bank_``) and the path (``path_``) put on bb at 5 and 20 MHz, the path's A0, Rin and pole to x, and the ratio of the response at x to the antenna at 20 MHz over 5 MHz (``x_ratio_20mhz_db``). That ratio follows the channel's gain_20mhz_rel_db but is not the same figure, because the single path has no Rx cross feedback, C_rf or switches. The testbench has no row, and each run takes about 2 s of one core.
+The ``lna_bank`` testbench (``benches/lna_bank.sp``) runs an AC analysis of one bb_lna path with the bias block and the bank share of one node as drawn in the core: two cap_cmim of 72 by 72 um and the 200u/10u PMOS inversion capacitor in RF mode, gate on bb and the rest on vdd. The antenna reaches bb through 460 ohm and a 1 uF block, rx is tied to bb as in the ``lna`` testbench, and x carries 60 fF. It prints the conductance and capacitance that the bank share (``bank_``) and the path (``path_``) put on bb at 5 and 20 MHz, the path's A0, Rin and pole to x, and the ratio of the response at x to the antenna at 20 MHz over 5 MHz (``x_ratio_20mhz_db``). That ratio follows the channel's gain_20mhz_rel_db but is not the same figure, because the single path has no Rx cross feedback, C_rf or switches. The testbench has no row, and each run takes about 2 s of one core. signoff runs no testbench without a row, so CI does not run it, and its figures below come from ``signoff sim``.
 
 The schematic runs of ``lna_bank`` at the four corners (``signoff sim signoff/channel.toml lna_bank --corner X``) are compared below with the same testbench on a scratch copy with every ``rfmode=1`` removed, in the bank share, bb_lna and the recombiner.
 
