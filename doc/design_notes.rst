@@ -1348,30 +1348,30 @@ The final pair was run on the circuit of commit 7151187, where the core's invers
      - Per-finger view
    * - s11_5mhz_db
      - -9.330
-     - @PF_S11@
+     - -9.372
    * - reflection_200mhz_db
      - -1.341
-     - @PF_REFL@
+     - -1.340
    * - gain_5mhz_db
      - 31.933
-     - @PF_GAIN@
+     - 31.968
    * - gain_20mhz_rel_db
      - -3.290
-     - @PF_G20@
+     - -3.284
    * - sideband_rejection_db
      - 50.04
-     - @PF_SBR@
+     - 57.89
    * - power_mw
      - 41.11
-     - @PF_POWER@
+     - 41.12
    * - blocker_drop_db
      - 0.564
-     - @PF_BLK@
+     - 0.609
    * - CPU (min)
      - 33.4
-     - @PF_CPU@
+     - 145.8
 
-@PF_TEXT@
+The two views agree within 0.05 dB on every dB figure but the sideband rejection, whose image lies under 0.4% of the wanted tone, and within 0.01 mW on power. That is inside the 0.1 dB that a change of the matrix solver alone moved the same figures at tt ("Step control with RF mode"), so the merged view stands for the drawn fingers in the channel. S11 misses -10 dB on both views. The per-finger run took 4.4 times the CPU of the merged one (49,340 accepted points against 53,132, so the cost is in each point).
 
 Park hold and offset settling
 -----------------------------
