@@ -60,7 +60,7 @@ The [datasheet](doc/datasheet.rst) is the user guide to the channel: its modes, 
 
 ## Results
 
-Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 7151187. There `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row listed in `signoff/pending`, and `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS. The channel configuration ended SIGNOFF FAIL in that run for one item only: the planted Rf fault could not be caught, because the row that catches it has no value at the slow corners. That fault now stands in `signoff/pending` under the key that signoff named, and CI was not run again after that change. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 7151187. There `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS. `signoff run signoff/channel.toml` found every failing row listed in `signoff/pending` (its spec check OPEN) but ended SIGNOFF FAIL for one item: the planted Rf fault could not be caught, because the row that catches it has no value at the slow corners. That fault now stands in `signoff/pending` under the key that signoff named, and CI was not run again after that change. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
 
 At 4 GHz the retiming chain of the drawn core brings no whole pulse to every switch at slow_cold and slow_hot, once the merged view carries the outer fringe of every drawn finger. The channel figures there are those of a channel whose switches run only in part, and the testbenches that need every pulse (model, model_sweep, conduction, phase_gen_4g) give no value there ("no value" below).
 
