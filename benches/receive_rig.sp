@@ -1,16 +1,11 @@
 * Receive-mode controls
 .include benches/channel_rig.sp
+.include benches/lo_park_rig.sp
 
-* LO: 4 GHz, 0.4 V peak per pin
-vlop nlop 0 sin(0 0.4 4g)
-vlon nlon 0 sin(0 -0.4 4g)
-rlop nlop lo_p 50
-rlon nlon lo_n 50
-
-* park falls at 1 ns, trim at its first level, comparator idle
-vpark park 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+* trim at its first level, comparator idle
 vcode code 0 0
 vcmp cmp_clk 0 0
+.param trim_comparators=0
 rci0 ci0 code 1
 rci1 ci1 code 1
 rci2 ci2 code 1

@@ -5,6 +5,7 @@
 .param rload_eff={1.2k*10k/(1.2k+10k)}
 .param inject_i=37m
 .param inject_q=-61m
+.param trim_comparators=1
 
 * Supplies
 * The scale trim and the bias stand-in have their own sources for the power figure.
