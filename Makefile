@@ -74,7 +74,7 @@ model-test: deps
 
 # Run two mismatch samples of the offset testbench at tt
 offset: build
-	@echo "offset testbench: two samples at tt, about 4.5 minutes of one core each, 55 ns of it in receive mode"
+	@echo "offset testbench: two samples at tt, each a parked search and then 56 ns of receive mode at its codes"
 	signoff sim signoff/channel.toml offset --corner tt --samples 2 -j 2
 
 # Take the calibration logic through the stock flow, about 2.5 core-minutes

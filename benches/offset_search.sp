@@ -1,17 +1,17 @@
-* Offset bench: parked search, then receive mode
+* Offset bench: parked search
 .include benches/channel_rig.sp
 
 * antenna terminated
 vemf emf 0 0
 
-* LO static while parked, 4 GHz from the end of the search
-* The search ends at a fixed time, so the LO starts as park falls (checked by
-* the post script).
-.param lo_start=215.4n
-vlop nlop 0 sin(0 0.4 4g {lo_start})
-vlon nlon 0 sin(0 -0.4 4g {lo_start})
+* LO static while parked
+vlop nlop 0 0
+vlon nlon 0 0
 rlop nlop lo_p 50
 rlon nlon lo_n 50
+
+* comparators searching
+.param trim_comparators=1
 
 * calibration clock at 100 MHz, reset pulse and start
 * Icarus sees no edge on an input that starts low, so rst_n starts high and
@@ -71,27 +71,18 @@ cdone cal_done 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(park) v(cmp_clk) v(nlop) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1)
-save v(xdut.vbn) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
+save v(vdd) v(park) v(cmp_clk) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.vbn)
+save v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7)
+save v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6)
 
 * Reach the parked operating point by a transient with the sources held. The
-* direct solution fails, and this one is checked by the post script. Steps of
+* direct solution fails, and this one is checked by the start state. Steps of
 * 2 ns reach the point of 1 ns steps, and 10 ns steps fail with RF-mode devices.
 optran 0 0 0 2n 2u 0
 
-* run parked and then 55 ns in receive mode
-* The run pauses after the operating point and again at park fall, so that the
-* log splits the CPU time between the three parts (park falls near 215.4 ns).
-stop when time > 1n
-tran 5n 271n
+* search until park has fallen, near 215.4 ns
+tran 5n 217n
 rusage time totiter accept
-delete all
-stop when time > 215n
-resume
-rusage time totiter accept
-delete all
-resume
-rusage all
 
 * print the start state
 let vdd_start = v(vdd)[0]
@@ -107,6 +98,6 @@ foreach k 0 1 2 3 4 5 6 7
   echo "start_rail$k = $&rail"
 end
 
-wrdata offset.txt v(vdd) v(park) v(cmp_clk) v(nlop) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.xcore.g0) v(xdut.xcore.g1)
+wrdata search.txt v(vdd) v(park) v(cmp_clk) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ci0) v(ci1) v(ci2) v(ci3) v(ci4) v(ci5) v(ci6) v(cq0) v(cq1) v(cq2) v(cq3) v(cq4) v(cq5) v(cq6)
 .endc
 .end

@@ -1,21 +1,22 @@
-#!/usr/bin/env python3
 """Offset figures from the parked search and two receive-mode windows."""
-
-import argparse
-import os
-import sys
 
 import numpy as np
 
-import start_state
-
-COLUMNS = (
-    "time", "v(vdd)", "v(park)", "v(cmp_clk)", "v(nlop)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
+CODES = tuple(f"c{side}{bit}" for side in "iq" for bit in range(7))
+SEARCH_COLUMNS = (
+    "time", "v(vdd)", "v(park)", "v(cmp_clk)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
+) + tuple(f"v({code})" for code in CODES)
+RECEIVE_COLUMNS = (
+    "time", "v(vdd)", "v(park)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)",
     "v(xdut.xcore.g0)", "v(xdut.xcore.g1)",
 )
 GATES = ("v(xdut.xcore.g0)", "v(xdut.xcore.g1)")
 BEFORE_NS = (-10.0, -0.5)
 PARKED_NS = (-5.0, -0.5)
+# The receive run starts parked at the searched codes. Its operating point must
+# repeat the parked outputs that the search left, or the two runs are not the
+# same mismatch sample. The first nanosecond after it carries the RF-mode kick.
+REPEAT_MV = 1.0
 # Receive mode settles with about 7 ns after a swing that peaks near 12 ns, so
 # the reading window starts 40 ns after park falls and the confirming window two
 # time constants later. Both hold whole periods of the 1 GHz LO.
@@ -23,8 +24,7 @@ RECEIVE_NS = (40.0, 45.0)
 LATE_NS = (50.0, 55.0)
 PULSE_NS = (20.0, 22.0)
 STARTUP_NS = 20.0
-LO_LEVEL_V = 0.1
-LO_START_NS = 1.0
+CODE_LEVEL = 0.2
 
 
 class PostError(Exception):
@@ -99,29 +99,38 @@ def check_pulses(table, park_fall, vdd):
             raise PostError(f"{gate} does not pulse {PULSE_NS[0]:.0f} ns after park falls")
 
 
-def check_lo_start(table, park_fall):
-    """The bench LO must stay static while parked and start as park falls."""
-    t = table["time"]
-    running = np.nonzero(np.abs(table["v(nlop)"]) > LO_LEVEL_V)[0]
-    if running.size == 0:
-        raise PostError("the LO never starts")
-    start = t[running[0]]
-    if abs(start - park_fall) > 1e-9 * LO_START_NS:
-        raise PostError(f"the LO starts at {1e9 * start:.2f} ns, not as park falls at {1e9 * park_fall:.2f} ns")
-
-
-def figures(table):
-    t = table["time"]
-    vdd = table["v(vdd)"][0]
-    half = vdd / 2
-    result = {}
-
-    # search parked from the start to the last strobe
+def park_fall(table):
+    """Time at which park falls, after a parked start."""
+    half = table["v(vdd)"][0] / 2
     if table["v(park)"][0] < half:
         raise PostError("park is low at the start of the run")
-    park_fall = crossing(t, table["v(park)"], half, rising=False)
+    return crossing(table["time"], table["v(park)"], half, rising=False)
+
+
+def code_bits(table):
+    """Codes that the search leaves, as bits named code_i0 to code_q6."""
+    vdd = table["v(vdd)"][-1]
+    bits = {}
+    for code in CODES:
+        level = table[f"v({code})"][-1]
+        if level > (1 - CODE_LEVEL) * vdd:
+            bits[f"code_{code[1:]}"] = 1
+        elif level < CODE_LEVEL * vdd:
+            bits[f"code_{code[1:]}"] = 0
+        else:
+            raise PostError(f"{code} ends at {level:.3f} V, between the logic levels")
+    return bits
+
+
+def search_figures(table):
+    """Offsets before and after the parked search, its codes and the parked outputs in V."""
+    t = table["time"]
+    half = table["v(vdd)"][0] / 2
+    fall = park_fall(table)
+
+    # search parked from the start to the last strobe
     strobe = crossing(t, table["v(cmp_clk)"], half, rising=True)
-    if not 1e-9 * (STARTUP_NS - BEFORE_NS[0]) < strobe < park_fall:
+    if not 1e-9 * (STARTUP_NS - BEFORE_NS[0]) < strobe < fall:
         raise PostError("the first strobe is not inside the parked interval")
     last_strobe = strobe
     while True:
@@ -129,55 +138,39 @@ def figures(table):
             last_strobe = crossing(t, table["v(cmp_clk)"], half, rising=True, after=last_strobe)
         except PostError:
             break
-    if last_strobe > park_fall:
+    if last_strobe > fall:
         raise PostError("a strobe comes after park falls")
-    check_lo_start(table, park_fall)
-    check_pulses(table, park_fall, vdd)
 
-    # offsets before, parked and in receive mode
-    result["offset_before_mv"] = worse_offset_mv(table, strobe + 1e-9 * BEFORE_NS[0], strobe + 1e-9 * BEFORE_NS[1])
-    result["offset_parked_mv"] = worse_offset_mv(table, park_fall + 1e-9 * PARKED_NS[0], park_fall + 1e-9 * PARKED_NS[1])
-    reading = offsets(table, park_fall + 1e-9 * RECEIVE_NS[0], park_fall + 1e-9 * RECEIVE_NS[1])
-    confirming = offsets(table, park_fall + 1e-9 * LATE_NS[0], park_fall + 1e-9 * LATE_NS[1])
-    result["offset_after_mv"] = 1e3 * np.max(np.abs(reading))
-    result["offset_late_mv"] = 1e3 * np.max(np.abs(confirming))
-
-    # settling, larger move of I and Q from the reading to the confirming window
-    result["offset_settle_mv"] = 1e3 * np.max(np.abs(confirming - reading))
-    result["park_fall_ns"] = 1e9 * park_fall
-
-    # accepted timepoints per ns, parked after reset and in receive mode
-    parked = (t > 1e-9 * STARTUP_NS) & (t < park_fall)
-    receive = t > park_fall
-    result["parked_points_per_ns"] = parked.sum() / (1e9 * park_fall - STARTUP_NS)
-    result["receive_points_per_ns"] = receive.sum() / (1e9 * (t[-1] - park_fall))
-    return result
+    parked = offsets(table, fall + 1e-9 * PARKED_NS[0], fall + 1e-9 * PARKED_NS[1])
+    result = {
+        "offset_before_mv": worse_offset_mv(table, strobe + 1e-9 * BEFORE_NS[0], strobe + 1e-9 * BEFORE_NS[1]),
+        "offset_parked_mv": 1e3 * np.max(np.abs(parked)),
+        "park_fall_ns": 1e9 * fall,
+        "parked_points_per_ns": ((t > 1e-9 * STARTUP_NS) & (t < fall)).sum() / (1e9 * fall - STARTUP_NS),
+    }
+    return result, code_bits(table), parked
 
 
-def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def receive_figures(table, parked):
+    """Offsets in receive mode, after a start that repeats the parked outputs of the search."""
+    t = table["time"]
+    fall = park_fall(table)
+    check_pulses(table, fall, table["v(vdd)"][0])
 
-    # check the bias and the parked ring at the start of the run
-    log = os.path.join(folder, "run.log")
-    print(f"offset_post: reading the start state in {log}", file=sys.stderr)
-    with open(log) as handle:
-        start = start_state.check(handle.read())
-    if start["start_parked"] != 1:
-        raise PostError("the run does not start parked")
-    for figure, value in start.items():
-        print(f"{figure} = {value}")
+    # the same sample, parked at the same codes
+    again = np.array([table["v(out_ip)"][0] - table["v(out_in)"][0], table["v(out_qp)"][0] - table["v(out_qn)"][0]])
+    repeat = 1e3 * np.max(np.abs(again - parked))
+    if repeat > REPEAT_MV:
+        raise PostError(f"the receive run starts {repeat:.2f} mV away from the parked outputs of the search")
 
-    print(f"offset_post: reading {folder}/offset.txt", file=sys.stderr)
-    table = read_table(os.path.join(folder, "offset.txt"), COLUMNS, min_rows=100)
-    for figure, value in figures(table).items():
-        print(f"{figure} = {value:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (PostError, start_state.StartError, OSError, KeyError, ValueError) as error:
-        print(f"offset_post: error: {error}", file=sys.stderr)
-        print(f"error: {error}")
-        sys.exit(1)
+    # reading and confirming windows
+    reading = offsets(table, fall + 1e-9 * RECEIVE_NS[0], fall + 1e-9 * RECEIVE_NS[1])
+    confirming = offsets(table, fall + 1e-9 * LATE_NS[0], fall + 1e-9 * LATE_NS[1])
+    return {
+        "offset_repeat_mv": repeat,
+        "offset_after_mv": 1e3 * np.max(np.abs(reading)),
+        "offset_late_mv": 1e3 * np.max(np.abs(confirming)),
+        # settling, larger move of I and Q from the reading to the confirming window
+        "offset_settle_mv": 1e3 * np.max(np.abs(confirming - reading)),
+        "receive_points_per_ns": (t > fall).sum() / (1e9 * (t[-1] - fall)),
+    }
