@@ -60,6 +60,9 @@ xfingers rff r0f r1f r2f r3f r4f r5f r6f r7f clkf clkbf bbf0 bbf1 bbf2 bbf3 bbf4
 .ic v(rfm)=0.195 v(bbm0)=0.205 v(bbm1)=0.205 v(bbm2)=0.205 v(bbm3)=0.205 v(bbm4)=0.205 v(bbm5)=0.205 v(bbm6)=0.205 v(bbm7)=0.205
 .ic v(rff)=0.195 v(bbf0)=0.205 v(bbf1)=0.205 v(bbf2)=0.205 v(bbf3)=0.205 v(bbf4)=0.205 v(bbf5)=0.205 v(bbf6)=0.205 v(bbf7)=0.205
 
+* step control of the channel testbenches
+.options method=trap reltol=1e-3 xmu=0.49 klu
+
 .control
 set num_threads=1
 let failed = 0
@@ -68,7 +71,7 @@ let failed = 0
 save v(rfm) v(rff) v(erfm) v(erff)
 save v(bbm0) v(bbm1) v(bbm2) v(bbm3) v(bbm4) v(bbm5) v(bbm6) v(bbm7)
 save v(bbf0) v(bbf1) v(bbf2) v(bbf3) v(bbf4) v(bbf5) v(bbf6) v(bbf7)
-tran 2p 5.1n 0 2p
+tran 2p 5.1n 0 10p
 let t0 = 3.1n
 let t1 = 5.1n
 
