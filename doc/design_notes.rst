@@ -1643,3 +1643,141 @@ With every block changed together (merged core as m copies of one finger, invers
 - At tt the mended core reads S11 of -9.33 dB, a gain of 31.93 dB, a 20 MHz ratio of -3.29 dB and 41.1 mW (channel testbench, merged view, 29.1 core-minutes on a loaded machine).
 - model_gain misses at tt (+1.75 dB) and fast_cold (+1.32 dB), where it read -0.07 and +0.04 dB on the earlier merge. In the model's block runs at tt the overlap conductance of the driven bank fell from 4.45 to 3.33 mS, C_rf rose from 1.35 to 1.74 pF and the LNA pole to fb fell from 33.4 to 30.1 MHz, while the transistor gain below the LO fell from 31.42 to 31.13 dB. The model also takes only the imaginary part of the bank's own admittance, so it leaves out the inversion capacitors' RF-mode loss (55 uS at 5 MHz a node). The cause of the divergence is not settled, and the row stands in the pending list.
 - The short testbenches of the core (``mixer_core``, ``core_views``, ``conduction``, ``phase_gen_4g`` and ``phase_gen_3g``) measure within 8 ns of the start, where the RF-mode inversion capacitors' kick at the first time point still moves bb. The switch resistance at tt read 2.469 ohm in ``core_views`` with RF mode against 2.543 ohm in ``mixer_core`` on the same merge without it (one run each). A shortened ``core_views`` run of 3.1 ns found bb at 0.145 to 0.153 V at slow_cold and stopped on its bias check, so that testbench keeps its 5.1 ns.
+
+What a simulated nanosecond costs
+---------------------------------
+
+Receive mode sets the CPU time of every channel-level testbench. The channel deck that ``signoff sim`` wrote at tt, cut to 20 ns and run by hand with signoff's ``.spiceinit`` on an otherwise idle machine, took 55.5 s for 2,140 accepted and 203 rejected points and 9,163 Newton iterations, so about 4.3 iterations a point and 107 points a ns. Loading the matrix (device evaluation) took 87% of it, about 5.2 ms an iteration, and ``perf`` put 60% of all samples in the kit's PSP code and the maths library under it. The 10 ps maximum step binds almost everywhere, because the 4 GHz edges of the bench LO, the ring, the retiming gates and the drivers follow one another at every few tens of ps.
+
+The same 20 ns were run with other settings, side by side, and compared by iteration count, since the time of one iteration varies by up to 30% with the load on the machine (eight copies of the same run took 53 to 65 s each, two copies 46 s).
+
+.. list-table:: 20 ns of the channel testbench at tt, Newton iterations
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Accepted / rejected points
+   * - trap, ``reltol=1e-3``, ``xmu=0.49``, 10 ps maximum step (the testbench)
+     - 9,163
+     - 2,140 / 203
+   * - 12.5 ps maximum step
+     - 9,807
+     - 1,938 / 566
+   * - 20 ps maximum step
+     - 9,868
+     - 1,790 / 670
+   * - gear of order 2, 10 ps
+     - 14,472
+     - 2,855 / 1,092
+   * - gear of order 2, 20 ps
+     - 14,069
+     - 2,619 / 1,166
+   * - ``reltol=2e-3``
+     - 8,218
+     - 2,045 / 79
+   * - ``bypass=1``
+     - 9,163
+     - 2,140 / 203
+   * - every ``rfmode=1`` removed
+     - 9,062
+     - 2,134 / 211
+
+At fast_cold the same 20 ns take 13,026 iterations (2,552 accepted, 786 rejected), 42% more than at tt, because the faster edges need shorter steps. A 7 ps maximum step there saved 3% of the iterations and 5 ps cost 20% more, so fast_cold keeps the common setting. ``bypass`` has no effect on the OSDI devices, and RF mode adds no iterations, only about 11% to the time of each. The maximum step and the integration method are therefore kept, and the time of a run follows from its simulated ns and the number of evaluated devices.
+
+Two tolerances were then run over the whole channel testbench at tt (the deck of the next section, by hand, against the same deck at its own setting).
+
+.. list-table:: Channel testbench at tt, 490 ns
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - s11_5mhz_db
+     - gain_5mhz_db
+     - gain_20mhz_rel_db
+     - blocker_drop_db
+     - sideband_rejection_db
+   * - ``reltol=1e-3`` (the testbench)
+     - 245,528
+     - -9.3300
+     - 31.9331
+     - -3.2901
+     - 0.5636
+     - 50.04
+   * - ``reltol=2e-3``
+     - 218,088
+     - -9.3717
+     - 31.9836
+     - -3.2914
+     - 0.5763
+     - 62.13
+   * - ``trtol=8``
+     - 237,920
+     - -9.3763
+     - 32.0170
+     - -3.3093
+     - 0.6612
+     - 49.98
+
+``reltol=2e-3`` saves 11% of the iterations and moves the dB figures of the match and gain by at most 0.05 dB, but the sideband rejection by 12 dB, because the image lies under 0.4% of the wanted tone and follows the numerical error. That is outside the 48.8 to 59.1 dB that the earlier tolerance runs spread over, so the setting is not shown harmless and is not taken. ``trtol=8`` saves 3% and moves the blocker drop by 0.098 dB, so it is not taken either. Reflection and power moved by under 0.002 dB and 0.002 mW in both.
+
+Numerical error of the receive-mode offset
+------------------------------------------
+
+The offset testbench reads a DC level of a few mV that receive mode builds from the charge of thousands of switch edges, so it is far more sensitive to the integration than the channel's dB figures. Seeds 1 and 2 of the testbench at commit 3b0fda2 (``signoff sim``, extracted merged core, the rest schematic) were run again by hand with other settings. The table gives the I and Q outputs averaged over the reading window (40 to 45 ns after park falls) and the confirming window (50 to 55 ns), and the Newton iterations of the 55 ns of receive mode.
+
+.. list-table:: Seed 1, out_p - out_n in mV, reading then confirming window
+   :header-rows: 1
+
+   * - Setting
+     - I
+     - Q
+     - Receive iterations
+   * - trap, ``reltol=1e-3``, ``xtrtol=7``, no maximum step (the testbench then)
+     - -10.96, -11.24
+     - 4.57, 4.37
+     - 30,676
+   * - ``xtrtol=4``
+     - -11.71, -11.40
+     - 2.26, 2.42
+     - 40,221
+   * - ``reltol=2e-3``
+     - -11.74, -10.28
+     - -7.09, -5.55
+     - 23,521
+   * - ``reltol=3e-4``
+     - -10.77, -10.95
+     - 3.73, 3.90
+     - 50,679
+   * - 10 ps maximum step over the whole run
+     - -11.60, -11.56
+     - 4.24, 4.26
+     - 27,275
+   * - trap, ``reltol=1e-4``
+     - -10.84, -11.22
+     - 3.35, 3.28
+     - 75,225
+   * - gear, ``reltol=1e-4``
+     - -11.27, -11.48
+     - 3.43, 3.23
+     - 100,614
+
+The two runs at ``reltol=1e-4`` agree within 0.43 mV on I and 0.08 mV on Q. The testbench's setting lay 1.2 mV away from them on Q for seed 1, and for seed 2 it read I at 5.83 and 6.97 mV against 5.08 and 4.87 mV at ``reltol=1e-4`` (Q -8.25 and -7.42 against -9.04 and -8.28 mV). In the first 15 ns after park falls the settings disagree completely: seed 2 swung I to -17.8 mV with the testbench's setting and to +4.8 mV at ``reltol=1e-4``. Much of the slow wander that "Park hold and offset settling" reported is therefore numerical, and not a property of the circuit. A 10 ps maximum step follows the reference through the first 15 ns (seed 2: I 4.81 and Q -21.60 mV at 10 to 15 ns, against 4.77 and -20.02 mV) and ends within about 1 mV of it, with fewer iterations than local error control alone. The reference settings cost 2.5 and 3.3 times the iterations, more than the budget allows for 30 samples, so the offset figures carry an error of up to about 1 mV, a tenth of the offset row's limit. The row offset_settle (0.5 mV) lies below that error.
+
+The offset testbench in two runs
+--------------------------------
+
+ngspice applies one maximum step to a whole transient, and a 10 ps step over the parked search costs 51,000 iterations where local error control needs 3,300. The testbench is therefore a command (``scripts/offset_bench.py``) that makes two ngspice runs for every sample:
+
+- ``benches/offset_search.sp`` runs the parked search under cal_logic in d_cosim as before, with the LO static, until park has fallen at 215.4 ns. It prints the start state and writes the outputs and the 14 code lines.
+- ``benches/offset_receive.sp`` sets those codes from sources, starts parked at its operating point and lets park fall at 1 ns with the bench LO running from the start, as in the channel testbench and in the chip, where the LO reaches the pins before park falls. It runs 56 ns with the channel testbench's step control and reads the same two windows.
+
+The mismatch draws follow the netlist order, so the comparators now close the trim's netlist and the trim closes the channel's. The receive run then leaves out the idle comparators (``trim_comparators=0``) and keeps every other draw. Its operating point must repeat the parked outputs that the search left within 1 mV, or the bench fails. Seeds 1 and 2 repeated them within 0.03 and 0.15 mV, which is what the search's last step leaves unsettled. Moving the bias ahead of the trim changed every draw after it, so the samples of this testbench are new ones, and their figures cannot be compared seed by seed with earlier runs.
+
+For seeds 1 and 2 at tt the search took 5,806 and 5,803 iterations and the receive run 30,473 and 29,751 (``signoff sim``, loaded machine), against 36,515 for the single run before. The split saves about a tenth of the offset testbench's CPU time, mostly through the idle comparators, and its gain is the accuracy of the 10 ps step and a start that follows the chip.
+
+Comparators left out where the codes hold
+-----------------------------------------
+
+In the channel testbench, the model's transient below the LO and the model's recombiner runs the codes stand still and cmp_clk is low, so the two StrongARM comparators and their decision latches (46 devices, a tenth of the channel's) only hold a level. They sit behind the second gain stage and load no output. ``circuits/offset_trim.spice`` now places them last, inside ``.if (trim_comparators == 1)``, and ties cmp_i and cmp_q to vss through 1 Mohm when they are left out. Every testbench that includes the trim sets the parameter: ``benches/receive_rig.sp`` and ``benches/model/recombiner.sp`` leave the comparators out, and ``benches/offset_search.sp`` and ``benches/trim.sp`` keep them. The preamplifiers and second stages stay in every run, so the outputs see the same gates and the supply the same current.
+
+With the comparators left out, 20 ns of the channel testbench at tt took 57.2 and 57.5 s against 61.2 and 66.2 s with them, two copies of each run side by side with the same iteration count (9,163). The whole channel testbench at tt (``signoff sim``, extracted merged core) read the same figures to the fourth digit as the clean-clone run at 7151187 with the comparators in: S11 -9.3300 dB, reflection -1.3406 dB, gain 31.9331 dB, 20 MHz ratio -3.2901 dB, power 41.1134 mW and blocker drop 0.5636 dB, and a sideband rejection of 50.0399 against 50.0402 dB. The model at tt read s11_lsb_5mhz_db -10.741, gain_lsb_5mhz_db 31.128, gain_lsb_20mhz_rel_db -3.5595 and gain_error_db 1.746, as before, and its transient took 28,094 accepted points and 131,172 iterations against 28,094 and 131,288.
