@@ -1684,7 +1684,7 @@ The same 20 ns were run with other settings, side by side, and compared by itera
 
 At fast_cold the same 20 ns take 13,026 iterations (2,552 accepted, 786 rejected), 42% more than at tt, because the faster edges need shorter steps. A 7 ps maximum step there saved 3% of the iterations and 5 ps cost 20% more, so fast_cold keeps the common setting. ``bypass`` has no effect on the OSDI devices, and RF mode adds no iterations, only about 11% to the time of each. The maximum step and the integration method are therefore kept, and the time of a run follows from its simulated ns and the number of evaluated devices.
 
-Two tolerances were then run over the whole channel testbench at tt (the deck of the next section, by hand, against the same deck at its own setting).
+Two tolerances were then run over the whole channel testbench at tt (the channel deck with the comparators left out, described below, run by hand against the same deck at its own setting).
 
 .. list-table:: Channel testbench at tt, 490 ns
    :header-rows: 1
