@@ -7,6 +7,8 @@ vemf emf 0 0
 
 * codes of the search, comparators idle
 * The search deck prints the codes, and the offset bench sets code_i0 to code_q6.
+* The comparators stay in, because the kit deals its mismatch draws in netlist
+* order and this run must repeat the sample of the search.
 vci0 ci0 0 {vdd * code_i0}
 vci1 ci1 0 {vdd * code_i1}
 vci2 ci2 0 {vdd * code_i2}
@@ -22,7 +24,7 @@ vcq4 cq4 0 {vdd * code_q4}
 vcq5 cq5 0 {vdd * code_q5}
 vcq6 cq6 0 {vdd * code_q6}
 vcmp cmp_clk 0 0
-.param trim_comparators=0
+.param trim_comparators=1
 
 * step control of the channel testbench
 * A 10 ps maximum step reads the receive-mode offset closer to a run at

@@ -47,10 +47,9 @@ cwf5 fb5 vss 30f
 cwf6 fb6 vss 30f
 cwf7 fb7 vss 30f
 
-* bias, recombiner and trim
-* The trim comes last, since its comparators close the netlist's mismatch draws.
-xbias vbn vdd vss bias
+* recombiner, trim and bias
 xrec x0 x1 x2 x3 x4 x5 x6 x7 out_ip out_in out_qp out_qn vbn vdd vss recombiner
 xtrim out_ip out_in out_qp out_qn ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq4 cq5 cq6
 + cmp_clk cmp_i cmp_q vbn vdd vss offset_trim
+xbias vbn vdd vss bias
 .ends channel

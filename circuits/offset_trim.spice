@@ -50,6 +50,46 @@ xampin amp_ip pre_in amp_tail_i vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p
 xrampip vdd amp_in vss rppd w=0.5u l=56u $ 30 kohm, same output level as the first stage
 xrampin vdd amp_ip vss rppd w=0.5u l=56u
 
+* Comparator, left out where the codes hold
+* Testbenches that hold the codes with cmp_clk low set trim_comparators=0, so
+* that the comparators, which then only hold a level, are not evaluated.
+.if (trim_comparators == 1)
+
+* I StrongARM comparator
+* Every device here keeps the plain model. With the input pair in RF mode the
+* offset run stops at the first strobe, and with the latch pairs in RF mode its
+* transient operating point fails (timestep too small in both).
+xtaili tail_cmp_i cmp_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-on, not matched
+xinip int_in amp_ip tail_cmp_i vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2, offset divided by both stage gains
+xinin int_ip amp_in tail_cmp_i vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlatin1 lat_in lat_ip int_in vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um2, regenerates in a few ns
+xlatin2 lat_ip lat_in int_ip vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatip1 lat_in lat_ip vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlatip2 lat_ip lat_in vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrsti1 lat_in cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge within 2 ns
+xrsti2 lat_ip cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsti3 int_in cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrsti4 int_ip cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* I decision latch
+* Buffer both latch nodes with identical inverters so that the state of the
+* set-reset latch never loads one node more than the other.
+xbfinn set_i lat_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small equal load on the latch nodes
+xbfinp set_i lat_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbfipn clear_i lat_ip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbfipp clear_i lat_ip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsri1a cmp_i clear_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR2 set-reset latch
+xsri1b cmp_i hold_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsri1c sr_i1 clear_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series PMOS, twice the width
+xsri1d cmp_i hold_i sr_i1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsri2a hold_i set_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsri2b hold_i cmp_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsri2c sr_i2 set_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsri2d hold_i cmp_i sr_i2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.else
+rcmpi cmp_i vss 1meg $ held low, the comparator not simulated
+.endif
+
 * Q sign inverter
 xbufq6n cq6_b cq6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, gate load only
 xbufq6p cq6_b cq6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -92,43 +132,8 @@ xampqn amp_qp pre_qn amp_tail_q vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p
 xrampqp vdd amp_qn vss rppd w=0.5u l=56u $ 30 kohm, same output level as the first stage
 xrampqn vdd amp_qp vss rppd w=0.5u l=56u
 
-* Comparators
-* Testbenches that hold the codes with cmp_clk low set trim_comparators=0, so
-* that the comparators, which then only hold a level, are not evaluated. They
-* come last, so that leaving them out changes no mismatch draw of the rest.
+* Comparator, left out where the codes hold
 .if (trim_comparators == 1)
-
-* I StrongARM comparator
-* Every device here keeps the plain model. With the input pair in RF mode the
-* offset run stops at the first strobe, and with the latch pairs in RF mode its
-* transient operating point fails (timestep too small in both).
-xtaili tail_cmp_i cmp_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-on, not matched
-xinip int_in amp_ip tail_cmp_i vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2, offset divided by both stage gains
-xinin int_ip amp_in tail_cmp_i vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xlatin1 lat_in lat_ip int_in vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um2, regenerates in a few ns
-xlatin2 lat_ip lat_in int_ip vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlatip1 lat_in lat_ip vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlatip2 lat_ip lat_in vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrsti1 lat_in cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge within 2 ns
-xrsti2 lat_ip cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrsti3 int_in cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrsti4 int_ip cmp_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* I decision latch
-* Buffer both latch nodes with identical inverters so that the state of the
-* set-reset latch never loads one node more than the other.
-xbfinn set_i lat_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small equal load on the latch nodes
-xbfinp set_i lat_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbfipn clear_i lat_ip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbfipp clear_i lat_ip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsri1a cmp_i clear_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR2 set-reset latch
-xsri1b cmp_i hold_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsri1c sr_i1 clear_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series PMOS, twice the width
-xsri1d cmp_i hold_i sr_i1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsri2a hold_i set_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsri2b hold_i cmp_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsri2c sr_i2 set_i vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsri2d hold_i cmp_i sr_i2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Q StrongARM comparator
 xtailq tail_cmp_q cmp_clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-on, not matched
@@ -159,7 +164,6 @@ xsrq2b hold_q cmp_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xsrq2c sr_q2 set_q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsrq2d hold_q cmp_q sr_q2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .else
-rcmpi cmp_i vss 1meg $ held low, the comparator not simulated
 rcmpq cmp_q vss 1meg $ held low, the comparator not simulated
 .endif
 

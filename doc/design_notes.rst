@@ -1771,13 +1771,13 @@ ngspice applies one maximum step to a whole transient, and a 10 ps step over the
 - ``benches/offset_search.sp`` runs the parked search under cal_logic in d_cosim as before, with the LO static, until park has fallen at 215.4 ns. It prints the start state and writes the outputs and the 14 code lines.
 - ``benches/offset_receive.sp`` sets those codes from sources, starts parked at its operating point and lets park fall at 1 ns with the bench LO running from the start, as in the channel testbench and in the chip, where the LO reaches the pins before park falls. It runs 56 ns with the channel testbench's step control and reads the same two windows.
 
-The mismatch draws follow the netlist order, so the comparators now close the trim's netlist and the trim closes the channel's. The receive run then leaves out the idle comparators (``trim_comparators=0``) and keeps every other draw. Its operating point must repeat the parked outputs that the search left within 1 mV, or the bench fails. Seeds 1 and 2 repeated them within 0.03 and 0.15 mV, which is what the search's last step leaves unsettled. Moving the bias ahead of the trim changed every draw after it, so the samples of this testbench are new ones, and their figures cannot be compared seed by seed with earlier runs.
+The kit deals its mismatch draws in netlist order, so both runs keep the same devices in the same order, comparators included, and the receive run repeats the sample of the search. Its operating point must repeat the parked outputs that the search left within 1 mV, or the bench fails. In the 30 samples of the first clean-clone run the two agreed within 0.01 to 0.17 mV, which is what the search's last step leaves unsettled. The draws are those of the single-run testbench before, so a seed is the same sample as in earlier runs.
 
-For seeds 1 and 2 at tt the search took 5,806 and 5,803 iterations and the receive run 30,473 and 29,751 (``signoff sim``, loaded machine), against 36,515 for the single run before. The split saves about a tenth of the offset testbench's CPU time, mostly through the idle comparators, and its gain is the accuracy of the 10 ps step and a start that follows the chip.
+A first version moved the comparators and then the trim to the end of the netlist, so that the receive run could leave the comparators out without changing a draw (seeds 1 and 2 took 5,806 and 5,803 iterations for the search and 30,473 and 29,751 for the receive run, against 36,515 for the single run). At fast_cold the new device order made the model's recombiner run meet a singular matrix in its DC sweep (at node ``xtrim.xpreqn``'s NQS gate), with the comparators in and out and with KLU as well, where the old order solves cleanly. The old order therefore stays. The split costs about as many iterations as the single run, and its gain is the accuracy of the 10 ps step and a start that follows the chip.
 
 Comparators left out where the codes hold
 -----------------------------------------
 
-In the channel testbench, the model's transient below the LO and the model's recombiner runs the codes stand still and cmp_clk is low, so the two StrongARM comparators and their decision latches (46 devices, a tenth of the channel's) only hold a level. They sit behind the second gain stage and load no output. ``circuits/offset_trim.spice`` now places them last, inside ``.if (trim_comparators == 1)``, and ties cmp_i and cmp_q to vss through 1 Mohm when they are left out. Every testbench that includes the trim sets the parameter: ``benches/receive_rig.sp`` and ``benches/model/recombiner.sp`` leave the comparators out, and ``benches/offset_search.sp`` and ``benches/trim.sp`` keep them. The preamplifiers and second stages stay in every run, so the outputs see the same gates and the supply the same current.
+In the channel testbench and the model's transient below the LO the codes stand still and cmp_clk is low, so the two StrongARM comparators and their decision latches (46 devices, a tenth of the channel's) only hold a level. They sit behind the second gain stage and load no output. ``circuits/offset_trim.spice`` now wraps each of them in ``.if (trim_comparators == 1)`` and ties cmp_i and cmp_q to vss through 1 Mohm when they are left out. Every testbench that includes the trim sets the parameter: ``benches/receive_rig.sp`` leaves the comparators out, and the offset, trim and model recombiner decks keep them. The preamplifiers and second stages stay in every run, so the outputs see the same gates and the supply the same current.
 
 With the comparators left out, 20 ns of the channel testbench at tt took 57.2 and 57.5 s against 61.2 and 66.2 s with them, two copies of each run side by side with the same iteration count (9,163). The whole channel testbench at tt (``signoff sim``, extracted merged core) read the same figures to the fourth digit as the clean-clone run at 7151187 with the comparators in: S11 -9.3300 dB, reflection -1.3406 dB, gain 31.9331 dB, 20 MHz ratio -3.2901 dB, power 41.1134 mW and blocker drop 0.5636 dB, and a sideband rejection of 50.0399 against 50.0402 dB. The model at tt read s11_lsb_5mhz_db -10.741, gain_lsb_5mhz_db 31.128, gain_lsb_20mhz_rel_db -3.5595 and gain_error_db 1.746, as before, and its transient took 28,094 accepted points and 131,172 iterations against 28,094 and 131,288.

@@ -29,7 +29,7 @@ xtrim out_ip out_in out_qp out_qn ci0 ci1 ci2 ci3 ci4 ci5 ci6 cq0 cq1 cq2 cq3 cq
 + cmp_clk cmp_i cmp_q vbn vdd 0 offset_trim
 vcode code 0 0
 vcmp cmp_clk 0 0
-.param trim_comparators=0
+.param trim_comparators=1
 rci0 ci0 code 1
 rci1 ci1 code 1
 rci2 ci2 code 1
