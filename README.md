@@ -60,7 +60,7 @@ The [datasheet](doc/datasheet.rst) is the user guide to the channel: its modes, 
 
 ## Results
 
-Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 7151187. There `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS. `signoff run signoff/channel.toml` found every failing row listed in `signoff/pending` (its spec check OPEN) but ended SIGNOFF FAIL for one item: the planted Rf fault could not be caught, because the row that catches it has no value at the slow corners. That fault now stands in `signoff/pending` under the key that signoff named, and CI was not run again after that change. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 01e087e. There `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row and the uncaught planted Rf fault listed in `signoff/pending`. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
 
 At 4 GHz the retiming chain of the drawn core brings no whole pulse to every switch at slow_cold and slow_hot, once the merged view carries the outer fringe of every drawn finger. The channel figures there are those of a channel whose switches run only in part, and the testbenches that need every pulse (model, model_sweep, conduction, phase_gen_4g) give no value there ("no value" below).
 
@@ -76,8 +76,8 @@ At 4 GHz the retiming chain of the drawn core brings no whole pulse to every swi
 | s11_inband_lsb (S11 at -5 MHz, dB) | at most -10 | -10.74 | no value | no value | -9.76 (missed) |
 | gain_lsb (at -5 MHz, dB) | at least 30 | 31.13 | no value | no value | 31.33 |
 | gain_20mhz_lsb (dB) | -4 to -2 | -3.56 | no value | no value | -3.20 |
-| offset (mV, 30 samples at tt) | at most 10 | 4.17 to 35.55, 20 samples above 10 (missed) | | | |
-| offset_settle (mV, 30 samples at tt, project's row) | at most 0.5 | 0.09 to 3.28, 25 samples above 0.5 (missed) | | | |
+| offset (mV, 30 samples at tt) | at most 10 | 1.39 to 33.75, 18 samples above 10 (missed) | | | |
+| offset_settle (mV, 30 samples at tt, project's row) | at most 0.5 | 0.14 to 2.27, 21 samples above 0.5 (missed) | | | |
 | model_gain (model minus transistors at -5 MHz, dB) | -1 to 1 | +1.75 (missed) | no value | no value | +1.32 (missed) |
 | noise_figure (model estimate, dB, stretch) | at most 5 | 8.40 | no value | no value | 7.20 |
 | stability (lowest phase margin, deg) | at least 45 | 98.3 | 101.7 | 101.3 | 97.6 |
@@ -86,7 +86,7 @@ At 4 GHz the retiming chain of the drawn core brings no whole pulse to every swi
 | setup_slack, hold_slack (ns) | at least 0 | 5.159 (slow), 0.131 (fast) | | | |
 | route_violations | 0 | 0 | | | |
 
-The block rows (LNA, LO timing, conduction, trim and the switch resistance of the drawn core) are in the datasheet. The channel's dB figures carry about 0.1 dB of numerical spread, the size by which a change of the matrix solver alone moved them at tt (design notes, "Step control with RF mode").
+The block rows (LNA, LO timing, conduction, trim and the switch resistance of the drawn core) are in the datasheet. The channel's dB figures carry about 0.1 dB of numerical spread, the size by which a change of the matrix solver alone moved them at tt (design notes, "Step control with RF mode"). The offset figures carry up to about 1 mV of numerical error, measured against runs at reltol=1e-4 (design notes, "Numerical error of the receive-mode offset").
 
 mixer_core passes DRC, LVS and its extraction in `signoff/mixer_core.toml` (SIGNOFF PASS in the same run). Its layout holds 82,944 um2 of MIM in 16 devices of 72 by 72 um.
 
@@ -96,19 +96,19 @@ The layout picture is made by `make picture` (`layout/picture.py`) from the GDS 
 
 ## Simulation time
 
-CI must fit 240 core-minutes, which is all of CI's 120 minutes on a 2-core machine. It does not fit. The clean-clone run at commit 7151187 took 4,757 s of wall time on 8 cores and 390 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), against 268 and 283 in the two runs before. One other simulation shared the machine with it. The CPU time of each testbench below is ngspice's analysis time from the run's own log.
+CI must fit 240 core-minutes, which is all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit 01e087e took 2,721 s of wall time on 8 cores and 245 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), against 390 at commit 7151187. The run before it, of nearly the same work on the same machine at commit d8622bb, printed 321 core-minutes in 3,291 s, so the CPU time of one run moves by about a quarter with the load on the host. The CPU time of each testbench below is ngspice's analysis time from the run's own logs.
 
 | Testbench | Runs | Core-minutes a run | Core-minutes in all |
 |---|---|---|---|
-| offset (about 215 ns parked, 55 ns in receive) | 30 samples at tt | 4.8 to 5.7 | 158 |
-| channel (490 ns) | 4 corners | 27.2 to 50.1 (fast_cold) | 138 |
-| model (block runs and 260 ns below the LO) | tt and fast_cold, the slow corners stop at their block runs | 19 at tt | about 50 |
-| core_views (both views of the core at 4 GHz, `signoff/mixer_core.toml`) | 4 corners | about 9 | about 36 |
-| everything else (stability, startup, lna, trim, phase_gen, conduction, model_sweep, logic, flow, faults, DRC, LVS) | | | about 10 |
+| offset (parked search, then 56 ns of receive mode at its codes) | 30 samples at tt | 2.6 to 4.1 | 94 |
+| channel (490 ns) | 4 corners | 16.2 to 29.6 (fast_cold) | 84 |
+| model (block runs and 260 ns below the LO) | tt and fast_cold; the slow corners stop at their block runs | 10.5 and 16.8 | 29 |
+| core_views (both views of the core at 4 GHz, `signoff/mixer_core.toml`) | 4 corners | at most 3.4 (the wall time of the configuration's spec check) | at most 14 |
+| everything else (stability, startup, lna, trim, phase_gen, conduction, model_sweep, logic, flow, faults, DRC, LVS, extraction, unit tests) | | | about 24 |
 
-Four things added time in this run, and they are the honest views that the channel is now signed off on. The merged core keeps the fringe of every drawn finger and its inversion capacitors run in RF mode, as do the LNA's input, MOS capacitor and cascode and the trim's preamplifier inputs. RF mode costs about 15% of every channel-level transient. The offset is read in two windows, 40 to 55 ns after park falls, instead of one window at 30 to 40 ns, because receive mode settles only then. The view rows run the per-finger core, about 2,400 devices, at every corner.
+Three changes cut the time (design notes, "What a simulated nanosecond costs" and the sections after it). `core_views` runs with the channel testbenches' step control (trap, reltol=1e-3, 10 ps maximum step) instead of gear at reltol=1e-4 with a 2 ps step, about 3 core-minutes a corner instead of 9, and both views still agree within 7e-6 ohm and 3e-10 %. The channel testbench and the model's transient below the LO leave out the trim's two comparators and latches (`trim_comparators=0`), which only hold a level there. That makes each Newton iteration about a tenth cheaper and leaves every figure unchanged to the fourth digit at tt. The offset testbench runs the parked search and receive mode as two runs, so that receive mode gets the 10 ps maximum step. That follows a run at reltol=1e-4 more closely, but costs about as many iterations as the single run did.
 
-These levers were tried and measured at tt (design notes, "Step control with RF mode"). The transient operating point in 2 ns steps instead of 1 ns saves about 20 s a run, and in 10 ns steps it failed with RF-mode devices. KLU saves about 5%. The offset testbench stops its calibration clock after the search and takes 7 s instead of 47 s for its operating point, and the trim lost 36 devices that only held a level. Removing the 10 ps maximum step made the channel slower (38.7 against 35.7 core-minutes), because a third of the steps were then rejected. A larger `trtol` saved about 20% but moved S11 by 0.12 dB, more than the 0.1 dB allowed. Newton tolerances saved under 1%. The receive mode of the channel runs at about 3.3 to 6 s of one core a simulated ns, which is set by the 4 GHz edges (about 110 accepted points a ns) and by about 5 ms of device evaluation for each Newton iteration.
+A simulated ns of receive mode costs about 460 Newton iterations at tt and 650 at fast_cold, and an iteration about 5 to 6 ms of one core, 87% of it in the kit's device models. Larger maximum steps, gear, `bypass`, `trtol=8` and `reltol=2e-3` were measured and not taken, because they cost more or moved a figure (design notes). Once the slow corners pulse again, the channel (4 by 490 ns), the model's transient (4 by 260 ns) and the offset (30 by 56 ns) hold about 4,700 ns of receive mode, so the budget needs fewer simulated ns or fewer evaluated devices from the design itself.
 
 ## Commands
 
