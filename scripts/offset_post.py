@@ -17,9 +17,9 @@ PARKED_NS = (-5.0, -0.5)
 # repeat the parked outputs that the search left, or the two runs are not the
 # same mismatch sample. The first nanosecond after it carries the RF-mode kick.
 REPEAT_MV = 1.0
-# Receive mode settles with about 7 ns after a swing that peaks near 12 ns, so
-# the reading window starts 40 ns after park falls and the confirming window two
-# time constants later. Both hold whole periods of the 1 GHz LO.
+# The outputs swing for about 30 ns after park falls, so the reading window
+# starts 40 ns after park falls and the confirming window 10 ns later. Both hold
+# whole periods of the 1 GHz LO.
 RECEIVE_NS = (40.0, 45.0)
 LATE_NS = (50.0, 55.0)
 PULSE_NS = (20.0, 22.0)
@@ -86,10 +86,10 @@ def worse_offset_mv(table, start, stop):
     return 1e3 * np.max(np.abs(offsets(table, start, stop)))
 
 
-def check_pulses(table, park_fall, vdd):
+def check_pulses(table, fall, vdd):
     """Every listed switch gate must swing rail to rail in the pulse window."""
     t = table["time"]
-    start, stop = park_fall + 1e-9 * PULSE_NS[0], park_fall + 1e-9 * PULSE_NS[1]
+    start, stop = fall + 1e-9 * PULSE_NS[0], fall + 1e-9 * PULSE_NS[1]
     if t[-1] < stop:
         raise PostError("the run ends before the switch pulse check")
     inside = (t >= start) & (t <= stop)
