@@ -1773,7 +1773,7 @@ ngspice applies one maximum step to a whole transient, and a 10 ps step over the
 
 The kit deals its mismatch draws in netlist order, so both runs keep the same devices in the same order, comparators included, and the receive run repeats the sample of the search. Its operating point must repeat the parked outputs that the search left within 1 mV, or the bench fails. In the 30 samples of the clean-clone run at 01e087e the two agreed within 0.01 to 0.16 mV, which is what the search's last step leaves unsettled. The draws are those of the single-run testbench before, so a seed is the same sample as in earlier runs.
 
-A first version moved the comparators and then the trim to the end of the netlist, so that the receive run could leave the comparators out without changing a draw (seeds 1 and 2 took 5,806 and 5,803 iterations for the search and 30,473 and 29,751 for the receive run, against 36,515 for the single run). At fast_cold the new device order made the model's recombiner run meet a singular matrix in its DC sweep (at node ``xtrim.xpreqn``'s NQS gate), with the comparators in and out and with KLU as well, where the old order solves cleanly. The old order therefore stays. The split costs about as many iterations as the single run, and its gain is the accuracy of the 10 ps step and a start that follows the chip.
+A first version moved the comparators and then the trim to the end of the netlist, so that the receive run could leave the comparators out without changing a draw (seeds 1 and 2 took 5,806 and 5,803 iterations for the search and 30,473 and 29,751 for the receive run, against 36,515 for the single run). In the clean-clone run at d8622bb the new device order made the model's recombiner run at fast_cold meet a singular matrix in its DC sweep, so the model rows had no value there (at node ``xtrim.xpreqn``'s NQS gate), with the comparators in and out and with KLU as well, where the old order solves cleanly. The old order therefore stays. The split costs about as many iterations as the single run, and its gain is the accuracy of the 10 ps step and a start that follows the chip.
 
 Comparators left out where the codes hold
 -----------------------------------------
