@@ -181,12 +181,12 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - rf floats while parked, so after park falls the DC block and the banks recharge with a time constant near 20 ns, and the offset outputs still move by up to 0.43 mV a ns in the 30 to 40 ns window.
      - serious
      - Park holds rf at the baseband common mode through a park-gated device to the star node, and the offset is read in a window that a later window confirms within 0.5 mV.
-     - ``offset`` testbench: rf held by ``xrfpark`` in park, the offset read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it in a receive run at the searched codes, both printed for each sample, and the project's own row offset_settle (at most 0.5 mV over 30 samples), which misses (2.27 mV at worst in the clean-clone run at 01e087e, pending). At the testbench's tolerance the receive-mode offset carries up to about 1 mV of numerical error, more than the row's 0.5 mV (design notes, "Numerical error of the receive-mode offset")
+     - ``offset`` testbench: rf held by ``xrfpark`` in park, the offset read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it in a receive run at the searched codes, both printed for each sample, and the project's own row offset_settle (at most 0.5 mV over 30 samples), which misses (2.27 mV at worst in the clean-clone runs at 01e087e and 8172c1a, pending). At the testbench's tolerance the receive-mode offset carries up to about 1 mV of numerical error, more than the row's 0.5 mV (design notes, "Numerical error of the receive-mode offset")
    * - D4
      - CI took 268 and 283 core-minutes in two clean-clone runs, over the 240 that CI's 120 minutes hold on a 2-core machine.
      - serious
      - A hard budget of 240 core-minutes with about 215 planned, reached through a parked circuit that stands still, fewer evaluated instances, no maximum step where local error control suffices, and saved nodes cut to what a figure needs.
-     - open: ``.ci/run`` prints its core-minutes against 240, and the README keeps the core-minutes of each testbench from the clean-clone run. The run at 01e087e printed 245 core-minutes (390 at 7151187) with the slow corners still without pulses, after ``core_views`` took the channel's step control and the channel-level transients left out the idle comparators. The budget is not met (README, "Simulation time")
+     - open: ``.ci/run`` prints its core-minutes against 240, and the README keeps the core-minutes of each testbench from the clean-clone run. The runs at 01e087e and 8172c1a printed 245 and 269 core-minutes (390 at 7151187) with the slow corners still without pulses, after ``core_views`` took the channel's step control and the channel-level transients left out the idle comparators. The budget is not met (README, "Simulation time")
    * - D5
      - The noise figure estimate reads 8.65 dB at tt (7.3 to 9.8 dB over the corners) against the stretch of 5 dB, with the LNA's input noise as 4.75 of a noise factor of 7.33.
      - serious

@@ -60,7 +60,7 @@ The [datasheet](doc/datasheet.rst) is the user guide to the channel: its modes, 
 
 ## Results
 
-Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 01e087e. There `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row and the uncaught planted Rf fault listed in `signoff/pending`. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 8172c1a. There `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row and the uncaught planted Rf fault listed in `signoff/pending`. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
 
 At 4 GHz the retiming chain of the drawn core brings no whole pulse to every switch at slow_cold and slow_hot, once the merged view carries the outer fringe of every drawn finger. The channel figures there are those of a channel whose switches run only in part, and the testbenches that need every pulse (model, model_sweep, conduction, phase_gen_4g) give no value there ("no value" below).
 
@@ -96,15 +96,15 @@ The layout picture is made by `make picture` (`layout/picture.py`) from the GDS 
 
 ## Simulation time
 
-CI must fit 240 core-minutes, which is all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit 01e087e took 2,721 s of wall time on 8 cores and 245 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), against 390 at commit 7151187. The run before it, of nearly the same work on the same machine at commit d8622bb, printed 321 core-minutes in 3,291 s, so the CPU time of one run moves by about a quarter with the load on the host. The CPU time of each testbench below is ngspice's analysis time from the run's own logs.
+CI must fit 240 core-minutes, which is all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit 8172c1a took 3,137 s of wall time on 8 cores and 269 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), against 390 at commit 7151187. Two runs before it, of the same simulations on the same machine, printed 245 core-minutes in 2,721 s (commit 01e087e) and 321 in 3,291 s (commit d8622bb, with the model's fast_cold transient missing), so the CPU time of one run moves by about a quarter with the load on the host. The CPU time of each testbench below is ngspice's analysis time from the logs of the run at 8172c1a.
 
 | Testbench | Runs | Core-minutes a run | Core-minutes in all |
 |---|---|---|---|
-| offset (parked search, then 56 ns of receive mode at its codes) | 30 samples at tt | 2.6 to 4.1 | 94 |
-| channel (490 ns) | 4 corners | 16.2 to 29.6 (fast_cold) | 84 |
-| model (block runs and 260 ns below the LO) | tt and fast_cold; the slow corners stop at their block runs | 10.5 and 16.8 | 29 |
-| core_views (both views of the core at 4 GHz, `signoff/mixer_core.toml`) | 4 corners | at most 3.4 (the wall time of the configuration's spec check) | at most 14 |
-| everything else (stability, startup, lna, trim, phase_gen, conduction, model_sweep, logic, flow, faults, DRC, LVS, extraction, unit tests) | | | about 24 |
+| offset (parked search, then 56 ns of receive mode at its codes) | 30 samples at tt | 2.5 to 3.9 | 89 |
+| channel (490 ns) | 4 corners | 16.9 to 34.8 (fast_cold) | 89 |
+| model (block runs and 260 ns below the LO) | tt and fast_cold; the slow corners stop at their block runs | 14.6 and 23.0 | 38 |
+| core_views (both views of the core at 4 GHz, `signoff/mixer_core.toml`) | 4 corners | at most 3.5 (the wall time of the configuration's spec check) | at most 14 |
+| everything else (stability, startup, lna, trim, phase_gen, conduction, model_sweep, logic, flow, faults, DRC, LVS, extraction, unit tests) | | | the remainder, about 40 to 45 |
 
 Three changes cut the time (design notes, "What a simulated nanosecond costs" and the sections after it). `core_views` runs with the channel testbenches' step control (trap, reltol=1e-3, 10 ps maximum step) instead of gear at reltol=1e-4 with a 2 ps step, about 3 core-minutes a corner instead of 9, and both views still agree within 7e-6 ohm and 3e-10 %. The channel testbench and the model's transient below the LO leave out the trim's two comparators and latches (`trim_comparators=0`), which only hold a level there. That makes each Newton iteration about a tenth cheaper and leaves every figure unchanged to the fourth digit at tt. The offset testbench runs the parked search and receive mode as two runs, so that receive mode gets the 10 ps maximum step. That follows a run at reltol=1e-4 more closely, but costs about as many iterations as the single run did.
 
