@@ -1781,3 +1781,65 @@ Comparators left out where the codes hold
 In the channel testbench and the model's transient below the LO the codes stand still and cmp_clk is low, so the two StrongARM comparators and their decision latches (46 devices, a tenth of the channel's) only hold a level. They sit behind the second gain stage and load no output. ``circuits/offset_trim.spice`` now wraps each of them in ``.if (trim_comparators == 1)`` and ties cmp_i and cmp_q to vss through 1 Mohm when they are left out. Every testbench that includes the trim sets the parameter: ``benches/receive_rig.sp`` leaves the comparators out, and the offset, trim and model recombiner decks keep them. The preamplifiers and second stages stay in every run, so the outputs see the same gates and the supply the same current.
 
 With the comparators left out, 20 ns of the channel testbench at tt took 57.2 and 57.5 s against 61.2 and 66.2 s with them, two copies of each run side by side with the same iteration count (9,163). The whole channel testbench at tt (``signoff sim``, extracted merged core) read the same figures to the fourth digit as the clean-clone run at 7151187 with the comparators in: S11 -9.3300 dB, reflection -1.3406 dB, gain 31.9331 dB, 20 MHz ratio -3.2901 dB, power 41.1134 mW and blocker drop 0.5636 dB, and a sideband rejection of 50.0399 against 50.0402 dB. The model at tt read s11_lsb_5mhz_db -10.741, gain_lsb_5mhz_db 31.128, gain_lsb_20mhz_rel_db -3.5595 and gain_error_db 1.746, as before, and its transient took 28,094 accepted points and 131,172 iterations against 28,094 and 131,288.
+
+Tolerances, Newton limit and a later park
+-----------------------------------------
+
+Three more levers were measured on the decks that ``signoff`` wrote in the clean-clone run at 8172c1a, run by hand with its ``.spiceinit`` (merged view of the extracted core, schematic blocks). None of them is taken.
+
+The channel deck at tt, cut to 20 ns, was run with looser Newton tolerances and with a higher Newton limit for a time point. The counts include the 2 us transient operating point. ``itl4`` changed nothing at all, at tt or at fast_cold, so every rejected point comes from the truncation error and none from a Newton failure. The tolerances save at most 2.7%, which lies inside the spread of one run's CPU time with the load on the host, and they were not taken.
+
+.. list-table:: 20 ns of the channel testbench, Newton iterations
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - fast_cold
+   * - the testbench's own (trap, ``reltol=1e-3``, ``xmu=0.49``, 10 ps)
+     - 11,564
+     - 15,408
+   * - ``abstol=1e-9``
+     - 11,406
+     -
+   * - ``vntol=1e-5``
+     - 11,460
+     -
+   * - ``abstol=1e-9 vntol=1e-5``
+     - 11,257
+     -
+   * - ``itl4=20``
+     - 11,564
+     - 15,408
+   * - ``itl4=40``
+     - 11,564
+     -
+
+The offset's receive run starts with the RF-mode kick at its first time point while park falls 1 ns later, so the kick and the start of receive mode settle together ("Start of a transient in RF mode"). Sample 1 of the same run was therefore run again with park falling at 25 ns instead, the LO running from the start and the same step control. The 25 parked ns cost about 7,700 iterations, about 310 a ns against about 535 a ns in receive mode, because the 10 ps step binds in park as well and every device is evaluated at every point. After park falls the differential outputs swing by up to 12 mV within 15 ns and then settle with a time constant of about 7 ns, the baseband pole of a channel about 20 MHz wide, with a slower tail on Q. The table gives the window means in mV.
+
+.. list-table:: Sample 1 at tt, out_p - out_n in mV, by time after park falls
+   :header-rows: 1
+
+   * - Window after park falls
+     - I, park at 1 ns
+     - Q, park at 1 ns
+     - I, park at 25 ns
+     - Q, park at 25 ns
+   * - 30 to 35 ns
+     -
+     -
+     - -9.06
+     - 7.60
+   * - 40 to 45 ns (reading window)
+     - -11.06
+     - 4.22
+     - -11.35
+     - 5.53
+   * - 50 to 55 ns (confirming window)
+     - -11.19
+     - 3.72
+     - -11.71
+     - 4.67
+
+A settled parked start does not settle receive mode sooner. Its confirming window moved Q by 0.86 mV against 0.50 mV with park at 1 ns, so the reading window cannot move earlier, and the parked prefix would add cost. The receive run keeps park at 1 ns.
+
+With these runs, the levers that the testbenches themselves hold are used up. A simulated ns of receive mode costs what the evaluated devices cost at about 4.3 Newton iterations a point and 100 points a ns, and the windows are set by the figure definitions and by the channel's own settling. Fitting 240 core-minutes once the slow corners pulse again needs fewer evaluated devices in the design itself, for example the eight per-path bias chains of the LNA and the bank's inversion capacitors.
