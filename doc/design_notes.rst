@@ -1843,3 +1843,34 @@ The offset's receive run starts with the RF-mode kick at its first time point wh
 A settled parked start does not settle receive mode sooner. Its confirming window moved Q by 0.86 mV against 0.50 mV with park at 1 ns, so the reading window cannot move earlier, and the parked prefix would add cost. The receive run keeps park at 1 ns.
 
 With these runs, the levers that the testbenches themselves hold are used up. A simulated ns of receive mode costs what the evaluated devices cost at about 4.3 Newton iterations a point and 100 points a ns, and the windows are set by the figure definitions and by the channel's own settling. Fitting 240 core-minutes once the slow corners pulse again needs fewer evaluated devices in the design itself, for example the eight per-path bias chains of the LNA and the bank's inversion capacitors.
+
+Match across the band, hand calculation
+---------------------------------------
+
+The rows s11_10mhz and s11_10mhz_lsb ask for S11 of at most -10 dB at +/-10 MHz at every corner, with the 20 MHz ratio held within -4 to -2 dB on both sides. A first look comes from the hand calculation (``scripts/hand_calc.py``, its ``channel()`` function swept over Rf, Rx and the LNA pole by a scratch script, not committed). It takes gapped pulses (no overlap loss), C_rf of 1.73 pF, the 15.6 pF of cmim a path, 23 pF of LNA input gate in place of the inversion capacitor, A0 of 7, an output pole of 150 MHz and the corner factors of the script (rppd and cmim 10% either way, gate oxide 4% the other way, Rsw 3.0 to 7.5 ohm). Each line below is the best worst case found over the four corners and both sidebands of S11 at 5 and 10 MHz. These are hand-model figures, not simulations.
+
+.. list-table:: Hand calculation, worst corner and sideband
+   :header-rows: 1
+
+   * - Freedom
+     - Worst S11 at 5 and 10 MHz (dB)
+     - Lowest gain at 5 MHz (dB)
+     - Rf, Rx, pole
+   * - Rf, Rx, pole, one setting for every corner
+     - -8.3
+     - 29.5
+     - 2.5 kohm, 5.5 kohm, 20 MHz
+   * - the same, A0 from 6.5 to 8 and 15 to 30 pF of gate also free
+     - -9.1
+     - 27.9
+     - 2.0 kohm, 4.0 kohm, 20 MHz
+   * - Rf, Rx, pole, and one setting a corner of a Cbb trim over +/-15% in 5% steps
+     - -11.1
+     - 28.8
+     - 2.25 kohm, 4.5 kohm, 18 MHz
+   * - the same with a recombiner gain of 2.2 instead of 1.6
+     - -11.1
+     - 31.6
+     - 2.25 kohm, 4.5 kohm, 18 MHz
+
+At any single corner S11 of -12.3 to -13.2 dB at 5 and 10 MHz is reachable with the 20 MHz ratio held (Rf 2.0 to 2.5 kohm, Rx 3 to 5 kohm, pole 18 MHz). What the fixed design cannot hold is the spread, because rppd and cmim move Rf, Rx, the pole and Cbb by 10% together. A trim of Cbb (the fallback of architecture, "Matching, gain and bandwidth", set once by cal_logic from a replica rppd and cmim) restores the margin, at a lower Rf (Rin near 280 ohm instead of 490 ohm) and a stronger pole cancellation, with the gain taken back in the recombiner. The noise and the blocker drop of that choice have not been run.
