@@ -186,7 +186,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - CI took 268 and 283 core-minutes in two clean-clone runs, over the 240 that CI's 120 minutes hold on a 2-core machine.
      - serious
      - A hard budget of 240 core-minutes with about 215 planned, reached through a parked circuit that stands still, fewer evaluated instances, no maximum step where local error control suffices, and saved nodes cut to what a figure needs.
-     - open: ``.ci/run`` prints its core-minutes against 240, and the README keeps the core-minutes of each testbench from the clean-clone run. The runs at 01e087e and 8172c1a printed 245 and 269 core-minutes (390 at 7151187) with the slow corners still without pulses, after ``core_views`` took the channel's step control and the channel-level transients left out the idle comparators. The budget is not met (README, "Simulation time")
+     - open: ``.ci/run`` prints its core-minutes against 240, and the README keeps the core-minutes of each testbench from the clean-clone run. The runs at 01e087e and 8172c1a printed 245 and 269 core-minutes (390 at 7151187) with the slow corners still without pulses, after ``core_views`` took the channel's step control and the channel-level transients left out the idle comparators. Looser Newton tolerances, a higher Newton limit and a settled park before the offset's receive mode were then measured and not taken (design notes, "Tolerances, Newton limit and a later park"). The budget is not met (README, "Simulation time")
    * - D5
      - The noise figure estimate reads 8.65 dB at tt (7.3 to 9.8 dB over the corners) against the stretch of 5 dB, with the LNA's input noise as 4.75 of a noise factor of 7.33.
      - serious
@@ -236,7 +236,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - The match holds over about 12 MHz of a 20 MHz channel. S11 reads -3.5 dB at +20 MHz at tt.
      - serious
      - Rf, Rx and the LNA pole chosen together on the model for S11 of at most -10 dB at +/-10 MHz with the 20 MHz ratio held.
-     - open: tones at +/-10 MHz in the channel and model transients, with rows of their own
+     - open: tones at +/-10 MHz in the channel and model transients, with rows of their own. A first hand calculation finds S11 at +/-10 MHz of at most -10 dB at every corner out of reach for one fixed setting of Rf, Rx and the pole (-8.3 dB at best with the 20 MHz ratio held) and within reach with a trim of Cbb (-11.1 dB), which is not built (design notes, "Match across the band, hand calculation")
 
 Noted without a change
 ----------------------
