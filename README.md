@@ -108,7 +108,7 @@ CI must fit 240 core-minutes, which is all of CI's 120 minutes on a 2-core machi
 
 Three changes cut the time (design notes, "What a simulated nanosecond costs" and the sections after it). `core_views` runs with the channel testbenches' step control (trap, reltol=1e-3, 10 ps maximum step) instead of gear at reltol=1e-4 with a 2 ps step, about 3 core-minutes a corner instead of 9, and both views still agree within 7e-6 ohm and 3e-10 %. The channel testbench and the model's transient below the LO leave out the trim's two comparators and latches (`trim_comparators=0`), which only hold a level there. That makes each Newton iteration about a tenth cheaper and leaves every figure unchanged to the fourth digit at tt. The offset testbench runs the parked search and receive mode as two runs, so that receive mode gets the 10 ps maximum step. That follows a run at reltol=1e-4 more closely, but costs about as many iterations as the single run did.
 
-A simulated ns of receive mode costs about 460 Newton iterations at tt and 650 at fast_cold, and an iteration about 5 to 6 ms of one core, 87% of it in the kit's device models. Larger maximum steps, gear, `bypass`, `trtol=8` and `reltol=2e-3` were measured and not taken, because they cost more or moved a figure (design notes). Once the slow corners pulse again, the channel (4 by 490 ns), the model's transient (4 by 260 ns) and the offset (30 by 56 ns) hold about 4,700 ns of receive mode, so the budget needs fewer simulated ns or fewer evaluated devices from the design itself.
+A simulated ns of receive mode costs about 460 Newton iterations at tt and 650 at fast_cold, and an iteration about 5 to 6 ms of one core, 87% of it in the kit's device models. Larger maximum steps, gear, `bypass`, `trtol=8` and `reltol=2e-3` were measured and not taken, because they cost more or moved a figure, and so were looser `abstol` and `vntol` (under 3% saved), a higher `itl4` (no change) and a settled park before the offset's receive mode, which settles no sooner after park falls (design notes). Once the slow corners pulse again, the channel (4 by 490 ns), the model's transient (4 by 260 ns) and the offset (30 by 56 ns) hold about 4,700 ns of receive mode, so the budget needs fewer simulated ns or fewer evaluated devices from the design itself.
 
 ## Commands
 
