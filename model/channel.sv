@@ -37,6 +37,9 @@ module channel_model;
   real out_re, out_im;
   real nf_db;
 
+  // Parts of the noise factor, each relative to the source
+  real part_switch, part_folding, part_lna, part_overlap, part_recombiner;
+
   // Complex arithmetic
   task automatic cmul(input real ar, input real ai, input real br, input real bi,
                       output real zr, output real zi);
@@ -103,7 +106,7 @@ module channel_model;
     real x_re, x_im, h_re, h_im, k_re, k_im;
     real zs_re, zs_im, zsw_re, zsw_im, zext_re, zext_im, yext_re, yext_im, ytot_re, ytot_im;
     real tsw_re, tsw_im, tsh_re, tsh_im;
-    real temperature, p_src, p_sw, p_sh, p_lna, p_rec, weight_sum, gain_path2;
+    real temperature, p_src, p_sw, p_sh, p_lna, p_ov, p_rec, weight_sum, gain_path2;
 
     w = 2.0 * PI * df;
     w_rf = 2.0 * PI * (F_LO + df);
@@ -175,14 +178,21 @@ module channel_model;
     weight_sum = 4.0 + 8.0 * w_half * w_half;
     gain_path2 = mag2(ax_re, ax_im) * mag2(h_re, h_im)
                  / (2.0 * (1.0 + $sqrt(2.0) * w_half)) / (2.0 * (1.0 + $sqrt(2.0) * w_half));
-    // the overlap loss adds the thermal current of its conductance
-    p_lna = weight_sum * gain_path2 * (density(0, df) + 4.0 * BOLTZMANN * temperature * overlap_re)
-            / (2.0 * mag2(ytot_re, ytot_im));
+    p_lna = weight_sum * gain_path2 * density(0, df) / (2.0 * mag2(ytot_re, ytot_im));
+
+    // the overlap loss adds the thermal current of its conductance at the same nodes
+    p_ov = weight_sum * gain_path2 * 4.0 * BOLTZMANN * temperature * overlap_re
+           / (2.0 * mag2(ytot_re, ytot_im));
 
     // recombiner and trim, I and Q each with the I density
     p_rec = density(1, df);
 
-    nf_db = 10.0 * $log10(1.0 + (p_sw + p_sh + p_lna + p_rec) / p_src);
+    part_switch = p_sw / p_src;
+    part_folding = p_sh / p_src;
+    part_lna = p_lna / p_src;
+    part_overlap = p_ov / p_src;
+    part_recombiner = p_rec / p_src;
+    nf_db = 10.0 * $log10(1.0 + part_switch + part_folding + part_lna + part_overlap + part_recombiner);
   endtask
 
   // Blocker power in dBm at which the gain at df falls by 1 dB, for a blocker at df_b.
@@ -334,6 +344,7 @@ module channel_model;
     string params, prefix;
     integer csv, k, side;
     real df, g5, g20, s11_5, g5_low, g20_low, s11_low, nf5, bank_re, bank_im;
+    real parts5[0:4];
 
     if (!$value$plusargs("params=%s", params)) begin
       $display("error: +params=FILE missing");
@@ -386,6 +397,11 @@ module channel_model;
     g5 = gain_db;
     s11_5 = s11_db;
     nf5 = nf_db;
+    parts5[0] = part_switch;
+    parts5[1] = part_folding;
+    parts5[2] = part_lna;
+    parts5[3] = part_overlap;
+    parts5[4] = part_recombiner;
     evaluate(20.0e6, 1.0, 1.0, 1.0);
     g20 = gain_db;
     evaluate(-5.0e6, 1.0, 1.0, 1.0);
@@ -399,9 +415,26 @@ module channel_model;
     $display("model_gain_lsb_20mhz_rel_db = %.4f", g20_low - g5_low);
     $display("model_s11_5mhz_db = %.4f", s11_5);
     $display("model_s11_lsb_5mhz_db = %.4f", s11_low);
+
+    // match at the channel edges and at the next aim
+    evaluate(10.0e6, 1.0, 1.0, 1.0);
+    $display("model_s11_10mhz_db = %.4f", s11_db);
+    evaluate(-10.0e6, 1.0, 1.0, 1.0);
+    $display("model_s11_lsb_10mhz_db = %.4f", s11_db);
+    evaluate(20.0e6, 1.0, 1.0, 1.0);
+    $display("model_s11_20mhz_db = %.4f", s11_db);
+    evaluate(-20.0e6, 1.0, 1.0, 1.0);
+    $display("model_s11_lsb_20mhz_db = %.4f", s11_db);
+
     evaluate(200.0e6, 1.0, 1.0, 1.0);
     $display("model_reflection_200mhz_db = %.4f", s11_db);
     $display("model_nf_estimate_5mhz_db = %.4f", nf5);
+    $display("model_nf_factor_5mhz = %.6f", $pow(10.0, nf5 / 10.0));
+    $display("model_nf_switch_5mhz = %.6f", parts5[0]);
+    $display("model_nf_folding_5mhz = %.6f", parts5[1]);
+    $display("model_nf_lna_5mhz = %.6f", parts5[2]);
+    $display("model_nf_overlap_5mhz = %.6f", parts5[3]);
+    $display("model_nf_recombiner_5mhz = %.6f", parts5[4]);
     b1db(5.0e6, 200.0e6);
     if (b1db_found) $display("model_b1db_200mhz_dbm = %.3f", b1db_dbm);
     else $display("model: no 1 dB compression up to 30 dBm at 200 MHz");

@@ -2,6 +2,7 @@
 """Channel model testbench."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -119,6 +120,33 @@ def run_model(where, parameters):
     return spice_run.figures(result.stdout)
 
 
+# Parts of the noise factor at 5 MHz, as the model prints them and as the testbench names them
+NOISE_PARTS = {
+    "switch": "model_nf_switch_5mhz",
+    "folding": "model_nf_folding_5mhz",
+    "lna": "model_nf_lna_5mhz",
+    "overlap": "model_nf_overlap_5mhz",
+    "recombiner": "model_nf_recombiner_5mhz",
+}
+
+
+def noise_parts(model):
+    """Noise factor and its parts at 5 MHz; the parts must add up to the printed noise figure."""
+    nf_db, factor = spice_run.need(model, "model_nf_estimate_5mhz_db", "model_nf_factor_5mhz")
+    parts = dict(zip(NOISE_PARTS, spice_run.need(model, *NOISE_PARTS.values())))
+    for name, value in parts.items():
+        if not value >= 0:
+            raise BlockError(f"noise part {name} reads {value}")
+
+    # check the factor against nf_db, which is printed to 1e-4 dB, and the parts against the factor
+    if abs(10 * math.log10(factor) - nf_db) > 1e-4:
+        raise BlockError(f"noise factor {factor:.6f} is not {nf_db:.4f} dB")
+    total = 1 + sum(parts.values())
+    if abs(total - factor) > 1e-5:
+        raise BlockError(f"noise parts add up to {total:.6f}, the noise factor is {factor:.6f}")
+    return factor, parts
+
+
 def block_parameters(where):
     ratio = check_rppd_noise(where)
     log_step(f"rppd noise is {ratio:.3f} of 4kTR")
@@ -188,16 +216,21 @@ def main():
     if not transistors:
         for name in ("model_gain_5mhz_db", "model_gain_20mhz_rel_db", "model_gain_lsb_5mhz_db",
                      "model_gain_lsb_20mhz_rel_db", "model_s11_5mhz_db", "model_s11_lsb_5mhz_db",
-                     "model_reflection_200mhz_db", "model_b1db_200mhz_dbm", "model_overlap_ohm"):
+                     "model_s11_10mhz_db", "model_s11_lsb_10mhz_db", "model_s11_20mhz_db",
+                     "model_s11_lsb_20mhz_db", "model_reflection_200mhz_db", "model_b1db_200mhz_dbm",
+                     "model_overlap_ohm"):
             if name in model:
                 print(f"{name} = {model[name]:.4f}")
-        spice_run.need(model, "model_gain_5mhz_db", "model_gain_20mhz_rel_db")
+        spice_run.need(model, "model_gain_5mhz_db", "model_gain_20mhz_rel_db", "model_s11_10mhz_db",
+                       "model_s11_lsb_10mhz_db", "model_s11_20mhz_db", "model_s11_lsb_20mhz_db")
         log_step(f"curves written to {where['dir']}/model_sweep.csv, model_b1db.csv, model_nf_estimate.csv")
         return
 
     # Run the transistors below the LO and compare
     (model_gain,) = spice_run.need(model, "model_gain_lsb_5mhz_db")
     (nf,) = spice_run.need(model, "model_nf_estimate_5mhz_db")
+    factor, parts = noise_parts(model)
+    model_s11 = spice_run.need(model, "model_s11_lsb_10mhz_db", "model_s11_lsb_20mhz_db")
     start, lower = transistor_lsb(where)
     for name, value in start.items():
         print(f"{name} = {value}")
@@ -205,8 +238,13 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"model_gain_lsb_5mhz_db = {model_gain:.4f}")
     print(f"gain_error_db = {model_gain - lower['gain_lsb_5mhz_db']:.4f}")
+    print(f"model_s11_lsb_10mhz_db = {model_s11[0]:.4f}")
+    print(f"model_s11_lsb_20mhz_db = {model_s11[1]:.4f}")
     log_step("nf_db is an estimate from .noise of the LNA and recombiner folded through the bank terms")
     print(f"nf_db = {nf:.4f}")
+    print(f"nf_factor = {factor:.6f}")
+    for name, value in parts.items():
+        print(f"nf_{name}_part = {value:.6f}")
 
 
 if __name__ == "__main__":

@@ -145,3 +145,83 @@ def test_missing_or_repeated_parameter_fails(binary, tmp_path):
     result = subprocess.run(["vvp", "-n", str(binary), f"+params={tmp_path / 'absent.txt'}"],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def hand_noise_parts(values, df):
+    """Parts of the noise factor of a channel with flat gains and no capacitance, at T0."""
+    boltzmann = 1.380649e-23
+    rsw = values["rsw"]
+    rsh = N * GAMMA / (1 - N * GAMMA) * (RS + rsw)
+    ideal = GAMMA / (rsh * (rsw + RS) / (rsh + rsw + RS))
+    overlap = values["bank_y_re"] - ideal
+    a_fb = values["a0_fb"]
+    y_node = (1 + a_fb) / values["rf"] + (1 - 1j * a_fb) / values["rx"] + overlap
+    y_total = y_node + ideal
+
+    # source EMF to I, through the bank with the overlap loss on every node
+    z_bank = GAMMA / y_node
+    z_m = z_bank * rsh / (z_bank + rsh)
+    emf_to_i = z_m / (rsw + z_m + RS) / SINC * values["a0_x"] * 2 * (1 + math.sqrt(2) * values["w_half"]) \
+        * values["g_rec"]
+    # the source EMF in I + jQ, two-sided at +df
+    source = 2 * abs(emf_to_i) ** 2 * 4 * boltzmann * 290.0 * RS
+
+    # one current at each node, through x and the recombiner weights of the table
+    weights = 4 * 1.0 + 4 * 2 * values["w_half"] ** 2
+    to_output = (values["a0_x"] * values["g_rec"]) ** 2 / abs(y_total) ** 2 / 2
+    lna = weights * to_output * values["noise_lna2"] / source
+    overlap_part = weights * to_output * 4 * boltzmann * 290.0 * overlap / source
+    return {
+        "switch": rsw / RS,
+        "folding": (RS + rsw) ** 2 / (rsh * RS),
+        "lna": lna,
+        "overlap": overlap_part,
+        "recombiner": values["noise_rec2"] / source,
+    }
+
+
+def test_noise_parts(binary, tmp_path):
+    print("noise parts of a flat channel with every source of noise, and their sum")
+    values = base(rsw=3.0, rx=8000.0, temp_c=290.0 - 273.15)
+    rsh = N * GAMMA / (1 - N * GAMMA) * (RS + 3.0)
+    values["bank_y_re"] = GAMMA / (rsh * (3.0 + RS) / (rsh + 3.0 + RS)) + 1 / 600.0
+    for k in range(len(OFFSETS)):
+        values[f"noise_lna{k}"] = (12e-12) ** 2
+        values[f"noise_rec{k}"] = (15e-9) ** 2
+    result, figures = run_model(binary, tmp_path, values)
+    assert result.returncode == 0, result.stdout
+
+    expected = hand_noise_parts({**values, "noise_lna2": (12e-12) ** 2, "noise_rec2": (15e-9) ** 2}, 5e6)
+    for name, value in expected.items():
+        print(f"  {name}: model {figures[f'model_nf_{name}_5mhz']:.6f}, hand {value:.6f}")
+        assert figures[f"model_nf_{name}_5mhz"] == pytest.approx(value, rel=2e-3)
+    assert expected["switch"] == pytest.approx(0.06)
+
+    # the parts add up to the printed noise factor and figure
+    total = 1 + sum(figures[f"model_nf_{name}_5mhz"] for name in expected)
+    assert total == pytest.approx(figures["model_nf_factor_5mhz"], abs=1e-5)
+    assert 10 * math.log10(total) == pytest.approx(figures["model_nf_estimate_5mhz_db"], abs=1e-4)
+
+
+def test_match_at_the_channel_edges(binary, tmp_path):
+    print("S11 at +/-10 and +/-20 MHz with the cross feedback and an LNA pole")
+    values = base(rx=6000.0)
+    values["fp_fb"] = 30e6
+    values["fp_x"] = 30e6
+    values["c_bb"] = 40e-12
+    result, figures = run_model(binary, tmp_path, values)
+    assert result.returncode == 0, result.stdout
+    # C_rf is zero here, so the hand chain holds once Cbb enters the node
+    for df, name in ((10e6, "model_s11_10mhz_db"), (-10e6, "model_s11_lsb_10mhz_db"),
+                     (20e6, "model_s11_20mhz_db"), (-20e6, "model_s11_lsb_20mhz_db")):
+        a_fb = values["a0_fb"] / (1 + 1j * df / values["fp_fb"])
+        y_bb = (1 + a_fb) / values["rf"] + (1 - 1j * a_fb) / values["rx"] + 2j * math.pi * df * values["c_bb"]
+        rsh = N * GAMMA / (1 - N * GAMMA) * (RS + values["rsw"])
+        z_bank = GAMMA / y_bb
+        z_in = values["rsw"] + z_bank * rsh / (z_bank + rsh)
+        expected = 20 * math.log10(abs((z_in - RS) / (z_in + RS)))
+        print(f"  {df / 1e6:+.0f} MHz: model {figures[name]:.4f} dB, hand {expected:.4f} dB")
+        assert figures[name] == pytest.approx(expected, abs=0.01)
+    # the sides differ, so a swapped offset would show
+    assert abs(figures["model_s11_10mhz_db"] - figures["model_s11_lsb_10mhz_db"]) > 0.5
+    assert abs(figures["model_s11_20mhz_db"] - figures["model_s11_lsb_20mhz_db"]) > 0.1
