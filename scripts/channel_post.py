@@ -11,10 +11,13 @@ import numpy as np
 import start_state
 
 F_LO = 1.0e9
-OFFSETS = {"5mhz": 5e6, "20mhz": 20e6, "200mhz": 200e6}
+OFFSETS = {"5mhz": 5e6, "10mhz": 10e6, "20mhz": 20e6, "200mhz": 200e6}
 WINDOW_NS = 200.0
 FIRST_NS = 60.0
 SECOND_NS = 290.0
+
+# Smallest EMF that counts as a tone; the bench drives 6.3 mV
+TONE_EMF_V = 1e-3
 COLUMNS = ("time", "v(emf)", "v(rf)", "i(vamm)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)")
 
 
@@ -70,6 +73,8 @@ def window_figures(table, start, side=1):
         v = phasor(t, table["v(rf)"], f_rf, start, length)
         i = phasor(t, table["i(vamm)"], f_rf, start, length)
         antenna = abs(phasor(t, table["v(emf)"], f_rf, start, length)) / 2
+        if not antenna * 2 >= TONE_EMF_V:
+            raise PostError(f"no tone at {f_rf / 1e9:.3f} GHz in v(emf) ({2 * antenna * 1e3:.3g} mV)")
         figures[f"s11_{name}"] = db(reflection(v / i))
         if offset < 100e6:
             figures[f"gain_{name}"] = db(abs(phasor(t, out_i, offset, start, length)) / antenna)
@@ -91,6 +96,8 @@ def figures(table, vdd):
     second = window_figures(table, SECOND_NS * 1e-9)
     return {
         "s11_5mhz_db": first["s11_5mhz"],
+        "s11_10mhz_db": first["s11_10mhz"],
+        "s11_20mhz_db": first["s11_20mhz"],
         "reflection_200mhz_db": first["s11_200mhz"],
         "gain_5mhz_db": first["gain_5mhz"],
         "gain_20mhz_rel_db": first["gain_20mhz"] - first["gain_5mhz"],
@@ -105,6 +112,8 @@ def lower_figures(table):
     first = window_figures(table, FIRST_NS * 1e-9, side=-1)
     return {
         "s11_lsb_5mhz_db": first["s11_5mhz"],
+        "s11_lsb_10mhz_db": first["s11_10mhz"],
+        "s11_lsb_20mhz_db": first["s11_20mhz"],
         "gain_lsb_5mhz_db": first["gain_5mhz"],
         "gain_lsb_20mhz_rel_db": first["gain_20mhz"] - first["gain_5mhz"],
         "sideband_rejection_lsb_db": first["sideband"],
