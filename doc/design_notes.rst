@@ -1781,3 +1781,205 @@ Comparators left out where the codes hold
 In the channel testbench and the model's transient below the LO the codes stand still and cmp_clk is low, so the two StrongARM comparators and their decision latches (46 devices, a tenth of the channel's) only hold a level. They sit behind the second gain stage and load no output. ``circuits/offset_trim.spice`` now wraps each of them in ``.if (trim_comparators == 1)`` and ties cmp_i and cmp_q to vss through 1 Mohm when they are left out. Every testbench that includes the trim sets the parameter: ``benches/receive_rig.sp`` leaves the comparators out, and the offset, trim and model recombiner decks keep them. The preamplifiers and second stages stay in every run, so the outputs see the same gates and the supply the same current.
 
 With the comparators left out, 20 ns of the channel testbench at tt took 57.2 and 57.5 s against 61.2 and 66.2 s with them, two copies of each run side by side with the same iteration count (9,163). The whole channel testbench at tt (``signoff sim``, extracted merged core) read the same figures to the fourth digit as the clean-clone run at 7151187 with the comparators in: S11 -9.3300 dB, reflection -1.3406 dB, gain 31.9331 dB, 20 MHz ratio -3.2901 dB, power 41.1134 mW and blocker drop 0.5636 dB, and a sideband rejection of 50.0399 against 50.0402 dB. The model at tt read s11_lsb_5mhz_db -10.741, gain_lsb_5mhz_db 31.128, gain_lsb_20mhz_rel_db -3.5595 and gain_error_db 1.746, as before, and its transient took 28,094 accepted points and 131,172 iterations against 28,094 and 131,288.
+
+Match across the channel
+------------------------
+
+The channel testbench prints S11 at +20 MHz (``s11_20mhz_db``) and the model testbench's transient below the LO prints S11 at -20 MHz (``s11_lsb_20mhz_db``). Both come from the 20 MHz tones that the testbenches already drive and follow the definition of ``s11_5mhz_db``. The model prints S11 at +/-10 and +/-20 MHz from ``model_sweep``, and the model testbench prints the model's figures at -10 and -20 MHz beside the transistor ones. Rf, Rx and the LNA pole are to be chosen on these model figures for S11 of at most -10 dB at +/-10 MHz at every corner, with the 20 MHz ratio held.
+
+The rows ``s11_10mhz`` (``channel.s11_10mhz_db``) and ``s11_10mhz_lsb`` (``model.s11_lsb_10mhz_db``) are in ``signoff/channel.toml`` with the specification's in-band limit of -10 dB. They have no value for now, because the +/-10 MHz tones that they need are not in the testbenches (see below).
+
+``scripts/channel_post.py`` now fails when the source EMF at a tone it reads is under 1 mV. Without that check a missing tone gave no error: the ratio of two empty DFT bins read as an impedance, and the table of the transient below the LO, which has no -10 MHz tone, gave Z = -50.3 ohm and "S11" of +46.7 dB at 0.990 GHz.
+
+Tones at +/-10 MHz
+~~~~~~~~~~~~~~~~~~
+
+A -40 dBm tone at +10 MHz was added to the channel transient and one at -10 MHz to the model testbench's transient. The 200 ns windows hold whole cycles of 10 MHz, so no simulated time was added. Each testbench was then run at tt without and with the tone (schematic blocks, extracted merged mixer_core). The runs without the tone are ``signoff sim signoff/channel.toml channel --corner tt --out build/before_channel_tt`` and the same with ``model`` and ``build/before_model_tt``, at c1ce34d. The runs with the tone are ``--out build/after_channel_tt`` at 0ab2826 and ``--out build/after2_model_tt`` at 0ab2826 (a first model run at 13c8064 had loaded the earlier ``channel_post`` and printed no ``s11_lsb_10mhz_db``, and its other figures are the same as the second run's). The +20 MHz and -20 MHz figures of the runs without the tone come from their saved tables through the present ``channel_post``.
+
+.. list-table:: Channel testbench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Without the +10 MHz tone
+     - With it
+     - Move
+   * - s11_5mhz_db
+     - -9.3300
+     - -9.3475
+     - -0.0175
+   * - s11_10mhz_db
+     -
+     - -6.6649
+     -
+   * - s11_20mhz_db
+     - -3.2893
+     - -3.2867
+     - +0.0026
+   * - reflection_200mhz_db
+     - -1.3406
+     - -1.3401
+     - +0.0005
+   * - gain_5mhz_db
+     - 31.9331
+     - 31.8440
+     - -0.0891
+   * - gain_20mhz_rel_db
+     - -3.2901
+     - -3.3063
+     - -0.0162
+   * - sideband_rejection_db
+     - 50.0399
+     - 43.9651
+     - -6.0748
+   * - power_mw
+     - 41.1134
+     - 41.1112
+     - -0.0022 mW
+   * - blocker_drop_db
+     - 0.5636
+     - 0.6185
+     - +0.0549
+   * - start_vbn_v, end_vbn_v
+     - 0.453663, 0.453536
+     - 0.453663, 0.453639
+     -
+   * - Newton iterations
+     - 245,528
+     - 245,235
+     -
+
+.. list-table:: Model testbench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Without the -10 MHz tone
+     - With it
+     - Move
+   * - s11_lsb_5mhz_db
+     - -10.7409
+     - -10.6697
+     - +0.0712
+   * - s11_lsb_10mhz_db
+     -
+     - -9.3222
+     -
+   * - s11_lsb_20mhz_db
+     - -6.6205
+     - -6.6157
+     - +0.0048
+   * - gain_lsb_5mhz_db
+     - 31.1279
+     - 31.0638
+     - -0.0641
+   * - gain_lsb_20mhz_rel_db
+     - -3.5595
+     - -3.5700
+     - -0.0105
+   * - sideband_rejection_lsb_db
+     - 44.3617
+     - 46.7236
+     - +2.3619
+   * - model_gain_lsb_5mhz_db
+     - 32.8739
+     - 32.8739
+     - 0
+   * - gain_error_db
+     - 1.7460
+     - 1.8101
+     - +0.0641
+   * - nf_db
+     - 8.3951
+     - 8.3951
+     - 0
+   * - start_vbn_v
+     - 0.453663
+     - 0.453663
+     -
+   * - Newton iterations of the transient
+     - 131,172
+     - 130,953
+     -
+
+The block figures of both model runs are the same to the printed digits (bb DC 0.169426 V, A0 7.31896 to fb and 8.94944 to x, poles 30.1086 and 33.7184 MHz, Rin 499.662 ohm, Rf 4156.67 ohm, Rx 6184.63 ohm, C_lna 5.70274 pF, Cbb 41.1087 pF, C_rf 1.73937 pF, Rsw 3.29809 ohm, bank 3.33069 + j1.17147 mS, Grec 1.59442, weight ratio 0.684096, output pole 114.397 MHz, LNA noise 12.9217 pA/sqrt(Hz), recombiner noise 16.1915 nV/sqrt(Hz), rppd noise 1.00008 of 4kTR).
+
+The gain at 5 MHz, the sideband rejection and the blocker drop above the LO, and the gain, S11 and sideband rejection at -5 MHz, moved by more than 0.05 dB. The second harmonic of 5 MHz is not the cause. It has the phase order of the second LO harmonic, so the differential pairs (k, k + 4) cancel it and the bank does not return it to rf near the LO. The moves come from the channel's third-order terms, mostly in the recombiner pairs, which the four tones now drive harder:
+
+- The product at f(+10) + f(+5) - f(+20) lies at -5 MHz with the phase order of a tone below the LO, so it falls in the image bin. Its twin f(+20) + f(+5) - f(+10) at +15 MHz read 2.11 mV in I + jQ with the tone against 0.36 mV without it (-41.4 dBc of the 248 mV wanted tone), and the image bin changed by 1.41 mV. Below the LO the twin at -15 MHz read 1.87 mV against 0.17 mV.
+- The tone cross-modulates the others. The model's cubic fits of the recombiner pair (rec_a3 / rec_a1 = -2.74 /V2 at about 45 mV of pair input a tone) give a drop of about 0.07 dB at 5 MHz. The transistors lost 0.089 dB at 5 MHz and 0.064 dB at 20 MHz above the LO.
+- The transient below the LO was run by hand once more with the -10 MHz tone at -60 dBm (the run.sp, cells and ``.spiceinit`` of the model run, 131,133 iterations). The gain at -5 MHz then read 31.1289 dB (+0.0010 against no tone), the 20 MHz ratio -3.5603 dB, S11 at -5 MHz -10.7254 dB (+0.0155) and the -15 MHz twin 0.20 mV. The moves therefore scale with the tone's power, and only about 0.015 dB of the S11 move is numerical.
+
+The moves are physical. They change figures that the specification takes from tones at 5 and 20 MHz only, and the sideband rejection then reads a third-order product as well as the quadrature error, so the +/-10 MHz tones were taken out of both testbenches again. The channel at tt reads S11 of -6.66 dB at +10 MHz and -9.32 dB at -10 MHz with them, so both new rows would miss at tt in any case. S11 at +/-10 MHz on the transistors needs a stimulus that leaves the specification's figures alone, such as its own window or a run of its own, which costs simulated time that the budget in "Corners and benches" of the architecture does not yet hold.
+
+Model match at the channel edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/channel.toml model_sweep --corner tt --out build/sweep_tt`` and the same at fast_cold (``build/sweep_fast_cold``), at 0ab2826, model on the block runs of the corner. The slow corners were not run, because the model's driven-bank run stops there while the core's pulses fail at 4 GHz. The transistor figures at tt are from the runs above, the +/-10 MHz ones with the tones in.
+
+.. list-table:: S11 (dB)
+   :header-rows: 1
+
+   * - Offset
+     - Model, tt
+     - Model, fast_cold
+     - Transistors, tt
+   * - +5 MHz
+     - -11.50
+     - -13.18
+     - -9.33
+   * - -5 MHz
+     - -14.67
+     - -11.24
+     - -10.74
+   * - +10 MHz
+     - -6.86
+     - -8.60
+     - -6.66
+   * - -10 MHz
+     - -10.11
+     - -8.46
+     - -9.32
+   * - +20 MHz
+     - -2.78
+     - -3.35
+     - -3.29
+   * - -20 MHz
+     - -5.36
+     - -4.93
+     - -6.62
+
+The model misses -10 dB at +10 MHz at both corners and at -10 MHz at fast_cold, so the present Rf, Rx and LNA pole do not hold the channel edges. Note that the model reads 2.2 to 3.9 dB better than the transistors at +/-5 MHz at tt, while it agreed within 0.5 dB before the mended core (see "Real-number model"). Its gain reads 1.75 dB high as well (gain_error_db), so the model's node admittance must be brought back to the transistors before Rf, Rx and the pole are chosen on it.
+
+Noise parts of the model
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model testbench prints the noise factor at 5 MHz (``nf_factor``) beside ``nf_db``, and its parts, each relative to the source: ``nf_switch_part`` (Rsw), ``nf_folding_part`` (Rsh), ``nf_lna_part`` (the LNA's noise current at bb), ``nf_overlap_part`` (the thermal current of the overlap conductance) and ``nf_recombiner_part`` (recombiner and trim). The testbench fails unless 1 plus the parts gives the factor within 1e-5 and the factor gives ``nf_db``. The overlap part was included in the LNA term before, so ``nf_db`` did not change.
+
+.. list-table:: Noise parts at 5 MHz (model, ``model_sweep`` runs above)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - fast_cold
+   * - switch resistance
+     - 0.0889
+     - 0.0527
+   * - harmonic folding
+     - 0.0586
+     - 0.0448
+   * - LNA
+     - 4.9969
+     - 3.5115
+   * - overlap loss
+     - 0.4697
+     - 0.4103
+   * - recombiner and trim
+     - 0.2964
+     - 0.2273
+   * - noise factor
+     - 6.9105
+     - 5.2467
+   * - nf_db (estimate)
+     - 8.3951
+     - 7.1989
+
+The switch part exceeds (T/T0) Rsw/Rs (0.068 at tt) because C_rf shunts the source at the pin but not Rsw.
