@@ -1910,6 +1910,8 @@ The gain at 5 MHz, the sideband rejection and the blocker drop above the LO, and
 
 The moves are physical. They change figures that the specification takes from tones at 5 and 20 MHz only, and the sideband rejection then reads a third-order product as well as the quadrature error, so the +/-10 MHz tones were taken out of both testbenches again. The channel at tt reads S11 of -6.66 dB at +10 MHz and -9.32 dB at -10 MHz with them, so both new rows would miss at tt in any case. S11 at +/-10 MHz on the transistors needs a stimulus that leaves the specification's figures alone, such as its own window or a run of its own, which costs simulated time that the budget in "Corners and benches" of the architecture does not yet hold.
 
+With the tones out, both testbenches were run at tt once more at 168c8af (``--out build/final_channel_tt`` and ``--out build/final_model_tt``). They read every figure of the runs without the tone to the printed digits, with the same iteration counts (245,528 and 131,172), and added ``s11_20mhz_db`` = -3.2893 dB and ``s11_lsb_20mhz_db`` = -6.6205 dB. The rows ``s11_10mhz`` and ``s11_10mhz_lsb`` read as not measured there.
+
 Model match at the channel edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
