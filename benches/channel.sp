@@ -1,12 +1,13 @@
-* Channel bench: tones at +5, +20 and +200 MHz, then a 0 dBm blocker
+* Channel bench: tones at +5, +10, +20 and +200 MHz, then a 0 dBm blocker
 .include benches/receive_rig.sp
 
 * antenna: -40 dBm tones, then 0 dBm at +200 MHz from 260 ns
 .param a_small=6.325m a_block=0.6325
 vt5 emf t1 sin(0 {a_small} 1.005g)
-vt20 t1 t2 sin(0 {a_small} 1.020g)
-vt200 t2 t3 sin(0 {a_small} 1.200g)
-vblk t3 0 sin(0 {a_block} 1.200g 260n)
+vt10 t1 t2 sin(0 {a_small} 1.010g)
+vt20 t2 t3 sin(0 {a_small} 1.020g)
+vt200 t3 t4 sin(0 {a_small} 1.200g)
+vblk t4 0 sin(0 {a_block} 1.200g 260n)
 
 * step control, checked against reltol=1e-4 at tt (design notes, simulation time)
 * xmu=0.49 damps trap's undamped ringing of the RF-mode devices' channel charge,

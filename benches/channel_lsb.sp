@@ -1,10 +1,11 @@
-* Channel bench below the LO: tones at -5 and -20 MHz
+* Channel bench below the LO: tones at -5, -10 and -20 MHz
 .include benches/receive_rig.sp
 
 * antenna: -40 dBm tones
 .param a_small=6.325m
 vt5 emf t1 sin(0 {a_small} 0.995g)
-vt20 t1 0 sin(0 {a_small} 0.980g)
+vt10 t1 t2 sin(0 {a_small} 0.990g)
+vt20 t2 0 sin(0 {a_small} 0.980g)
 
 * step control, checked against reltol=1e-4 at tt (design notes, simulation time)
 * xmu=0.49 damps trap's undamped ringing of the RF-mode devices' channel charge,

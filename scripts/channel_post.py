@@ -11,7 +11,7 @@ import numpy as np
 import start_state
 
 F_LO = 1.0e9
-OFFSETS = {"5mhz": 5e6, "20mhz": 20e6, "200mhz": 200e6}
+OFFSETS = {"5mhz": 5e6, "10mhz": 10e6, "20mhz": 20e6, "200mhz": 200e6}
 WINDOW_NS = 200.0
 FIRST_NS = 60.0
 SECOND_NS = 290.0
@@ -96,6 +96,7 @@ def figures(table, vdd):
     second = window_figures(table, SECOND_NS * 1e-9)
     return {
         "s11_5mhz_db": first["s11_5mhz"],
+        "s11_10mhz_db": first["s11_10mhz"],
         "s11_20mhz_db": first["s11_20mhz"],
         "reflection_200mhz_db": first["s11_200mhz"],
         "gain_5mhz_db": first["gain_5mhz"],
@@ -111,6 +112,7 @@ def lower_figures(table):
     first = window_figures(table, FIRST_NS * 1e-9, side=-1)
     return {
         "s11_lsb_5mhz_db": first["s11_5mhz"],
+        "s11_lsb_10mhz_db": first["s11_10mhz"],
         "s11_lsb_20mhz_db": first["s11_20mhz"],
         "gain_lsb_5mhz_db": first["gain_5mhz"],
         "gain_lsb_20mhz_rel_db": first["gain_20mhz"] - first["gain_5mhz"],

@@ -16,8 +16,8 @@ EMF = 6.325e-3
 
 
 # Loads that differ from tone to tone, so that a tone read at the wrong offset shows
-LOADS = {5e6: 75 + 10j, 20e6: 11 - 18j, 200e6: 30 - 15j}
-LOADS_BELOW = {-5e6: 60 - 20j, -20e6: 20 + 5j}
+LOADS = {5e6: 75 + 10j, 10e6: 30 - 15j, 20e6: 11 - 18j, 200e6: 75 + 10j}
+LOADS_BELOW = {-5e6: 60 - 20j, -10e6: 45 + 30j, -20e6: 20 + 5j}
 
 
 def s11(z_load):
@@ -41,17 +41,19 @@ def antenna_port(t, offsets, z_load):
 
 
 def synthetic(z_load=LOADS, gain_db=30.0, rel20_db=-3.0, image_db=40.0, drop_db=0.5, supply_a=5e-3,
-              offsets=(5e6, 20e6, 200e6)):
+              offsets=(5e6, 10e6, 20e6, 200e6)):
     """Waveforms of a channel with a known load, gain, image and compression."""
     t = np.arange(0.0, STOP + STEP / 2, STEP)
     second = t >= 260e-9
     emf, v_rf, i_rf = antenna_port(t, offsets, z_load)
     antenna = EMF / 2
     g5 = 10 ** (gain_db / 20) * antenna * np.where(second, 10 ** (-drop_db / 20), 1.0)
+    g10 = 10 ** ((gain_db - 1.0) / 20) * antenna
     g20 = 10 ** ((gain_db + rel20_db) / 20) * antenna
     image = 10 ** (-image_db / 20)
-    w5, w20 = 2 * math.pi * 5e6, 2 * math.pi * 20e6
-    complex_out = g5 * (np.exp(1j * w5 * t) + image * np.exp(-1j * w5 * t)) + g20 * np.exp(1j * w20 * t)
+    w5, w10, w20 = 2 * math.pi * 5e6, 2 * math.pi * 10e6, 2 * math.pi * 20e6
+    complex_out = (g5 * (np.exp(1j * w5 * t) + image * np.exp(-1j * w5 * t)) + g10 * np.exp(1j * w10 * t)
+                   + g20 * np.exp(1j * w20 * t))
     out_i, out_q = complex_out.real, complex_out.imag
     columns = [t, emf, v_rf, i_rf, 0.6 + out_i / 2, 0.6 - out_i / 2, 0.6 + out_q / 2, 0.6 - out_q / 2,
                np.full_like(t, -supply_a)]
@@ -68,6 +70,7 @@ def test_known_channel():
     print("checking figures of a known channel")
     result = channel_post.figures(synthetic(), 1.2)
     assert result["s11_5mhz_db"] == pytest.approx(s11(LOADS[5e6]), abs=0.05)
+    assert result["s11_10mhz_db"] == pytest.approx(s11(LOADS[10e6]), abs=0.05)
     assert result["s11_20mhz_db"] == pytest.approx(s11(LOADS[20e6]), abs=0.05)
     assert result["reflection_200mhz_db"] == pytest.approx(s11(LOADS[200e6]), abs=0.05)
     # the image adds to I alone, 1 % at 40 dB
@@ -79,20 +82,22 @@ def test_known_channel():
 
 
 def test_match_across_the_band():
-    print("checking S11 at 5 and 20 MHz with the loads in both orders")
-    forward = channel_post.figures(synthetic(z_load={5e6: 50 + 5j, 20e6: 25.0, 200e6: 10.0}), 1.2)
-    backward = channel_post.figures(synthetic(z_load={5e6: 25.0, 20e6: 50 + 5j, 200e6: 10.0}), 1.2)
-    # 25 ohm reflects a third, -9.54 dB
+    print("checking S11 at 5, 10 and 20 MHz with the loads in both orders")
+    forward = channel_post.figures(synthetic(z_load={5e6: 50 + 5j, 10e6: 25.0, 20e6: 100.0, 200e6: 10.0}), 1.2)
+    backward = channel_post.figures(synthetic(z_load={5e6: 100.0, 10e6: 25.0, 20e6: 50 + 5j, 200e6: 10.0}), 1.2)
     assert forward["s11_5mhz_db"] == pytest.approx(s11(50 + 5j), abs=0.05)
-    assert forward["s11_20mhz_db"] == pytest.approx(-9.542, abs=0.05)
-    assert backward["s11_5mhz_db"] == pytest.approx(-9.542, abs=0.05)
+    assert forward["s11_20mhz_db"] == pytest.approx(s11(100.0), abs=0.05)
+    assert backward["s11_5mhz_db"] == pytest.approx(s11(100.0), abs=0.05)
     assert backward["s11_20mhz_db"] == pytest.approx(s11(50 + 5j), abs=0.05)
+    # 25 ohm reflects a third, -9.54 dB
+    assert forward["s11_10mhz_db"] == pytest.approx(-9.542, abs=0.05)
+    assert backward["s11_10mhz_db"] == pytest.approx(-9.542, abs=0.05)
 
 
 def test_missing_tone():
-    print("checking that a run without the 20 MHz tone fails")
-    with pytest.raises(channel_post.PostError, match="1.020 GHz"):
-        channel_post.figures(synthetic(offsets=(5e6, 200e6)), 1.2)
+    print("checking that a run without the 10 MHz tone fails")
+    with pytest.raises(channel_post.PostError, match="1.010 GHz"):
+        channel_post.figures(synthetic(offsets=(5e6, 20e6, 200e6)), 1.2)
 
 
 def test_image_and_gain_signs():
@@ -145,7 +150,7 @@ def test_short_run():
         channel_post.figures(short, 1.2)
 
 
-def lower_side(gain_db=31.0, rel20_db=-3.5, image_db=30.0, offsets=(-5e6, -20e6), loads=LOADS_BELOW):
+def lower_side(gain_db=31.0, rel20_db=-3.5, image_db=30.0, offsets=(-5e6, -10e6, -20e6), loads=LOADS_BELOW):
     """Waveforms of tones below the LO, wanted at negative frequency in I + jQ."""
     t = np.arange(0.0, 260e-9 + STEP / 2, STEP)
     emf, v_rf, i_rf = antenna_port(t, offsets, loads)
@@ -165,6 +170,7 @@ def test_lower_side():
     result = channel_post.lower_figures(lower_side())
     image = 10 ** (-30 / 20)
     assert result["s11_lsb_5mhz_db"] == pytest.approx(s11(LOADS_BELOW[-5e6]), abs=0.05)
+    assert result["s11_lsb_10mhz_db"] == pytest.approx(s11(LOADS_BELOW[-10e6]), abs=0.05)
     assert result["s11_lsb_20mhz_db"] == pytest.approx(s11(LOADS_BELOW[-20e6]), abs=0.05)
     assert result["gain_lsb_5mhz_db"] == pytest.approx(31.0 + 20 * math.log10(1 + image), abs=0.02)
     assert result["gain_lsb_20mhz_rel_db"] == pytest.approx(-3.5 - 20 * math.log10(1 + image), abs=0.02)
@@ -174,12 +180,12 @@ def test_lower_side():
 def test_lower_side_read_as_upper():
     print("checking that upper-side analysis of lower tones shows the image")
     # drive the upper tones at the antenna as well, so that every tone read is there
-    table = lower_side(offsets=(-5e6, -20e6, 5e6, 20e6, 200e6), loads={**LOADS_BELOW, **LOADS})
+    table = lower_side(offsets=(-5e6, -10e6, -20e6, 5e6, 10e6, 20e6, 200e6), loads={**LOADS_BELOW, **LOADS})
     result = channel_post.window_figures(table, 60e-9)
     assert result["sideband"] == pytest.approx(-30.0, abs=0.2)
 
 
 def test_lower_side_missing_tone():
-    print("checking that a lower run without the -20 MHz tone fails")
-    with pytest.raises(channel_post.PostError, match="0.980 GHz"):
-        channel_post.lower_figures(lower_side(offsets=(-5e6,)))
+    print("checking that a lower run without the -10 MHz tone fails")
+    with pytest.raises(channel_post.PostError, match="0.990 GHz"):
+        channel_post.lower_figures(lower_side(offsets=(-5e6, -20e6)))
