@@ -2,9 +2,12 @@
 .include benches/receive_rig.sp
 
 * antenna: -40 dBm tones, then 0 dBm at +200 MHz from 260 ns
-.param a_small=6.325m a_block=0.6325
+* The 10 MHz tone, which only reads S11 at the channel edge, runs at -60 dBm.
+* At -40 dBm its third-order product with the 5 and 20 MHz tones fell on the
+* -5 MHz image and its cross-modulation cut the 5 MHz gain by 0.09 dB.
+.param a_small=6.325m a_edge=0.6325m a_block=0.6325
 vt5 emf t1 sin(0 {a_small} 1.005g)
-vt10 t1 t2 sin(0 {a_small} 1.010g)
+vt10 t1 t2 sin(0 {a_edge} 1.010g)
 vt20 t2 t3 sin(0 {a_small} 1.020g)
 vt200 t3 t4 sin(0 {a_small} 1.200g)
 vblk t4 0 sin(0 {a_block} 1.200g 260n)

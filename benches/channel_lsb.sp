@@ -1,10 +1,10 @@
 * Channel bench below the LO: tones at -5, -10 and -20 MHz
 .include benches/receive_rig.sp
 
-* antenna: -40 dBm tones
-.param a_small=6.325m
+* antenna: -40 dBm tones, the band-edge tone at -60 dBm as in the channel bench
+.param a_small=6.325m a_edge=0.6325m
 vt5 emf t1 sin(0 {a_small} 0.995g)
-vt10 t1 t2 sin(0 {a_small} 0.990g)
+vt10 t1 t2 sin(0 {a_edge} 0.990g)
 vt20 t2 0 sin(0 {a_small} 0.980g)
 
 * step control, checked against reltol=1e-4 at tt (design notes, simulation time)

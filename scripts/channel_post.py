@@ -16,8 +16,8 @@ WINDOW_NS = 200.0
 FIRST_NS = 60.0
 SECOND_NS = 290.0
 
-# Smallest EMF that counts as a tone; the bench drives 6.3 mV
-TONE_EMF_V = 1e-3
+# Smallest EMF that counts as a tone; the bench drives 6.3 mV and 0.63 mV at the band edge
+TONE_EMF_V = 0.3e-3
 COLUMNS = ("time", "v(emf)", "v(rf)", "i(vamm)", "v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)", "i(vsup)")
 
 

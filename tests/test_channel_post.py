@@ -13,6 +13,8 @@ import channel_post  # noqa: E402
 STEP = 10e-12
 STOP = 490e-9
 EMF = 6.325e-3
+# the band-edge tones run 20 dB lower
+EDGE_EMF = 0.6325e-3
 
 
 # Loads that differ from tone to tone, so that a tone read at the wrong offset shows
@@ -32,9 +34,10 @@ def antenna_port(t, offsets, z_load):
     i_rf = np.zeros_like(t)
     for offset in offsets:
         load = z_load[offset] if isinstance(z_load, dict) else z_load
+        amplitude = EDGE_EMF if abs(offset) == 10e6 else EMF
         w = 2 * math.pi * (1e9 + offset)
-        emf += EMF * np.cos(w * t)
-        v_phasor = EMF * load / (load + 50)
+        emf += amplitude * np.cos(w * t)
+        v_phasor = amplitude * load / (load + 50)
         v_rf += np.real(v_phasor * np.exp(1j * w * t))
         i_rf += np.real(v_phasor / load * np.exp(1j * w * t))
     return emf, v_rf, i_rf
@@ -48,7 +51,7 @@ def synthetic(z_load=LOADS, gain_db=30.0, rel20_db=-3.0, image_db=40.0, drop_db=
     emf, v_rf, i_rf = antenna_port(t, offsets, z_load)
     antenna = EMF / 2
     g5 = 10 ** (gain_db / 20) * antenna * np.where(second, 10 ** (-drop_db / 20), 1.0)
-    g10 = 10 ** ((gain_db - 1.0) / 20) * antenna
+    g10 = 10 ** ((gain_db - 1.0) / 20) * EDGE_EMF / 2
     g20 = 10 ** ((gain_db + rel20_db) / 20) * antenna
     image = 10 ** (-image_db / 20)
     w5, w10, w20 = 2 * math.pi * 5e6, 2 * math.pi * 10e6, 2 * math.pi * 20e6
