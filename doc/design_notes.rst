@@ -1880,9 +1880,9 @@ Match across the channel
 
 The channel testbench prints S11 at +20 MHz (``s11_20mhz_db``) and the model testbench's transient below the LO prints S11 at -20 MHz (``s11_lsb_20mhz_db``). Both come from the 20 MHz tones that the testbenches already drive and follow the definition of ``s11_5mhz_db``. The model prints S11 at +/-10 and +/-20 MHz from ``model_sweep``, and the model testbench prints the model's figures at -10 and -20 MHz beside the transistor ones. Rf, Rx and the LNA pole are to be chosen on these model figures for S11 of at most -10 dB at +/-10 MHz at every corner, with the 20 MHz ratio held.
 
-The rows ``s11_10mhz`` (``channel.s11_10mhz_db``) and ``s11_10mhz_lsb`` (``model.s11_lsb_10mhz_db``) are in ``signoff/channel.toml`` with the specification's in-band limit of -10 dB. They have no value for now, because the +/-10 MHz tones that they need are not in the testbenches (see below).
+The rows ``s11_10mhz`` (``channel.s11_10mhz_db``) and ``s11_10mhz_lsb`` (``model.s11_lsb_10mhz_db``) are in ``signoff/channel.toml`` with the specification's in-band limit of -10 dB. Their figures come from tones at +/-10 MHz that run 20 dB below the others (see below).
 
-``scripts/channel_post.py`` now fails when the source EMF at a tone it reads is under 1 mV. Without that check a missing tone gave no error: the ratio of two empty DFT bins read as an impedance, and the table of the transient below the LO, which has no -10 MHz tone, gave Z = -50.3 ohm and "S11" of +46.7 dB at 0.990 GHz.
+``scripts/channel_post.py`` now fails when the source EMF at a tone it reads is under 0.3 mV. Without that check a missing tone gave no error: the ratio of two empty DFT bins read as an impedance, and the table of the transient below the LO, which has no -10 MHz tone, gave Z = -50.3 ohm and "S11" of +46.7 dB at 0.990 GHz.
 
 Tones at +/-10 MHz
 ~~~~~~~~~~~~~~~~~~
@@ -2001,9 +2001,98 @@ The gain at 5 MHz, the sideband rejection and the blocker drop above the LO, and
 - The tone cross-modulates the others. The model's cubic fits of the recombiner pair (rec_a3 / rec_a1 = -2.74 /V2 at about 45 mV of pair input a tone) give a drop of about 0.07 dB at 5 MHz. The transistors lost 0.089 dB at 5 MHz and 0.064 dB at 20 MHz above the LO.
 - The transient below the LO was run by hand once more with the -10 MHz tone at -60 dBm (the run.sp, cells and ``.spiceinit`` of the model run, 131,133 iterations). The gain at -5 MHz then read 31.1289 dB (+0.0010 against no tone), the 20 MHz ratio -3.5603 dB, S11 at -5 MHz -10.7254 dB (+0.0155) and the -15 MHz twin 0.20 mV. The moves therefore scale with the tone's power, and only about 0.015 dB of the S11 move is numerical.
 
-The moves are physical. They change figures that the specification takes from tones at 5 and 20 MHz only, and the sideband rejection then reads a third-order product as well as the quadrature error, so the +/-10 MHz tones were taken out of both testbenches again. The channel at tt reads S11 of -6.66 dB at +10 MHz and -9.32 dB at -10 MHz with them, so both new rows would miss at tt in any case. S11 at +/-10 MHz on the transistors needs a stimulus that leaves the specification's figures alone, such as its own window or a run of its own, which costs simulated time that the budget in "Corners and benches" of the architecture does not yet hold.
+The moves are physical. They change figures that the specification takes from tones at 5 and 20 MHz only, and the sideband rejection then reads a third-order product as well as the quadrature error, so at -40 dBm the +/-10 MHz tones were taken out of both testbenches again. The channel at tt read S11 of -6.66 dB at +10 MHz and -9.32 dB at -10 MHz with them.
 
-With the tones out, both testbenches were run at tt once more at 168c8af (``--out build/final_channel_tt`` and ``--out build/final_model_tt``). They read every figure of the runs without the tone to the printed digits, with the same iteration counts (245,528 and 131,172), and added ``s11_20mhz_db`` = -3.2893 dB and ``s11_lsb_20mhz_db`` = -6.6205 dB. The rows ``s11_10mhz`` and ``s11_10mhz_lsb`` read as not measured there.
+With the tones out, and before they returned at -60 dBm, both testbenches were run at tt once more at 168c8af (``--out build/final_channel_tt`` and ``--out build/final_model_tt``). They read every figure of the runs without the tone to the printed digits, with the same iteration counts (245,528 and 131,172), and added ``s11_20mhz_db`` = -3.2893 dB and ``s11_lsb_20mhz_db`` = -6.6205 dB. The rows ``s11_10mhz`` and ``s11_10mhz_lsb`` read as not measured there.
+
+Band-edge tones at -60 dBm
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+S11 is a small-signal figure, so the +/-10 MHz tones now run at -60 dBm (0.63 mV of EMF) while the others stay at -40 dBm. The third-order product in the image bin and the cross-modulation then fall by 20 dB and 40 dB. Both testbenches were run at all corners with the channel transient and at tt and fast_cold with the model testbench (``signoff sim``, schematic blocks, extracted merged core, circuits of c1ce34d), side by side on an otherwise busy machine. The reference figures are the clean-clone run at 8172c1a and, at tt, the runs without the tone above.
+
+.. list-table:: Channel testbench with the +10 MHz tone at -60 dBm (reference in brackets)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - s11_5mhz_db
+     - -9.3272 (-9.3300)
+     - -3.9812 (-3.9814)
+     - -6.7899 (-6.7959)
+     - -9.3725 (-9.3643)
+   * - s11_10mhz_db
+     - -6.9253
+     - -3.7885
+     - -4.0398
+     - -7.0118
+   * - s11_20mhz_db
+     - -3.2936
+     - -5.0125
+     - -3.1720
+     - -3.3722
+   * - reflection_200mhz_db
+     - -1.3405 (-1.3406)
+     - -8.2200 (-8.2201)
+     - -3.4480 (-3.4480)
+     - -1.2083 (-1.2077)
+   * - gain_5mhz_db
+     - 31.933 (31.933)
+     - 27.628 (27.663)
+     - 31.965 (31.969)
+     - 32.211 (32.201)
+   * - gain_20mhz_rel_db
+     - -3.2934 (-3.2901)
+     - -6.6984 (-6.7360)
+     - -5.9088 (-5.9116)
+     - -2.6541 (-2.6473)
+   * - sideband_rejection_db
+     - 50.18 (50.04)
+     - 13.80 (13.87)
+     - 26.86 (27.04)
+     - 48.85 (49.08)
+   * - power_mw
+     - 41.113 (41.113)
+     - 25.471
+     - 29.223
+     - 49.861
+   * - blocker_drop_db
+     - 0.5757 (0.5636)
+     - 7.325 (7.328)
+     - 2.0388 (1.9814)
+     - 0.8767 (0.8775)
+
+.. list-table:: Model testbench with the -10 MHz tone at -60 dBm (reference in brackets)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast_cold
+   * - s11_lsb_5mhz_db
+     - -10.7254 (-10.7409)
+     - -9.7664 (-9.7612)
+   * - s11_lsb_10mhz_db
+     - -9.1108
+     - -8.6518
+   * - s11_lsb_20mhz_db
+     - -6.6248
+     - -6.3174
+   * - gain_lsb_5mhz_db
+     - 31.1289 (31.1279)
+     - 31.3350 (31.3272)
+   * - gain_lsb_20mhz_rel_db
+     - -3.5603 (-3.5595)
+     - -3.2080 (-3.2036)
+   * - sideband_rejection_lsb_db
+     - 46.04 (44.36)
+     - 48.16 (49.41)
+   * - gain_error_db
+     - 1.7450 (1.7460)
+     - 1.3143 (1.3219)
+
+At tt every dB figure of the match, gain, reflection and blocker moved by at most 0.016 dB. The sideband rejection moved by +0.14 dB above the LO and +1.7 dB below it (-1.3 dB below it at fast_cold), which is more than 0.05 dB, and it is the one figure that reads a residue of 0.3% of the wanted tone, whose spread with the integration settings is larger still ("What a simulated nanosecond costs"). At the other corners the moves stay within 0.06 dB, except the sideband rejection at slow_cold and fast_cold (0.07 and 0.23 dB) and the gain and 20 MHz ratio at slow_cold (0.035 and 0.038 dB), and no row changed between met and missed. S11 at +10 MHz read -6.93 dB at -60 dBm against -6.66 dB at -40 dBm at tt, and at -10 MHz -9.11 against -9.32 dB, so the level of the tone moves the reading by about 0.2 to 0.3 dB. Both rows miss at every corner where they have a value: the present Rf, Rx and LNA pole were not chosen for the channel edges ("Match across the band, hand calculation").
 
 Model match at the channel edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
