@@ -2081,7 +2081,7 @@ S11 is a small-signal figure, so the +/-10 MHz tones now run at -60 dBm (0.63 mV
      - -6.3174
    * - gain_lsb_5mhz_db
      - 31.1289 (31.1279)
-     - 31.3350 (31.3272)
+     - 31.3348 (31.3272)
    * - gain_lsb_20mhz_rel_db
      - -3.5603 (-3.5595)
      - -3.2080 (-3.2036)
