@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim test unit deps logic-test logic model-test offset flow signoff crossed hand plots clean
+.PHONY: all build layout extract picture sim test unit deps logic-test logic model-test offset flow signoff crossed hot hand plots clean
 
 all: build
 
@@ -104,6 +104,10 @@ plots:
 # Block testbenches at the crossed corners, outside CI
 crossed: build
 	signoff run extra/crossed.toml -j 2
+
+# Channel and model at 85 C with typical and fast MOS, outside CI, about 100 core-minutes
+hot: build
+	signoff run extra/hot.toml -j 3
 
 hand:
 	$(PYTHON) scripts/hand_calc.py

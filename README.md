@@ -123,6 +123,7 @@ make flow         # cal_logic through the stock OpenROAD flow (about 2.5 core-mi
 make model-test   # the real-number model against hand formulas
 make plots        # datasheet curves and results table from the last signoff run
 make crossed      # block testbenches at the crossed corners, outside CI
+make hot          # channel and model at 85 C with typical and fast MOS, outside CI
 make layout       # draw mixer_core (build/layout/mixer_core.gds)
 make picture      # doc/mixer_core_layout.png from the drawn core
 ```
