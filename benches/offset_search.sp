@@ -62,10 +62,11 @@ rcq6 cq6_src cq6 200
 rstrobe strobe_src cmp_clk 100
 cdone cal_done 0 10f
 
-* step control, checked against the configuration's setting at tt (design notes, offset testbench)
-* xmu=0.49 damps trap's undamped ringing of the RF-mode devices' channel charge,
-* which leave their operating point at the first time point (design notes, RF mode).
-.options method=trap reltol=1e-3 xtrtol=7 xmu=0.49 klu
+* step control
+* Gear: trap stopped on a too-small step where a comparator resolved near its
+* metastable point, and gear found trap's codes on 28 of the other 29 samples at
+* tt (design notes, "Recombiner gain at 85 C").
+.options method=gear reltol=1e-3 xtrtol=7 klu
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ xmc x n d1 vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.
 * load, 4.5 kohm against the constant-gm current sets A0 near 7
 xrl x n vss rppd w=1u l=17u
 * gate capacitance for the 39 MHz pole, in strong inversion at every x level
-xmcx vss x vss vss sg13_lv_nmos w=11u l=5u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u rfmode=1
+xmcx vss x vss vss sg13_lv_nmos w=7.2u l=5u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u rfmode=1
 
 * load return node
 * RL returns to n, one PMOS Vsg above bb, instead of to vdd. Its DC current is then a small

@@ -750,7 +750,7 @@ Class A runs in RF mode. Class B keeps the default card, because its channel car
      - 2
      - B
      - no
-     - gate on vbn, drain on a degeneration node
+     - gate on vbt, drain on a degeneration node
    * - recombiner
      - xlip, xlin, xlqp, xlqn
      - 1
@@ -758,11 +758,11 @@ Class A runs in RF mode. Class B keeps the default card, because its channel car
      - no
      - load, gate on pb, drain on an output
    * - recombiner
-     - xbn, xbp
-     - 2, 1
+     - xbn, xbp, xbtp, xbtd
+     - 2, 1, 1, 2
      - none
      - no
-     - bleed reference, gate and drain on vbn or pb
+     - bleed and tail references, gate and drain on vbn, pb or vbt
    * - recombiner
      - input pairs
      - 0.3
@@ -2167,3 +2167,74 @@ The model testbench prints the noise factor at 5 MHz (``nf_factor``) beside ``nf
      - 7.1989
 
 The switch part exceeds (T/T0) Rsw/Rs (0.068 at tt) because C_rf shunts the source at the pin but not Rsw.
+
+Recombiner gain at 85 C
+-----------------------
+
+Hot with typical or fast MOS the channel gain fell under 30 dB. Nothing had run the channel there: the four signed-off corners are hot only with slow MOS, whose threshold keeps the LNA output x at 0.586 V, and the crossed corners ran block testbenches only. ``extra/hot.toml`` (``make hot``, outside CI) now runs the channel testbench, the model's block runs and the ``lna`` testbench at three hot corners: typical MOS at 1.2 V (typical_hot), fast MOS at 1.32 V (fast_hot_high) and fast MOS at 1.08 V (fast_hot_low), all at 85 C, the fast ones with fast passives.
+
+Cause
+~~~~~
+
+x sits one follower Vgs above bb, and bb is the Vgs of the long input device at its mirrored current, so x falls with temperature and with fast MOS: 0.740 V with slow MOS at 1.08 V and -40 C, 0.578 V at tt, 0.502 V at tt and 85 C, 0.415 V with fast MOS at 1.08 V and 85 C. The recombiner's inputs (42u/0.3u, 285 uA) ran in moderate inversion, so their sources sat near bb, and the tail sinks (60u/2u on vbn, at the density of the bias unit) needed about 0.25 V of drain to hold their current. The tails carried 85% of their saturated current at tt, 27 C (source 0.167 V), 68% at tt, 85 C (0.135 V) and 58% with fast MOS at 1.08 V, 85 C (0.108 V), against a copy with ideal headroom. The transconductors' gm fell with the current.
+
+The table gives the recombiner's weight-1 gain from an AC run of the recombiner with its trim (codes at 0), the 1 pF and 10 kohm loads, all eight x inputs held at the x DC of one LNA path of the same corner and x0 driven (scratch deck, run by hand, not committed; schematic). With ideal tail headroom the earlier recombiner gave 1.48 to 1.68 at all ten corners.
+
+.. list-table:: Recombiner weight-1 gain at 1 MHz, x at the LNA's own DC (schematic, scratch AC run)
+   :header-rows: 1
+
+   * - MOS, vdd, temperature
+     - x DC (V)
+     - earlier recombiner
+     - mended recombiner
+   * - tt, 1.2 V, 27 C
+     - 0.578
+     - 1.594
+     - 1.682
+   * - tt, 1.2 V, 85 C
+     - 0.502
+     - 1.233
+     - 1.620
+   * - tt, 1.08 V, 85 C
+     - 0.499
+     - 1.206
+     - 1.527
+   * - ff, 1.32 V, 85 C
+     - 0.418
+     - 0.928
+     - 1.733
+   * - ff, 1.08 V, 85 C
+     - 0.415
+     - 0.902
+     - 1.546
+   * - ss, 1.08 V, 85 C
+     - 0.587
+     - 1.433
+     - 1.508
+   * - ss, 1.08 V, -40 C
+     - 0.740
+     - 1.556
+     - 1.678
+   * - ss, 1.32 V, -40 C
+     - 0.735
+     - 1.622
+     - 1.829
+   * - ff, 1.08 V, -40 C
+     - 0.576
+     - 1.576
+     - 1.712
+   * - ff, 1.32 V, -40 C
+     - 0.570
+     - 1.631
+     - 1.857
+
+Fix
+~~~
+
+The fix stays in the recombiner, with the structure of the specification: unit transconductors in a 1 to 1/sqrt(2) ratio with split-source degeneration.
+
+- The inputs are three times as wide, 21 and 15 units of 6u/0.3u. In weak inversion their Vgs is 40 to 50 mV lower, and the sources sit that much higher: 0.149 V at worst (fast MOS, 1.08 V, 85 C) against 0.108 V.
+- The tails run at about a quarter of the density (200u/2u and 140u/2u, ten-micron fingers in the 20 to 14 ratio) on vbt, which a local diode of three tail fingers sets from a copy of the bleed reference current. They carry 90% of their mirrored current at the worst corner and 96% at tt, 27 C. The 1/sqrt(2) pair now carries 0.70 of the weight-1 current, against 0.665 before, since all tails share one finger width.
+- The wider inputs load x with more Miller capacitance. With all eight x inputs driven in the pattern of a tone above the LO at 5 MHz, the gates put 327 fF on each even x and 393 fF on each odd x at tt, against 124 and 155 fF before. A first channel run with the LNA's xmcx cut from 11u to 9u/5u read the 20 MHz ratio 0.25 dB lower at tt (-3.54 against -3.29 dB). xmcx is now 7.2u/5u, about 230 fF less than before. The block testbenches that stand in for the recombiner load on x (``lna``, ``lna_bank``, ``stability`` and the model's LNA runs) now carry the measured load, 400 fF with the wire (367 and 433 fF in ``stability``), where they had 60 and 100 fF, less than the earlier recombiner's own load of about 180 fF.
+
+Even and odd x carry unequal loads, as before, but that leaves I and Q in quadrature: with a pole H_e on the even paths and H_o on the odd ones, I = 2(H_e + H_o) and Q = 2j(H_e + H_o) for a tone above the LO.

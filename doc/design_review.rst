@@ -237,6 +237,11 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - serious
      - Rf, Rx and the LNA pole chosen together on the model for S11 of at most -10 dB at +/-10 MHz with the 20 MHz ratio held.
      - open: tones at +/-10 MHz at -60 dBm in the channel and model transients (at -40 dBm they moved the gain by 0.09 dB and the sideband rejection by 6 dB), with the project's rows s11_10mhz and s11_10mhz_lsb, which miss at every corner with a value (-6.93 dB at tt and -7.01 at fast_cold above the LO, -9.11 and -8.65 dB below it, run at 7efcfa6), and S11 at +/-20 MHz printed. A first hand calculation finds S11 at +/-10 MHz of at most -10 dB at every corner out of reach for one fixed setting of Rf, Rx and the pole (-8.3 dB at best with the 20 MHz ratio held) and within reach with a trim of Cbb (-11.1 dB), which is not built (design notes, "Match across the band, hand calculation")
+   * - D15
+     - Hot with typical or fast MOS, x falls to 0.42 V, the recombiner's tails leave saturation and the gain falls to 26.9 dB.
+     - serious
+     - Inputs three times wider, tails at quarter density.
+     - ``extra/hot.toml`` gain rows
 
 Noted without a change
 ----------------------
