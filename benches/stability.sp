@@ -38,39 +38,39 @@ xparkinvn park_b park 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xparkinvp park_b park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstarhold star park_b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bank capacitance, antenna through the bank, recombiner load (gates as eight paths drive them, 327 fF on even x and 393 fF on odd x at 5 MHz, tt, and 40 fF of wire)
+* bank capacitance, antenna through the bank, recombiner load (gates as eight paths drive them, 316 fF on even x and 381 fF on odd x at 5 MHz, tt, and 40 fF of wire)
 cbb0 bb0 0 40p
 rant0 bb0 ant0 {rant}
 cant0 ant0 0 1u
-cx0 x0 0 367f
+cx0 x0 0 356f
 cbb1 bb1 0 40p
 rant1 bb1 ant1 {rant}
 cant1 ant1 0 1u
-cx1 x1 0 433f
+cx1 x1 0 421f
 cbb2 bb2 0 40p
 rant2 bb2 ant2 {rant}
 cant2 ant2 0 1u
-cx2 x2 0 367f
+cx2 x2 0 356f
 cbb3 bb3 0 40p
 rant3 bb3 ant3 {rant}
 cant3 ant3 0 1u
-cx3 x3 0 433f
+cx3 x3 0 421f
 cbb4 bb4 0 40p
 rant4 bb4 ant4 {rant}
 cant4 ant4 0 1u
-cx4 x4 0 367f
+cx4 x4 0 356f
 cbb5 bb5 0 40p
 rant5 bb5 ant5 {rant}
 cant5 ant5 0 1u
-cx5 x5 0 433f
+cx5 x5 0 421f
 cbb6 bb6 0 40p
 rant6 bb6 ant6 {rant}
 cant6 ant6 0 1u
-cx6 x6 0 367f
+cx6 x6 0 356f
 cbb7 bb7 0 40p
 rant7 bb7 ant7 {rant}
 cant7 ant7 0 1u
-cx7 x7 0 433f
+cx7 x7 0 421f
 
 * injection sources
 * Rf sits inside the cell, so a series source in its branch is applied as the

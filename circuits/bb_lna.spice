@@ -8,7 +8,7 @@ xm1 d1 bb vss vss sg13_lv_nmos w=700u l=2u ng=35 as=136p ad=136p ps=733.6u pd=73
 xmc x n d1 vss sg13_lv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 * load, 4.5 kohm against the constant-gm current sets A0 near 7
 xrl x n vss rppd w=1u l=17u
-* gate capacitance for the 39 MHz pole, in strong inversion at every x level
+* gate capacitance for the x pole beside the recombiner's gates, in strong inversion at every x level
 xmcx vss x vss vss sg13_lv_nmos w=7.2u l=5u ng=2 as=2.448p ad=1.368p ps=15.76u pd=7.96u rfmode=1
 
 * load return node

@@ -2190,43 +2190,43 @@ The table gives the recombiner's weight-1 gain from an AC run of the recombiner 
    * - tt, 1.2 V, 27 C
      - 0.578
      - 1.594
-     - 1.682
+     - 1.605
    * - tt, 1.2 V, 85 C
      - 0.502
      - 1.233
-     - 1.620
+     - 1.551
    * - tt, 1.08 V, 85 C
      - 0.499
      - 1.206
-     - 1.527
+     - 1.464
    * - ff, 1.32 V, 85 C
      - 0.418
      - 0.928
-     - 1.733
+     - 1.667
    * - ff, 1.08 V, 85 C
      - 0.415
      - 0.902
-     - 1.546
+     - 1.489
    * - ss, 1.08 V, 85 C
      - 0.587
      - 1.433
-     - 1.508
+     - 1.443
    * - ss, 1.08 V, -40 C
      - 0.740
      - 1.556
-     - 1.678
+     - 1.601
    * - ss, 1.32 V, -40 C
      - 0.735
      - 1.622
-     - 1.829
+     - 1.741
    * - ff, 1.08 V, -40 C
      - 0.576
      - 1.576
-     - 1.712
+     - 1.634
    * - ff, 1.32 V, -40 C
      - 0.570
      - 1.631
-     - 1.857
+     - 1.768
 
 Fix
 ~~~
@@ -2235,6 +2235,111 @@ The fix stays in the recombiner, with the structure of the specification: unit t
 
 - The inputs are three times as wide, 21 and 15 units of 6u/0.3u. In weak inversion their Vgs is 40 to 50 mV lower, and the sources sit that much higher: 0.149 V at worst (fast MOS, 1.08 V, 85 C) against 0.108 V.
 - The tails run at about a quarter of the density (200u/2u and 140u/2u, ten-micron fingers in the 20 to 14 ratio) on vbt, which a local diode of three tail fingers sets from a copy of the bleed reference current. They carry 90% of their mirrored current at the worst corner and 96% at tt, 27 C. The 1/sqrt(2) pair now carries 0.70 of the weight-1 current, against 0.665 before, since all tails share one finger width.
-- The wider inputs load x with more Miller capacitance. With all eight x inputs driven in the pattern of a tone above the LO at 5 MHz, the gates put 327 fF on each even x and 393 fF on each odd x at tt, against 124 and 155 fF before. A first channel run with the LNA's xmcx cut from 11u to 9u/5u read the 20 MHz ratio 0.25 dB lower at tt (-3.54 against -3.29 dB). xmcx is now 7.2u/5u, about 230 fF less than before. The block testbenches that stand in for the recombiner load on x (``lna``, ``lna_bank``, ``stability`` and the model's LNA runs) now carry the measured load, 400 fF with the wire (367 and 433 fF in ``stability``), where they had 60 and 100 fF, less than the earlier recombiner's own load of about 180 fF.
+- The degeneration resistors are about 11% longer (4.0u and 5.75u against 3.6u and 5.2u), which brings the gain at tt back to that of the earlier recombiner, 1.605 against 1.594. With the wider inputs alone it read 1.682, and the output offset rose with the gain (see "Offset" below).
+- The wider inputs load x with more Miller capacitance. With all eight x inputs driven in the pattern of a tone above the LO at 5 MHz, the gates put 316 fF on each even x and 381 fF on each odd x at tt, against 124 and 155 fF before (the same pattern for a tone below the LO gives the same figures). A first channel run with the LNA's xmcx cut from 11u to 9u/5u read the 20 MHz ratio 0.25 dB lower at tt (-3.54 against -3.29 dB). xmcx is now 7.2u/5u, about 230 fF less than before. The block testbenches that stand in for the recombiner load on x (``lna``, ``lna_bank``, ``stability`` and the model's LNA runs) now carry the measured load, 390 fF with the wire (356 and 421 fF in ``stability``), where they had 60 and 100 fF, less than the earlier recombiner's own load of about 180 fF.
 
 Even and odd x carry unequal loads, as before, but that leaves I and Q in quadrature: with a pole H_e on the even paths and H_o on the odd ones, I = 2(H_e + H_o) and Q = 2j(H_e + H_o) for a tone above the LO.
+
+Results
+~~~~~~~
+
+Channel testbench, schematic blocks and the merged view of the extracted core, by ``signoff sim signoff/channel.toml channel`` and ``signoff sim extra/hot.toml channel`` on the mended circuits. The earlier figures are those of the clean-clone run at 7efcfa6 and, at 85 C, of the same hot testbench on the earlier recombiner.
+
+.. list-table:: Channel figures, earlier recombiner and mended (schematic, extracted mixer_core)
+   :header-rows: 1
+
+   * - Corner
+     - gain (dB)
+     - gain_20mhz (dB)
+     - s11_inband (dB)
+     - s11_10mhz (dB)
+     - function (dB)
+     - blocker_drop (dB)
+   * - tt
+     - 31.93, 32.12
+     - -3.29, -3.32
+     - -9.33, -9.31
+     - -6.93, -6.86
+     - 50.2, 48.1
+     - 0.58, 0.50
+   * - slow_cold
+     - 27.63, 27.95
+     - -6.70, -6.68
+     - -3.98, -3.98
+     - -3.79, -3.81
+     - 13.8, 14.0
+     - 7.33, 7.60
+   * - slow_hot
+     - 31.96, 31.99
+     - -5.91, -5.91
+     - -6.79, -6.79
+     - -4.04, -4.00
+     - 26.9, 26.0
+     - 2.04, 1.89
+   * - fast_cold
+     - 32.21, 33.03
+     - -2.65, -2.73
+     - -9.37, -9.36
+     - -7.01, -7.03
+     - 48.8, 47.2
+     - 0.88, 0.92
+   * - typical_hot
+     - 29.46, 31.55
+     - -3.26, -3.37
+     - -9.09, -9.08
+     - -6.50, -6.51
+     - 51.2, 46.1
+     - 0.62, 0.38
+   * - fast_hot_low
+     - 26.90, 31.28
+     - -3.37, -3.51
+     - -9.47, -9.49
+     - -6.38, -6.36
+     - 51.3, 52.1
+     - 0.76, 0.72
+
+- The gain holds 30 dB at every corner where the switches all pulse, hot or cold, with 1.3 dB to spare at worst (fast_hot_low). At slow_cold part of the switches get no pulse at 4 GHz, as before, and the gain stays under 30 dB there.
+- The in-band S11 moved by at most 0.02 dB and S11 at +10 MHz by at most 0.07 dB, both inside the channel's numerical spread of about 0.1 dB, and the 20 MHz ratio by at most 0.14 dB.
+- blocker_drop, already missed at slow_cold, grew there from 7.33 to 7.60 dB. The gain under the blocker is about 20.3 dB in both, so only the gain without the blocker rose.
+- The sideband rejection fell by up to 5.1 dB (typical_hot) and keeps 1.0 dB above its limit at slow_hot, where the missing pulses set it.
+- The model's noise estimate at tt is 8.39 dB against 8.40, its recombiner part 0.29 against 0.30 (``signoff sim signoff/channel.toml model --corner tt``). The weak-inversion tails add noise current at the sources, and the wider inputs take about as much off the recombiner's input-referred noise.
+- The model's block runs give a recombiner gain of 1.54 at typical_hot, 1.65 at fast_hot_high and 1.49 at fast_hot_low, and model gains of 32.89, 32.57 and 31.83 dB (``signoff sim extra/hot.toml model_sweep``), against 31.71, 29.08 and 28.99 dB before. The 1/sqrt(2) weight from the block runs is 0.707 at tt, against 0.684 before.
+
+At fast_hot_high the channel testbench stops at its start check: the parked ring leaves rail r1 at 0.306 V, over a fifth of the 1.32 V supply (0.068 V at typical_hot, 0.093 V at fast_hot_low, 0.168 V with fast MOS at 1.2 V and 85 C, 0.134 V with typical MOS at 1.32 V and 85 C; transient operating points of the channel deck, run by hand). The cause was not traced and the ring is not mended here, so ``hot:spec:gain`` stays in ``signoff/pending``. Read past that check, the same run gives 32.19 dB (27.03 dB on the earlier recombiner), a 20 MHz ratio of -2.87 dB and S11 of -8.93 dB.
+
+Offset
+~~~~~~
+
+The offset testbench at tt, 30 samples (``signoff sim signoff/channel.toml offset --corner tt --samples 30``, schematic blocks, merged core). The earlier column is the same testbench at 10bb861, run again here; it gave the figures of the clean-clone run at 7efcfa6.
+
+.. list-table:: Offset over 30 samples at tt, mV
+   :header-rows: 1
+
+   * - Figure
+     - earlier recombiner
+     - wider inputs alone (Grec 1.68)
+     - mended (Grec 1.60)
+   * - offset, worst sample
+     - 33.75
+     - 37.42
+     - 35.41
+   * - samples above 10 mV
+     - 18
+     - 21
+     - 21
+   * - mean over the samples
+     - 13.13
+     - 14.39
+     - 13.59
+   * - offset_settle, worst sample
+     - 2.27
+     - 2.24
+     - 2.13
+   * - samples above 0.5 mV
+     - 21
+     - 24
+     - 24
+
+The offset row was already missed, and the miss grew. The receive-mode offset is the parked residual of the search, up to one LSB of either sign, plus the shift that receive mode brings, which the switches' draws set and the channel's gain carries to the outputs. The recombiner's new devices draw their own mismatch, which moves the parked offset before the search (9.2 against 5.7 mV on sample 11) and with it the codes and the residual of every sample. Sample by sample the mended figures lie between 0.69 and 1.71 times the earlier ones. The wider inputs alone raised the gain at tt by 5.5% and the mean offset by 9.6%; with the gain brought back the mean lies 3.5% above the earlier one. On sample 11 with the recombiner's mismatch switched off (``mm_ok=0`` on its devices, run by hand) both recombiners find the same codes, and the mended one reads 38.75 against 37.50 mV, 3.3% more, which its 0.7% of gain does not explain. That cause was not traced.
+
+The offset search stopped once on the wider inputs: at tt, sample 30, trap took a too-small step where the Q comparator resolved near its metastable point, 178 ns into the search. The search now runs with gear at the same ``reltol``. Over samples 1 to 29 gear found the same codes as trap on 28, and on sample 22 other codes. A search costs about 20 s of one core either way.

@@ -17,8 +17,8 @@ cblock ant ant_bb 1u
 rant ant_bb bb 460 noisy=0
 cbb bb 0 40p
 
-* recombiner gates as eight paths drive them (327 fF on even x, 393 fF on odd x at 5 MHz, tt) and 40 fF of wire
-cx x 0 400f
+* recombiner gates as eight paths drive them (316 fF on even x, 381 fF on odd x at 5 MHz, tt) and 40 fF of wire
+cx x 0 390f
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ xlna bbp x fb rx star 0 vbn vdd 0 bb_lna
 vrx rx 0 dc @FB_DC@
 vbb bbs 0 dc @BB_DC@
 rbb bbs bbp 10
-cx x 0 400f
+cx x 0 390f
 
 .control
 set num_threads=1
