@@ -49,7 +49,7 @@ Ports
      - Description
    * - rf
      - analog in
-     - antenna port, 50 ohm, DC at the baseband common mode (0.15 to 0.25 V), so it must be AC-coupled outside the IP
+     - antenna port, 50 ohm, DC at the baseband common mode, 0.10 to 0.24 V over the supply and temperature range (channel testbench: 0.103 V with fast MOS at 1.08 V and 85 C, 0.239 V with slow MOS at 1.08 V and -40 C; ``lna`` testbench: 0.243 V with slow MOS at 1.32 V and -40 C), so it must be AC-coupled outside the IP
    * - lo_p, lo_n
      - analog in
      - 4x LO, 3 to 4 GHz differential sine, at least 0.3 V peak per pin from 50 ohm
@@ -166,7 +166,7 @@ The offset search runs in rtl/cal_logic.sv, a synthesisable state machine clocke
 
 To calibrate, you release rst_n, stop or hold the LO and raise cal_start. The logic keeps park high, waits four cycles for the baseband to settle and then searches both codes together, one bit in two cycles (settle, then strobe). After the seventh bit it holds park for one more cycle, so that the parked residual can be read, and then lowers park and raises cal_done. A search takes about 22 cal_clk cycles, which is 220 ns at 100 MHz. Start the LO as park falls. A rising edge of cal_start during a search, its hold cycle included, is ignored, so wait for cal_done before you start another search.
 
-The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The LSB is 2.4 to 4.0 mV at the output over the corners, so the trim covers about 250 mV either way. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 18 of the 30 mismatch samples (see `Known limitations`_). The offset is read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it. At the testbench's tolerance these figures carry up to about 1 mV of numerical error.
+The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The ``trim`` testbench gives an LSB of 2.38 to 3.95 mV at the output over the corners, so the trim covers 151 to 251 mV either way. That testbench simulates the trim block alone, with a resistor and a diode in place of the constant-gm bias and rppd loads with ideal current sinks in place of the recombiner, so the LSB on the channel's outputs can differ; it was not measured on the channel. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 18 of the 30 mismatch samples (see `Known limitations`_). The offset is read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it. At the testbench's tolerance these figures carry up to about 1 mV of numerical error.
 
 Characteristics
 ---------------

@@ -17,6 +17,7 @@ END = ".. results table end"
 WITH_CORE = {"channel", "channel_lsb", "model", "offset", "phase_gen_4g", "phase_gen_3g", "conduction", "mixer_core", "core_views"}
 SOURCES = {
     "model_sweep": "model",
+    "trim": "schematic of the trim block, with stand-ins for the bias and the recombiner",
     "logic": "RTL in Icarus",
     "flow": "OpenROAD flow",
 }

@@ -29,6 +29,14 @@ def test_corner_values_and_misses(tmp_path):
     assert "schematic, extracted mixer_core" in text
 
 
+def test_trim_source_names_its_stand_ins():
+    print("checking that the trim row names the stand-ins of its testbench")
+    row = {"name": "trim_lsb", "figure": "trim.lsb_mv", "max": 4}
+    assert "stand-ins for the bias and the recombiner" in datasheet_table.source(row, {"schematic"})
+    row = {"name": "lna_gain", "figure": "lna.a0", "min": 6}
+    assert datasheet_table.source(row, {"schematic"}) == "schematic"
+
+
 def test_samples_range_both_orders(tmp_path):
     print("checking the range and miss count of samples given in both orders")
     row = {"name": "offset", "figure": "offset.offset_after_mv", "max": 10}
