@@ -17,7 +17,7 @@ The figures below are typical (tt, 1.2 V, 27 C, 1 GHz LO). Every corner, with it
      - Typical
      - Unit
    * - Antenna-to-I gain at 5 MHz above the LO
-     - 31.9
+     - 32.1
      - dB
    * - In-band S11 at 5 MHz above the LO
      - -9.3
@@ -29,10 +29,10 @@ The figures below are typical (tt, 1.2 V, 27 C, 1 GHz LO). Every corner, with it
      - -3.3
      - dB
    * - Sideband rejection of I + jQ
-     - 50.0
+     - 48.1
      - dB
    * - Supply power with a 1 GHz LO
-     - 41.1
+     - 41.2
      - mW
    * - Noise figure, I + jQ, one sideband (model estimate from ``.noise``)
      - 8.4
@@ -166,12 +166,12 @@ The offset search runs in rtl/cal_logic.sv, a synthesisable state machine clocke
 
 To calibrate, you release rst_n, stop or hold the LO and raise cal_start. The logic keeps park high, waits four cycles for the baseband to settle and then searches both codes together, one bit in two cycles (settle, then strobe). After the seventh bit it holds park for one more cycle, so that the parked residual can be read, and then lowers park and raises cal_done. A search takes about 22 cal_clk cycles, which is 220 ns at 100 MHz. Start the LO as park falls. A rising edge of cal_start during a search, its hold cycle included, is ignored, so wait for cal_done before you start another search.
 
-The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The ``trim`` testbench gives an LSB of 2.38 to 3.95 mV at the output over the corners, so the trim covers 151 to 251 mV either way. That testbench simulates the trim block alone, with a resistor and a diode in place of the constant-gm bias and rppd loads with ideal current sinks in place of the recombiner, so the LSB on the channel's outputs can differ; it was not measured on the channel. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 18 of the 30 mismatch samples (see `Known limitations`_). The offset is read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it. At the testbench's tolerance these figures carry up to about 1 mV of numerical error.
+The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The ``trim`` testbench gives an LSB of 2.38 to 3.95 mV at the output over the corners, so the trim covers 151 to 251 mV either way. That testbench simulates the trim block alone, with a resistor and a diode in place of the constant-gm bias and rppd loads with ideal current sinks in place of the recombiner, so the LSB on the channel's outputs can differ; it was not measured on the channel. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 21 of the 30 mismatch samples (see `Known limitations`_). The offset is read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it. At the testbench's tolerance these figures carry up to about 1 mV of numerical error.
 
 Characteristics
 ---------------
 
-Every row of the specification and every row of the project's own testbenches is listed, at each corner where it is judged. The source column tells whether a figure comes from the schematic, an extracted layout, the model, the RTL or the logic flow. In the channel-level testbenches every block is simulated from its schematic except mixer_core, which is simulated from the merged view of the extraction of its drawn layout. A row with a range over samples is the fixed-seed mismatch run at tt. The run column names the run that made the figure. "signoff run at 7efcfa6 (clean clone, CI)" is the run of ``.ci/run`` on a clean clone with an empty HOME at commit 7efcfa6, in which ``signoff run signoff/channel.toml`` ended SIGNOFF OPEN (every failing row and the uncaught planted Rf fault stand in ``signoff/pending``) and ``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS. signoff's values file leaves out a row that had no value at one of its corners, so the figures of such rows at the corners that did give one were read from the same run's testbench logs ("read from its logs"). At 4 GHz the retiming chain brings no whole pulse to every switch at slow_cold and slow_hot (see `Known limitations`_), so those corners are empty for every row that needs the pulses. Later commits changed documents and the pending list only.
+Every row of the specification and every row of the project's own testbenches is listed, at each corner where it is judged. The source column tells whether a figure comes from the schematic, an extracted layout, the model, the RTL or the logic flow. In the channel-level testbenches every block is simulated from its schematic except mixer_core, which is simulated from the merged view of the extraction of its drawn layout. A row with a range over samples is the fixed-seed mismatch run at tt. The run column names the run that made the figure. "signoff run at 2ff1498 (clean clone, CI)" is the run of ``.ci/run`` on a clean clone with an empty HOME at commit 2ff1498, in which ``signoff run signoff/channel.toml`` ended SIGNOFF OPEN (every failing row and the uncaught planted Rf fault stand in ``signoff/pending``) and ``signoff run signoff/mixer_core.toml`` ended SIGNOFF PASS. signoff's values file leaves out a row that had no value at one of its corners, so the figures of such rows at the corners that did give one were read from the same run's testbench logs ("read from its logs"). At 4 GHz the retiming chain brings no whole pulse to every switch at slow_cold and slow_hot (see `Known limitations`_), so those corners are empty for every row that needs the pulses. Later commits changed documents and the pending list only.
 
 .. results table start
    Generated by scripts/datasheet_table.py from signoff's spec/values.csv. Edit the generator or rerun it, not this table.
@@ -191,12 +191,12 @@ Every row of the specification and every row of the project's own testbenches is
    * - s11_inband
      - at most -10
      - dB
-     - -9.33 (missed)
+     - -9.31 (missed)
      - -3.98 (missed)
      - -6.79 (missed)
-     - -9.37 (missed)
+     - -9.36 (missed)
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - tx_reflection
      - at least -4
      - dB
@@ -205,79 +205,79 @@ Every row of the specification and every row of the project's own testbenches is
      - -3.45
      - -1.21
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - gain
      - at least 30
      - dB
-     - 31.9
-     - 27.6 (missed)
+     - 32.1
+     - 28.0 (missed)
      - 32.0
-     - 32.2
+     - 33.0
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - gain_20mhz
      - -4 to -2
      - dB
-     - -3.29
-     - -6.7 (missed)
+     - -3.32
+     - -6.68 (missed)
      - -5.91 (missed)
-     - -2.65
+     - -2.73
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - function_typical
      - at least 25
      - dB
-     - 50.2
+     - 48.1
      -
      -
      -
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - function
      - at least 25
      - dB
-     - 50.2
-     - 13.8 (missed)
-     - 26.9
-     - 48.8
+     - 48.1
+     - 14.0 (missed)
+     - 26.0
+     - 47.2
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - power
      - at most 70
      - mW
-     - 41.1
+     - 41.2
      -
      -
      -
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - blocker_drop
      - -1 to 1
      - dB
-     - 0.576
-     - 7.33 (missed)
-     - 2.04 (missed)
-     - 0.877
+     - 0.503
+     - 7.6 (missed)
+     - 1.89 (missed)
+     - 0.916
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - offset
      - at most 10
      - mV
-     - 1.39 to 33.7 over 30 samples, 18 missed
+     - 2.37 to 35.4 over 30 samples, 21 missed
      -
      -
      -
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - stability
      - at least 45
      - deg
-     - 98.3
-     - 101.7
-     - 101.2
-     - 97.5
+     - 97.3
+     - 100.8
+     - 100.3
+     - 96.6
      - schematic
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - startup
      - 0.95 to 1.05
      - 
@@ -286,25 +286,25 @@ Every row of the specification and every row of the project's own testbenches is
      - 1
      - 1
      - schematic
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - model_gain
      - -1 to 1
      - dB
-     - 1.75 (missed)
+     - 1.71 (missed)
      -
      -
-     - 1.31 (missed)
+     - 1.32 (missed)
      - model against schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - noise_figure
      - at most 5 (stretch)
      - dB
-     - 8.4 (missed)
+     - 8.39 (missed)
      -
      -
-     - 7.2 (missed)
+     - 7.18 (missed)
      - model estimate from .noise
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - logic_bench
      - at most 0
      - 
@@ -313,7 +313,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      -
      - RTL in Icarus
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - logic_reset
      - at most 0
      - 
@@ -322,7 +322,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      -
      - RTL in Icarus
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - setup_slack
      - at least 0
      - ns
@@ -331,7 +331,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      -
      - OpenROAD flow
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - hold_slack
      - at least 0
      - ns
@@ -340,7 +340,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      -
      - OpenROAD flow
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - route_violations
      - at most 0
      - 
@@ -349,7 +349,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      -
      - OpenROAD flow
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - s11_inband_lsb
      - at most -10
      - dB
@@ -358,61 +358,61 @@ Every row of the specification and every row of the project's own testbenches is
      -
      - -9.77 (missed)
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - gain_lsb
      - at least 30
      - dB
-     - 31.1
-     -
-     -
      - 31.3
+     -
+     -
+     - 32.2
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - gain_20mhz_lsb
      - -4 to -2
      - dB
-     - -3.56
+     - -3.6
      -
      -
-     - -3.21
+     - -3.27
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - s11_10mhz
      - at most -10
      - dB
-     - -6.93 (missed)
-     - -3.79 (missed)
-     - -4.04 (missed)
-     - -7.01 (missed)
+     - -6.86 (missed)
+     - -3.81 (missed)
+     - -4 (missed)
+     - -7.03 (missed)
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - s11_10mhz_lsb
      - at most -10
      - dB
-     - -9.11 (missed)
+     - -9.2 (missed)
      -
      -
-     - -8.65 (missed)
+     - -8.7 (missed)
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - model_sweep_gain
      - at least 30
      - dB
-     - 33.4
+     - 33.6
      -
      -
-     - 33.5
+     - 34.3
      - model
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - model_sweep_gain_20mhz
      - -4 to -2
      - dB
-     - -3.61
+     - -3.74
      -
      -
-     - -2.66
+     - -2.75
      - model
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - lna_startup
      - 0.95 to 1.05
      - 
@@ -421,16 +421,16 @@ Every row of the specification and every row of the project's own testbenches is
      - 1
      - 1
      - schematic
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - lna_gain
      - 6 to 8
      - 
      - 7.51
      - 6.44
-     - 6.5
+     - 6.49
      - 7.78
      - schematic
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - lna_bb_dc
      - 0.15 to 0.25
      - V
@@ -439,7 +439,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 0.16
      - 0.18
      - schematic
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - retime_offset_4g
      - at least 40
      - ps
@@ -448,7 +448,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      - 37.3 (missed)
      - schematic, extracted mixer_core (out of reach)
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - retime_offset_4g_max
      - at most 85
      - ps
@@ -457,7 +457,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      - 98.2 (missed)
      - schematic, extracted mixer_core (out of reach)
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - retime_offset_3g
      - at least 40
      - ps
@@ -466,7 +466,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 83.9
      - 39.8 (missed)
      - schematic, extracted mixer_core (out of reach)
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - retime_offset_3g_max
      - at most 85
      - ps
@@ -475,7 +475,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 109 (missed)
      - 140.7 (missed)
      - schematic, extracted mixer_core (out of reach)
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - retime_setup_4g
      - at least 40
      - ps
@@ -484,7 +484,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      - 89.8
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - retime_hold_4g
      - at least 10
      - ps
@@ -493,7 +493,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      - 37.3
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - retime_setup_3g
      - at least 40
      - ps
@@ -502,7 +502,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 84.5
      - 132.2
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - retime_hold_3g
      - at least 10
      - ps
@@ -511,7 +511,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 83.9
      - 39.8
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - parked_gates
      - at least 0
      - mV
@@ -520,7 +520,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 325.8
      - 309.5
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - pulse_overlap_4g
      - -125 to 0
      - ps
@@ -529,7 +529,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      - 28.7 (missed)
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - conduction
      - at least 0.8
      - 
@@ -538,7 +538,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      - 1.11
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI), read from its logs
+     - signoff run at 2ff1498 (clean clone, CI), read from its logs
    * - gate_edge_rise
      - at most 25
      - ps
@@ -547,7 +547,7 @@ Every row of the specification and every row of the project's own testbenches is
      -
      -
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - gate_edge_fall
      - at most 25
      - ps
@@ -556,16 +556,16 @@ Every row of the specification and every row of the project's own testbenches is
      -
      -
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - offset_settle
      - at most 0.5
      - mV
-     - 0.143 to 2.27 over 30 samples, 21 missed
+     - 0.233 to 2.13 over 30 samples, 24 missed
      -
      -
      -
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - trim_lsb
      - at most 4
      - mV
@@ -573,8 +573,8 @@ Every row of the specification and every row of the project's own testbenches is
      - 2.38
      - 2.54
      - 3.95
-     - schematic
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - schematic of the trim block, with stand-ins for the bias and the recombiner
+     - signoff run at 2ff1498 (clean clone, CI)
    * - switch_resistance
      - at most 7.5
      - ohm
@@ -583,7 +583,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 3.59
      - 2.01
      - extracted layout
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - view_switch_resistance
      - at most 0.1
      - ohm
@@ -592,7 +592,7 @@ Every row of the specification and every row of the project's own testbenches is
      - 0
      - 0
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
    * - view_rf_capacitance
      - at most 2
      - %
@@ -601,14 +601,14 @@ Every row of the specification and every row of the project's own testbenches is
      - 3.45e-14
      - 1.3e-12
      - schematic, extracted mixer_core
-     - signoff run at 7efcfa6 (clean clone, CI)
+     - signoff run at 2ff1498 (clean clone, CI)
 
 .. results table end
 
 Curves
 ------
 
-The lines come from the real-number model, whose parameters are block runs at the same corner (``model_sweep`` testbench). The points are the transistor figures at 5 and 20 MHz on both sides of the LO, simulated from the schematics with the extracted mixer_core. Lines and points come from the clean-clone run at a32a4ab, on the earlier merged core, and were not drawn again, because the runs since 7151187 have no model at the slow corners. ``make plots`` draws them again from the last ``signoff run`` with ``scripts/plot_datasheet.py``, and fills the table above with ``scripts/datasheet_table.py``.
+The lines come from the real-number model, whose parameters are block runs at the same corner (``model_sweep`` testbench). The points are the transistor figures at 5 and 20 MHz on both sides of the LO, simulated from the schematics with the extracted mixer_core. Lines and points come from the clean-clone run at a32a4ab, on the earlier merged core and the earlier recombiner, and were not drawn again, because the runs since 7151187 have no model at the slow corners. ``make plots`` draws them again from the last ``signoff run`` with ``scripts/plot_datasheet.py``, and fills the table above with ``scripts/datasheet_table.py``.
 
 .. figure:: plot_gain.png
 
@@ -651,23 +651,23 @@ These figures miss their limits and are listed in ``signoff/pending``:
      - as in `Characteristics`_
      - The merged view now carries the outer fringe of every drawn finger, which slows every gate edge by about a third. At 4 GHz the retiming chain then brings no whole pulse to every switch at slow_cold and slow_hot. At 3 GHz it still does at every corner.
    * - gain, tx_reflection, function, blocker_drop
-     - 27.66 dB, -8.22 dB, 13.9 dB and 7.33 dB at slow_cold
+     - 27.95 dB, -8.22 dB, 14.0 dB and 7.60 dB at slow_cold
      - as in `Characteristics`_
      - The missing pulses at the slow corners.
    * - s11_inband, s11_inband_lsb
-     - -3.98 dB at slow_cold, -9.33 dB at tt
+     - -3.98 dB at slow_cold, -9.31 dB at tt
      - at most -10 dB
      - The heavier rf node of the mended core (1.74 pF), the inversion capacitors' channel loss in RF mode, the overlap of adjacent pulses and, at the slow corners, the missing pulses.
    * - gain_20mhz, gain_20mhz_lsb
-     - -6.74 dB at slow_cold
+     - -6.68 dB at slow_cold
      - -4 to -2 dB
      - The missing pulses at the slow corners, and the inversion capacitors' channel loss.
    * - model_gain
-     - +1.75 dB at tt
+     - +1.71 dB at tt
      - -1 to 1 dB
      - The model reads above the transistors on the mended core, and its cause is not settled.
    * - offset, offset_settle
-     - 33.7 mV, 18 of 30 samples above 10 mV, and 2.27 mV, 21 of 30 above 0.5 mV
+     - 35.4 mV, 21 of 30 samples above 10 mV, and 2.13 mV, 24 of 30 above 0.5 mV
      - at most 10 mV and 0.5 mV
      - Receive mode moves the offset that the parked search nulled, through the switches' gate-length draws. The receive-mode offset carries up to about 1 mV of numerical error at the testbench's tolerance, more than the 0.5 mV between its two windows.
    * - pulse_overlap_4g, gate_edge_rise, gate_edge_fall
@@ -678,5 +678,9 @@ These figures miss their limits and are listed in ``signoff/pending``:
      - 37.3 to 140.7 ps
      - 40 to 85 ps
      - Setup and hold add up to half an LO period, so no latch delay holds both within the window over the PDK's spread. The setup and hold rows, which the pulses need, are met where the pulses exist.
+   * - gain with fast MOS at 1.32 V and 85 C (``extra/hot.toml``, outside CI)
+     - no value
+     - at least 30 dB
+     - The parked ring leaves rail r1 at 0.306 V there, and the channel testbench stops at its start check. Read past that check, the same run gives 32.19 dB. The cause of the rail level was not traced.
 
 The noise figure estimate of 7.2 to 8.4 dB (tt and fast_cold) is above the specification's stretch figure of 5 dB, which gates nothing. The LNA's input noise dominates it.

@@ -2243,7 +2243,7 @@ Even and odd x carry unequal loads, as before, but that leaves I and Q in quadra
 Results
 ~~~~~~~
 
-Channel testbench, schematic blocks and the merged view of the extracted core, by ``signoff sim signoff/channel.toml channel`` and ``signoff sim extra/hot.toml channel`` on the mended circuits. The earlier figures are those of the clean-clone run at 7efcfa6 and, at 85 C, of the same hot testbench on the earlier recombiner.
+Channel testbench, schematic blocks and the merged view of the extracted core, by ``signoff sim signoff/channel.toml channel`` and ``signoff sim extra/hot.toml channel`` on the mended circuits. The earlier figures are those of the clean-clone run at 7efcfa6 and, at 85 C, of the same hot testbench on the earlier recombiner. The clean-clone run at 2ff1498 gave the same figures at the four signed-off corners.
 
 .. list-table:: Channel figures, earlier recombiner and mended (schematic, extracted mixer_core)
    :header-rows: 1
@@ -2310,7 +2310,7 @@ At fast_hot_high the channel testbench stops at its start check: the parked ring
 Offset
 ~~~~~~
 
-The offset testbench at tt, 30 samples (``signoff sim signoff/channel.toml offset --corner tt --samples 30``, schematic blocks, merged core). The earlier column is the same testbench at 10bb861, run again here; it gave the figures of the clean-clone run at 7efcfa6.
+The offset testbench at tt, 30 samples (``signoff sim signoff/channel.toml offset --corner tt --samples 30``, schematic blocks, merged core). The earlier column is the same testbench at 10bb861, run again here; it gave the figures of the clean-clone run at 7efcfa6. The mended column is the same as the clean-clone run at 2ff1498.
 
 .. list-table:: Offset over 30 samples at tt, mV
    :header-rows: 1

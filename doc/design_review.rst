@@ -186,12 +186,12 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - CI took 268 and 283 core-minutes in two clean-clone runs, over the 240 that CI's 120 minutes hold on a 2-core machine.
      - serious
      - A hard budget of 240 core-minutes with about 215 planned, reached through a parked circuit that stands still, fewer evaluated instances, no maximum step where local error control suffices, and saved nodes cut to what a figure needs.
-     - open: ``.ci/run`` prints its core-minutes against 240, and the README keeps the core-minutes of each testbench from the clean-clone run. The runs at 01e087e, 8172c1a and 7efcfa6 printed 245, 269 and 276 core-minutes (390 at 7151187) with the slow corners still without pulses, after ``core_views`` took the channel's step control and the channel-level transients left out the idle comparators. Looser Newton tolerances, a higher Newton limit and a settled park before the offset's receive mode were then measured and not taken (design notes, "Tolerances, Newton limit and a later park"). The budget is not met (README, "Simulation time")
+     - open: ``.ci/run`` prints its core-minutes against 240, and the README keeps the core-minutes of each testbench from the clean-clone run. The runs at 01e087e, 8172c1a and 7efcfa6 printed 245, 269 and 276 core-minutes (390 at 7151187) with the slow corners still without pulses, after ``core_views`` took the channel's step control and the channel-level transients left out the idle comparators. Looser Newton tolerances, a higher Newton limit and a settled park before the offset's receive mode were then measured and not taken (design notes, "Tolerances, Newton limit and a later park"). The run at 2ff1498 printed 146 core-minutes, with every testbench's time about half of that at 7efcfa6 on a different day's host, so the budget is met in that run but its margin is not settled (README, "Simulation time")
    * - D5
      - The noise figure estimate reads 8.65 dB at tt (7.3 to 9.8 dB over the corners) against the stretch of 5 dB, with the LNA's input noise as 4.75 of a noise factor of 7.33.
      - serious
      - About 10 mS of LNA input gm a path, quiet current sources and a recombiner with less noise at its input pairs, with the match and bandwidth centred again.
-     - open: ``model`` noise_figure at every corner with its noise terms printed. The model testbench now prints the parts of its noise factor and fails unless they add up (at tt in the run at 7efcfa6: LNA 5.00, overlap loss 0.47, recombiner and trim 0.30, switch 0.09, folding 0.06, 8.40 dB). The low-noise LNA is not built yet
+     - open: ``model`` noise_figure at every corner with its noise terms printed. The model testbench now prints the parts of its noise factor and fails unless they add up (at tt in the run at 2ff1498: LNA 5.00, overlap loss 0.47, recombiner and trim 0.29, switch 0.09, folding 0.06, 8.39 dB). The low-noise LNA is not built yet
    * - D6
      - The switch threshold falls by about 0.15 V from -40 to 85 C, so a fixed guard that removes the overlap at slow_hot leaves slow_cold under 0.8 of conduction.
      - serious
@@ -236,7 +236,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - The match holds over about 12 MHz of a 20 MHz channel. S11 reads -3.5 dB at +20 MHz at tt.
      - serious
      - Rf, Rx and the LNA pole chosen together on the model for S11 of at most -10 dB at +/-10 MHz with the 20 MHz ratio held.
-     - open: tones at +/-10 MHz at -60 dBm in the channel and model transients (at -40 dBm they moved the gain by 0.09 dB and the sideband rejection by 6 dB), with the project's rows s11_10mhz and s11_10mhz_lsb, which miss at every corner with a value (-6.93 dB at tt and -7.01 at fast_cold above the LO, -9.11 and -8.65 dB below it, run at 7efcfa6), and S11 at +/-20 MHz printed. A first hand calculation finds S11 at +/-10 MHz of at most -10 dB at every corner out of reach for one fixed setting of Rf, Rx and the pole (-8.3 dB at best with the 20 MHz ratio held) and within reach with a trim of Cbb (-11.1 dB), which is not built (design notes, "Match across the band, hand calculation")
+     - open: tones at +/-10 MHz at -60 dBm in the channel and model transients (at -40 dBm they moved the gain by 0.09 dB and the sideband rejection by 6 dB), with the project's rows s11_10mhz and s11_10mhz_lsb, which miss at every corner with a value (-6.86 dB at tt and -7.03 at fast_cold above the LO, -9.20 and -8.70 dB below it, run at 2ff1498), and S11 at +/-20 MHz printed. A first hand calculation finds S11 at +/-10 MHz of at most -10 dB at every corner out of reach for one fixed setting of Rf, Rx and the pole (-8.3 dB at best with the 20 MHz ratio held) and within reach with a trim of Cbb (-11.1 dB), which is not built (design notes, "Match across the band, hand calculation")
    * - D15
      - Hot with typical or fast MOS, x falls to 0.42 V, the recombiner's tails leave saturation and the gain falls to 26.9 dB.
      - serious

@@ -60,35 +60,37 @@ The [datasheet](doc/datasheet.rst) is the user guide to the channel: its modes, 
 
 ## Results
 
-Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 7efcfa6. There `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row and the uncaught planted Rf fault listed in `signoff/pending`. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
+Every row below comes from the run of `.ci/run` on a clean clone with an empty HOME at commit 2ff1498. There `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS, and `signoff run signoff/channel.toml` ended SIGNOFF OPEN, with every failing row and the uncaught planted Rf fault listed in `signoff/pending`. Later commits changed documents and the pending list only. Every block is simulated from its schematic except mixer_core, which every testbench that includes it simulates from the merged view of its drawn layout's extraction (see "Views of the drawn core"). The model rows compare the real-number model with the same run's transistors, and the noise figure is the model's estimate. The datasheet lists every row.
 
 At 4 GHz the retiming chain of the drawn core brings no whole pulse to every switch at slow_cold and slow_hot, once the merged view carries the outer fringe of every drawn finger. The channel figures there are those of a channel whose switches run only in part, and the testbenches that need every pulse (model, model_sweep, conduction, phase_gen_4g) give no value there ("no value" below).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| s11_inband (S11 at +5 MHz, dB) | at most -10 | -9.33 (missed) | -3.98 (missed) | -6.79 (missed) | -9.37 (missed) |
-| s11_10mhz (S11 at +10 MHz, dB, project's row) | at most -10 | -6.93 (missed) | -3.79 (missed) | -4.04 (missed) | -7.01 (missed) |
+| s11_inband (S11 at +5 MHz, dB) | at most -10 | -9.31 (missed) | -3.98 (missed) | -6.79 (missed) | -9.36 (missed) |
+| s11_10mhz (S11 at +10 MHz, dB, project's row) | at most -10 | -6.86 (missed) | -3.81 (missed) | -4.00 (missed) | -7.03 (missed) |
 | tx_reflection (at +200 MHz, dB) | at least -4 | -1.34 | -8.22 (missed) | -3.45 | -1.21 |
-| gain (antenna to I, +5 MHz, dB) | at least 30 | 31.93 | 27.63 (missed) | 31.96 | 32.21 |
-| gain_20mhz (relative to 5 MHz, dB) | -4 to -2 | -3.29 | -6.70 (missed) | -5.91 (missed) | -2.65 |
-| function (sideband rejection, dB) | at least 25 | 50.2 | 13.8 (missed) | 26.9 | 48.8 |
-| power (mW) | at most 70 (tt) | 41.1 | | | |
-| blocker_drop (dB) | -1 to 1 | 0.58 | 7.33 (missed) | 2.04 (missed) | 0.88 |
+| gain (antenna to I, +5 MHz, dB) | at least 30 | 32.12 | 27.95 (missed) | 31.99 | 33.03 |
+| gain_20mhz (relative to 5 MHz, dB) | -4 to -2 | -3.32 | -6.68 (missed) | -5.91 (missed) | -2.73 |
+| function (sideband rejection, dB) | at least 25 | 48.1 | 14.0 (missed) | 26.0 | 47.2 |
+| power (mW) | at most 70 (tt) | 41.2 | | | |
+| blocker_drop (dB) | -1 to 1 | 0.50 | 7.60 (missed) | 1.89 (missed) | 0.92 |
 | s11_inband_lsb (S11 at -5 MHz, dB) | at most -10 | -10.73 | no value | no value | -9.77 (missed) |
-| s11_10mhz_lsb (S11 at -10 MHz, dB, project's row) | at most -10 | -9.11 (missed) | no value | no value | -8.65 (missed) |
-| gain_lsb (at -5 MHz, dB) | at least 30 | 31.13 | no value | no value | 31.33 |
-| gain_20mhz_lsb (dB) | -4 to -2 | -3.56 | no value | no value | -3.21 |
-| offset (mV, 30 samples at tt) | at most 10 | 1.39 to 33.75, 18 samples above 10 (missed) | | | |
-| offset_settle (mV, 30 samples at tt, project's row) | at most 0.5 | 0.14 to 2.27, 21 samples above 0.5 (missed) | | | |
-| model_gain (model minus transistors at -5 MHz, dB) | -1 to 1 | +1.75 (missed) | no value | no value | +1.31 (missed) |
-| noise_figure (model estimate, dB, stretch) | at most 5 | 8.40 | no value | no value | 7.20 |
-| stability (lowest phase margin, deg) | at least 45 | 98.3 | 101.7 | 101.3 | 97.6 |
+| s11_10mhz_lsb (S11 at -10 MHz, dB, project's row) | at most -10 | -9.20 (missed) | no value | no value | -8.70 (missed) |
+| gain_lsb (at -5 MHz, dB) | at least 30 | 31.34 | no value | no value | 32.16 |
+| gain_20mhz_lsb (dB) | -4 to -2 | -3.60 | no value | no value | -3.27 |
+| offset (mV, 30 samples at tt) | at most 10 | 2.37 to 35.41, 21 samples above 10 (missed) | | | |
+| offset_settle (mV, 30 samples at tt, project's row) | at most 0.5 | 0.23 to 2.13, 24 samples above 0.5 (missed) | | | |
+| model_gain (model minus transistors at -5 MHz, dB) | -1 to 1 | +1.71 (missed) | no value | no value | +1.32 (missed) |
+| noise_figure (model estimate, dB, stretch) | at most 5 | 8.39 | no value | no value | 7.18 |
+| stability (lowest phase margin, deg) | at least 45 | 97.3 | 100.8 | 100.3 | 96.6 |
 | startup (bias ratio) | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | |
 | setup_slack, hold_slack (ns) | at least 0 | 5.159 (slow), 0.131 (fast) | | | |
 | route_violations | 0 | 0 | | | |
 
-The +/-10 MHz tones that read s11_10mhz and s11_10mhz_lsb run at -60 dBm, 20 dB below the others, so that their products leave the specification's figures alone (design notes, "Band-edge tones at -60 dBm"). As the next aim the testbenches also print S11 at +20 MHz (-3.29 dB at tt) and at -20 MHz (-6.62 dB at tt). The model testbench prints the parts of its noise factor at 5 MHz, each relative to the source: at tt the LNA 5.00, the overlap loss 0.47, the recombiner and trim 0.30, the switch resistance 0.09 and harmonic folding 0.06. The block rows (LNA, LO timing, conduction, trim and the switch resistance of the drawn core) are in the datasheet. The channel's dB figures carry about 0.1 dB of numerical spread, the size by which a change of the matrix solver alone moved them at tt (design notes, "Step control with RF mode"). The offset figures carry up to about 1 mV of numerical error, measured against runs at reltol=1e-4 (design notes, "Numerical error of the receive-mode offset").
+At 85 C with typical and fast MOS, outside CI (`make hot`, `extra/hot.toml`, `signoff sim` runs of the same circuits), the channel gain is 31.55 dB with typical MOS at 1.2 V and 31.28 dB with fast MOS at 1.08 V. With fast MOS at 1.32 V the channel testbench stops at its start check, because the parked ring leaves rail r1 at 0.306 V there, and the row stays in `signoff/pending` (design notes, "Recombiner gain at 85 C").
+
+The +/-10 MHz tones that read s11_10mhz and s11_10mhz_lsb run at -60 dBm, 20 dB below the others, so that their products leave the specification's figures alone (design notes, "Band-edge tones at -60 dBm"). As the next aim the testbenches also print S11 at +20 MHz (-3.29 dB at tt) and at -20 MHz (-6.60 dB at tt). The model testbench prints the parts of its noise factor at 5 MHz, each relative to the source: at tt the LNA 5.00, the overlap loss 0.47, the recombiner and trim 0.29, the switch resistance 0.09 and harmonic folding 0.06. The block rows (LNA, LO timing, conduction, trim and the switch resistance of the drawn core) are in the datasheet. The channel's dB figures carry about 0.1 dB of numerical spread, the size by which a change of the matrix solver alone moved them at tt (design notes, "Step control with RF mode"). The offset figures carry up to about 1 mV of numerical error, measured against runs at reltol=1e-4 (design notes, "Numerical error of the receive-mode offset").
 
 mixer_core passes DRC, LVS and its extraction in `signoff/mixer_core.toml` (SIGNOFF PASS in the same run). Its layout holds 82,944 um2 of MIM in 16 devices of 72 by 72 um.
 
@@ -98,19 +100,19 @@ The layout picture is made by `make picture` (`layout/picture.py`) from the GDS 
 
 ## Simulation time
 
-CI must fit 240 core-minutes, which is all of CI's 120 minutes on a 2-core machine. It does not fit yet. The clean-clone run at commit 7efcfa6 took 2,813 s of wall time on 8 cores and 276 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison). Earlier runs of the same simulations on the same machine printed 269 core-minutes (commit 8172c1a), 245 (01e087e) and 321 (d8622bb, with the model's fast_cold transient missing), so the CPU time of one run moves by about a quarter with the load on the host. The offset samples alone took 108 core-minutes here against 89 at 8172c1a, with the same circuits and seeds and, in sample 1, the same iteration counts (5,933 and 30,471). The CPU time of each testbench below is ngspice's analysis time from the logs of the run at 7efcfa6.
+CI must fit 240 core-minutes, which is all of CI's 120 minutes on a 2-core machine. The clean-clone run at commit 2ff1498 took 1,572 s of wall time on 8 cores and 146 core-minutes of CPU (`times` in `.ci/run`, which prints the comparison), so it fits in that run. The same testbenches printed 276 core-minutes at 7efcfa6, and earlier runs 245 to 321. The time of each testbench halved alike from 7efcfa6 (channel 101 to 50.6, offset 108 to 54.8, model 28 to 15.9), while the circuits changed only in the recombiner and the offset search's step control, so the host of the day made most of the difference and the margin to 240 is not settled. The CPU time of each testbench below is ngspice's analysis time from the logs of the run at 2ff1498.
 
 | Testbench | Runs | Core-minutes a run | Core-minutes in all |
 |---|---|---|---|
-| offset (parked search, then 56 ns of receive mode at its codes) | 30 samples at tt | 3.3 to 4.0 | 108 |
-| channel (490 ns) | 4 corners | 20.2 to 35.0 (fast_cold) | 101 |
-| model (block runs and 260 ns below the LO) | tt and fast_cold; the slow corners stop at their block runs | 10.3 and 15.0 (transient), 11.0 and 16.1 in all | 28 |
-| core_views (both views of the core at 4 GHz, `signoff/mixer_core.toml`) | 4 corners | at most 2.4 (wall time of the configuration's spec check) | at most 8 |
-| everything else (stability, startup, lna, trim, phase_gen, conduction, model_sweep, logic, flow, faults, DRC, LVS, extraction, unit tests) | | | the remainder, about 30 |
+| offset (parked search, then 56 ns of receive mode at its codes) | 30 samples at tt | 1.6 to 2.2 | 54.8 |
+| channel (490 ns) | 4 corners | 9.9 to 18.3 (fast_cold) | 50.6 |
+| model (block runs and 260 ns below the LO) | tt and fast_cold; the slow corners stop at their block runs | 6.4 and 9.5 | 15.9 |
+| core_views (both views of the core at 4 GHz, `signoff/mixer_core.toml`) | 4 corners | at most 1.7 (wall time of the configuration's spec check) | at most 6.7 |
+| everything else (stability, startup, lna, trim, phase_gen, conduction, model_sweep, logic, flow, faults, DRC, LVS, extraction, unit tests) | | | the remainder, about 18 |
 
 Three changes cut the time (design notes, "What a simulated nanosecond costs" and the sections after it). `core_views` runs with the channel testbenches' step control (trap, reltol=1e-3, 10 ps maximum step) instead of gear at reltol=1e-4 with a 2 ps step, about 3 core-minutes a corner instead of 9, and both views still agree within 7e-6 ohm and 3e-10 %. The channel testbench and the model's transient below the LO leave out the trim's two comparators and latches (`trim_comparators=0`), which only hold a level there. That makes each Newton iteration about a tenth cheaper and leaves every figure unchanged to the fourth digit at tt. The offset testbench runs the parked search and receive mode as two runs, so that receive mode gets the 10 ps maximum step. That follows a run at reltol=1e-4 more closely, but costs about as many iterations as the single run did.
 
-A simulated ns of receive mode costs about 460 Newton iterations at tt and 650 at fast_cold, and an iteration about 5 to 6 ms of one core, 87% of it in the kit's device models. Larger maximum steps, gear, `bypass`, `trtol=8` and `reltol=2e-3` were measured and not taken, because they cost more or moved a figure, and so were looser `abstol` and `vntol` (under 3% saved), a higher `itl4` (no change) and a settled park before the offset's receive mode, which settles no sooner after park falls (design notes). Once the slow corners pulse again, the channel (4 by 490 ns), the model's transient (4 by 260 ns) and the offset (30 by 56 ns) hold about 4,700 ns of receive mode, so the budget needs fewer simulated ns or fewer evaluated devices from the design itself.
+A simulated ns of receive mode costs about 460 Newton iterations at tt and 650 at fast_cold, and an iteration about 5 to 6 ms of one core on the host of the run at 7efcfa6, 87% of it in the kit's device models. Larger maximum steps, gear, `bypass`, `trtol=8` and `reltol=2e-3` were measured and not taken, because they cost more or moved a figure, and so were looser `abstol` and `vntol` (under 3% saved), a higher `itl4` (no change) and a settled park before the offset's receive mode, which settles no sooner after park falls (design notes). Once the slow corners pulse again, the channel (4 by 490 ns), the model's transient (4 by 260 ns) and the offset (30 by 56 ns) hold about 4,700 ns of receive mode. On the host of the run at 7efcfa6 that needed fewer simulated ns or fewer evaluated devices from the design itself; on the host of the run at 2ff1498 the present testbenches fit with the slow corners' model transients still missing.
 
 ## Commands
 
