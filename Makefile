@@ -105,7 +105,7 @@ plots:
 crossed: build
 	signoff run extra/crossed.toml -j 2
 
-# Channel and model at 85 C with typical and fast MOS, outside CI, about 100 core-minutes
+# Channel and model at 85 C with typical and fast MOS, outside CI, about 45 core-minutes (channel 11 to 16 a corner)
 hot: build
 	signoff run extra/hot.toml -j 3
 

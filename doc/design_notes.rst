@@ -2340,6 +2340,6 @@ The offset testbench at tt, 30 samples (``signoff sim signoff/channel.toml offse
      - 24
      - 24
 
-The offset row was already missed, and the miss grew. The receive-mode offset is the parked residual of the search, up to one LSB of either sign, plus the shift that receive mode brings, which the switches' draws set and the channel's gain carries to the outputs. The recombiner's new devices draw their own mismatch, which moves the parked offset before the search (9.2 against 5.7 mV on sample 11) and with it the codes and the residual of every sample. Sample by sample the mended figures lie between 0.69 and 1.71 times the earlier ones. The wider inputs alone raised the gain at tt by 5.5% and the mean offset by 9.6%; with the gain brought back the mean lies 3.5% above the earlier one. On sample 11 with the recombiner's mismatch switched off (``mm_ok=0`` on its devices, run by hand) both recombiners find the same codes, and the mended one reads 38.75 against 37.50 mV, 3.3% more, which its 0.7% of gain does not explain. That cause was not traced.
+The offset row was already missed, and the miss grew. The receive-mode offset is the parked residual of the search, up to one LSB of either sign, plus the shift that receive mode brings, which the switches' draws set and the channel's gain carries to the outputs. The recombiner's new devices draw their own mismatch, which moves the parked offset before the search (9.2 against 5.7 mV on sample 11) and with it the codes and the residual of every sample. Sample by sample the mended figures lie between 0.69 and 1.71 times the earlier ones. The wider inputs alone raised the gain at tt by 5.5% and the mean offset by 9.6%; with the gain brought back the mean lies 3.5% above the earlier one. On sample 11 with the recombiner's mismatch switched off (``mm_ok=0`` on its devices, run by hand) both recombiners find the same codes, and the mended one reads 38.75 against 37.50 mV, 3.3% more, which its 0.7% of weight-1 gain does not explain. The 1/sqrt(2) weight rose by 3.4% (0.684 to 0.707 in the block runs at tt), now that all tails share one finger width, and that would account for it if the receive-mode shift of that sample sits mostly on the odd paths; this was not checked path by path. A correct weight thus carries the odd paths' share of the shift at its full size.
 
 The offset search stopped once on the wider inputs: at tt, sample 30, trap took a too-small step where the Q comparator resolved near its metastable point, 178 ns into the search. The search now runs with gear at the same ``reltol``. Over samples 1 to 29 gear found the same codes as trap on 28, and on sample 22 other codes. A search costs about 20 s of one core either way.
