@@ -681,6 +681,6 @@ These figures miss their limits and are listed in ``signoff/pending``:
    * - gain with fast MOS at 1.32 V and 85 C (``extra/hot.toml``, outside CI)
      - no value
      - at least 30 dB
-     - The parked ring leaves rail r1 at 0.306 V there, and the channel testbench stops at its start check. Read past that check, the same run gives 32.19 dB. The cause of the rail level was not traced.
+     - The parked ring leaves rail r1 at 0.306 V there, and the channel testbench stops at its start check. Read past that check, the same run gives 32.19 dB. In park, latch node q5 is held high by its keeper alone, and a path through the latch's data PMOS to q1, which park pulls low, brings it down to 0.74 V.
 
 The noise figure estimate of 7.2 to 8.4 dB (tt and fast_cold) is above the specification's stretch figure of 5 dB, which gates nothing. The LNA's input noise dominates it.

@@ -2305,7 +2305,7 @@ Channel testbench, schematic blocks and the merged view of the extracted core, b
 - The model's noise estimate at tt is 8.39 dB against 8.40, its recombiner part 0.29 against 0.30 (``signoff sim signoff/channel.toml model --corner tt``). The weak-inversion tails add noise current at the sources, and the wider inputs take about as much off the recombiner's input-referred noise.
 - The model's block runs give a recombiner gain of 1.54 at typical_hot, 1.65 at fast_hot_high and 1.49 at fast_hot_low, and model gains of 32.89, 32.57 and 31.83 dB (``signoff sim extra/hot.toml model_sweep``), against 31.71, 29.08 and 28.99 dB before. The 1/sqrt(2) weight from the block runs is 0.707 at tt, against 0.684 before.
 
-At fast_hot_high the channel testbench stops at its start check: the parked ring leaves rail r1 at 0.306 V, over a fifth of the 1.32 V supply (0.068 V at typical_hot, 0.093 V at fast_hot_low, 0.168 V with fast MOS at 1.2 V and 85 C, 0.134 V with typical MOS at 1.32 V and 85 C; transient operating points of the channel deck, run by hand). The cause was not traced and the ring is not mended here, so ``hot:spec:gain`` stays in ``signoff/pending``. Read past that check, the same run gives 32.19 dB (27.03 dB on the earlier recombiner), a 20 MHz ratio of -2.87 dB and S11 of -8.93 dB.
+At fast_hot_high the channel testbench stops at its start check: the parked ring leaves rail r1 at 0.306 V, over a fifth of the 1.32 V supply (0.068 V at typical_hot, 0.093 V at fast_hot_low, 0.168 V with fast MOS at 1.2 V and 85 C, 0.134 V with typical MOS at 1.32 V and 85 C; transient operating points of the channel deck, run by hand). The node voltages of that operating point show why: in park latch node q5 is held high only by its 0.8u keeper, while park pulls q1 low, and q1 reaches q5 through the two data PMOS of latch 1/5, whose gates q0 and q4 sit low, and their shared clock node u1 (0.67 V). q5 sits at 0.74 V, and the rail buffer puts r1 at 0.31 V. The ring is not mended here, so ``hot:spec:gain`` stays in ``signoff/pending``. Read past that check, the same run gives 32.19 dB (27.03 dB on the earlier recombiner), a 20 MHz ratio of -2.87 dB and S11 of -8.93 dB.
 
 Offset
 ~~~~~~
