@@ -49,7 +49,7 @@ Ports
      - Description
    * - rf
      - analog in
-     - antenna port, 50 ohm, DC at the baseband common mode, 0.10 to 0.24 V over the supply and temperature range (channel testbench: 0.103 V with fast MOS at 1.08 V and 85 C, 0.239 V with slow MOS at 1.08 V and -40 C; ``lna`` testbench: 0.243 V with slow MOS at 1.32 V and -40 C), so it must be AC-coupled outside the IP
+     - antenna port, 50 ohm, DC at the baseband common mode, 0.10 to 0.24 V over the supply and temperature range (mean of rf over the channel testbench's first window: 0.103 V with fast MOS at 1.08 V and 85 C, ``signoff sim extra/hot.toml``, and 0.239 V at slow_cold, signoff run at 2ff1498; bb DC of the ``lna`` testbench: 0.243 V with slow MOS at 1.32 V and -40 C, ``extra/crossed.toml``; schematic blocks, extracted mixer_core), so it must be AC-coupled outside the IP
    * - lo_p, lo_n
      - analog in
      - 4x LO, 3 to 4 GHz differential sine, at least 0.3 V peak per pin from 50 ohm

@@ -2231,7 +2231,7 @@ The table gives the recombiner's weight-1 gain from an AC run of the recombiner 
 Fix
 ~~~
 
-The fix stays in the recombiner, with the structure of the specification: unit transconductors in a 1 to 1/sqrt(2) ratio with split-source degeneration.
+The fix is in the recombiner, with the structure of the specification: unit transconductors in a 1 to 1/sqrt(2) ratio with split-source degeneration. The LNA only gives up part of its gate capacitance on x for the recombiner's larger load (last item).
 
 - The inputs are three times as wide, 21 and 15 units of 6u/0.3u. In weak inversion their Vgs is 40 to 50 mV lower, and the sources sit that much higher: 0.149 V at worst (fast MOS, 1.08 V, 85 C) against 0.108 V.
 - The tails run at about a quarter of the density (200u/2u and 140u/2u, ten-micron fingers in the 20 to 14 ratio) on vbt, which a local diode of three tail fingers sets from a copy of the bleed reference current. They carry 90% of their mirrored current at the worst corner and 96% at tt, 27 C. The 1/sqrt(2) pair now carries 0.70 of the weight-1 current, against 0.665 before, since all tails share one finger width.
