@@ -113,9 +113,15 @@ xmk3p q3 q7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28
 * ring as an oscillator. Pulling q0 low stops it with latch 0/4 low on both
 * sides (rails r0 and r4 high), which the ring leaves within a few LO cycles
 * after park falls. Latch 1/5 then has no input high, so q1 is pulled low as
-* well to keep it off its metastable point.
+* well to keep it off its metastable point. Both data pmos of latch 1/5 conduct
+* then (gates q0 and q4 low) and join q5 to the parked q1 through u1, so q5
+* needs more than its keeper: with the keeper alone it sat at 0.64 to 0.84 V,
+* and rail r1 rose to 0.31 V with fast MOS at 1.32 V and 85 C.
 xmpq0 q0 park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ over twice the q0 keeper pmos
 xmpq1 q1 park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpbn parkb park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter, drives one gate
+xmpbp parkb park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpq5 q5 parkb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u   $ q5 at 0.78 V or more and r1 under 25 mV at every corner, off while running
 
 * Rail buffers
 * The retiming gates and the rail wires of the core are kept off the latch
