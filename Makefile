@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout extract picture sim test unit deps logic-test logic model-test offset flow signoff crossed hot hand plots clean
+.PHONY: all build layout extract picture sim test unit deps logic-test logic model-test offset offset-views flow signoff crossed hot hand plots clean
 
 all: build
 
@@ -108,6 +108,13 @@ crossed: build
 # Channel and model at 85 C with typical and fast MOS, outside CI, about 45 core-minutes (channel 11 to 16 a corner)
 hot: build
 	signoff run extra/hot.toml -j 3
+
+# Offset spread on the merged core against the per-finger core, 30 samples each at tt, outside CI
+offset-views: build
+	signoff sim signoff/channel.toml offset --corner tt --samples 30 -j 4 --out build/views/merged; \
+	signoff sim signoff/channel.toml offset --corner tt --samples 30 -j 4 \
+		-D core=build/extracted/mixer_core_fingers_cell.spice --out build/views/fingers; \
+	$(PYTHON) scripts/offset_views.py build/views/merged build/views/fingers
 
 hand:
 	$(PYTHON) scripts/hand_calc.py

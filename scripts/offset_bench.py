@@ -4,7 +4,9 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
+import finger_stats
 import offset_post
 import spice_run
 import start_state
@@ -52,9 +54,19 @@ def receive(where, codes, parked):
     return start, offset_post.receive_figures(table, parked)
 
 
+def finger_header(where):
+    """The corner's header with the drawn fingers' mismatch (scripts/finger_stats.py)."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / finger_stats.MODELS
+    folder = Path(where["dir"])
+    text = finger_stats.header(Path(where["header"]).read_text(), kit, folder / "kit_fingers")
+    path = folder / "header_fingers.spice"
+    path.write_text(text)
+    return dict(where, header=str(path))
+
+
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
-    where = spice_run.corner()
+    where = finger_header(spice_run.corner())
     log_step(f"searching parked at {where['corner']}, seed {os.environ.get('SIGNOFF_SEED', 'unset')}")
     start, (figures, codes, parked) = search(where)
     for name, value in start.items():
@@ -74,7 +86,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (offset_post.PostError, spice_run.RunError, start_state.StartError, OSError, KeyError, ValueError) as error:
+    except (finger_stats.StatsError, offset_post.PostError, spice_run.RunError, start_state.StartError, OSError, KeyError, ValueError) as error:
         print(f"offset: error: {error}", file=sys.stderr)
         print(f"error: {error}")
         sys.exit(1)
