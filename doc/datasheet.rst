@@ -109,7 +109,7 @@ Operating conditions
      - 100
      - MHz
 
-Each figure is signed off at four corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). The slow corners take the kit's worst-case resistors and capacitors and the fast corner its best case.
+Each figure is signed off at four corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). The slow corners take the kit's worst-case resistors and capacitors and the fast corner its best case. Outside sign-off, the channel testbench at 85 C gives a gain of 31.57 dB with typical MOS at 1.2 V, 31.28 dB with fast MOS at 1.08 V and 32.17 dB with fast MOS at 1.32 V (``signoff sim extra/hot.toml channel``, schematic blocks and the extracted core, commit 78b00b8).
 
 Modes
 -----
@@ -166,7 +166,7 @@ The offset search runs in rtl/cal_logic.sv, a synthesisable state machine clocke
 
 To calibrate, you release rst_n, stop or hold the LO and raise cal_start. The logic keeps park high, waits four cycles for the baseband to settle and then searches both codes together, one bit in two cycles (settle, then strobe). After the seventh bit it holds park for one more cycle, so that the parked residual can be read, and then lowers park and raises cal_done. A search takes about 22 cal_clk cycles, which is 220 ns at 100 MHz. Start the LO as park falls. A rising edge of cal_start during a search, its hold cycle included, is ignored, so wait for cal_done before you start another search.
 
-The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The ``trim`` testbench gives an LSB of 2.38 to 3.95 mV at the output over the corners, so the trim covers 151 to 251 mV either way. That testbench simulates the trim block alone, with a resistor and a diode in place of the constant-gm bias and rppd loads with ideal current sinks in place of the recombiner, so the LSB on the channel's outputs can differ; it was not measured on the channel. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 21 of the 30 mismatch samples (see `Known limitations`_). The offset is read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it. At the testbench's tolerance these figures carry up to about 1 mV of numerical error.
+The DAC has a sign bit and six magnitude bits, with its levels at (k + 1/2) LSB. The ``trim`` testbench gives an LSB of 2.38 to 3.95 mV at the output over the corners, so the trim covers 151 to 251 mV either way. That testbench simulates the trim block alone, with a resistor and a diode in place of the constant-gm bias and rppd loads with ideal current sinks in place of the recombiner, so the LSB on the channel's outputs can differ; it was not measured on the channel. The search leaves at most one LSB in park. In receive mode the offset moves further, and the calibrated offset misses its limit of 10 mV on 5 of the 30 mismatch samples (see `Known limitations`_). In those samples every merged device of the core carries the mismatch of its drawn fingers, not the one draw that the PDK gives an instance. The offset is read 40 to 45 ns after park falls and confirmed 50 to 55 ns after it. At the testbench's tolerance these figures carry up to about 1 mV of numerical error.
 
 Characteristics
 ---------------
@@ -667,9 +667,9 @@ These figures miss their limits and are listed in ``signoff/pending``:
      - -1 to 1 dB
      - The model reads above the transistors on the mended core, and its cause is not settled.
    * - offset, offset_settle
-     - 35.4 mV, 21 of 30 samples above 10 mV, and 2.13 mV, 24 of 30 above 0.5 mV
+     - 16.6 mV, 5 of 30 samples above 10 mV, and 2.10 mV, 22 of 30 above 0.5 mV
      - at most 10 mV and 0.5 mV
-     - Receive mode moves the offset that the parked search nulled, through the switches' gate-length draws. The receive-mode offset carries up to about 1 mV of numerical error at the testbench's tolerance, more than the 0.5 mV between its two windows.
+     - Receive mode moves the offset that the parked search nulled, through the mismatch of the pulse chain and the switches. The receive-mode offset carries up to about 1 mV of numerical error at the testbench's tolerance, more than the 0.5 mV between its two windows.
    * - pulse_overlap_4g, gate_edge_rise, gate_edge_fall
      - +39.6 ps, 26.3 ps and 28.8 ps at tt
      - at most 0 ps and 25 ps
@@ -678,9 +678,5 @@ These figures miss their limits and are listed in ``signoff/pending``:
      - 37.3 to 140.7 ps
      - 40 to 85 ps
      - Setup and hold add up to half an LO period, so no latch delay holds both within the window over the PDK's spread. The setup and hold rows, which the pulses need, are met where the pulses exist.
-   * - gain with fast MOS at 1.32 V and 85 C (``extra/hot.toml``, outside CI)
-     - no value
-     - at least 30 dB
-     - The parked ring leaves rail r1 at 0.306 V there, and the channel testbench stops at its start check. Read past that check, the same run gives 32.19 dB. In park, latch node q5 is held high by its keeper alone, and a path through the latch's data PMOS to q1, which park pulls low, brings it down to 0.74 V.
 
 The noise figure estimate of 7.2 to 8.4 dB (tt and fast_cold) is above the specification's stretch figure of 5 dB, which gates nothing. The LNA's input noise dominates it.

@@ -280,7 +280,7 @@ Drawn core
 Offset testbench
 ~~~~~~~~~~~~~~~~
 
-``benches/offset.sp`` starts parked, runs the search under cal_logic in d_cosim (Icarus, 100 ps bridge edges, cal_clk at 100 MHz) with the LO static, starts the 4 GHz LO as park falls and averages each output over 30 to 40 ns after park falls. It fails when the start state is wrong (``scripts/start_state.py``) or when switch gates g0 and g1 do not pulse 20 ns after park falls, and it runs its 30 samples in CI.
+``benches/offset.sp`` starts parked, runs the search under cal_logic in d_cosim (Icarus, 100 ps bridge edges, cal_clk at 100 MHz) with the LO static, starts the 4 GHz LO as park falls and averages each output over 30 to 40 ns after park falls. It fails when the start state is wrong (``scripts/start_state.py``) or when switch gates g0 and g1 do not pulse 20 ns after park falls, and it runs its 30 samples in CI. Its runs read the kit's MOS mismatch from a copy in which merged devices carry the statistics of their drawn fingers ("Offset with the mismatch of drawn fingers").
 
 - The divider ring ran freely in park. Park pulls both LO buffer inputs low, so ck and ckb both sit high (1.16 V at tt), every latch's clocked pull-down conducts and the four latches form a ring oscillator with a period of about 2.7 ns. The parked search then took about 6.5 s of one core a ns (152 accepted points a ns). Park now also pulls q0 and q1 low (see "Park stop" below), and the parked search runs at about 4 accepted points a ns.
 - Icarus never reset. With rst_n held low from time zero, Icarus sees no falling edge, so the state stayed unknown and the outputs read 0. The testbenches (``offset.sp`` and ``trim.sp``) now start rst_n high and pulse it low, and the ``trim`` search now ends within about one LSB at every corner (0.72 to 2.40 mV).
@@ -659,6 +659,8 @@ Sample 26 at tt (18.49 mV in CI) was rerun by hand from the offset testbench's o
 Keeping the 400 switch fingers apart in the merged extraction, as Magic extracts them, was tried (``doc/attempts/offset_switch_fingers.rst``). Over 19 samples the offset read 2.05 to 21.14 mV, 4 of them above 10 mV, and in sample 13 the merged NAND3 gates and drivers moved Q by 10.1 of 11.9 mV, so they are the next source. The channel testbench at tt on the separate fingers met every row, but S11 read -10.13 dB against -10.71 dB on the merged core, and the channel and offset testbenches took about 1.5 times as long. The separate fingers most likely carry the higher switch resistance that the mixer_core testbench read on Magic's own netlist (3.03 against 2.87 ohm). The merge was therefore kept, and the S11 margin of the merged core is about 0.6 dB smaller on the unmerged netlist.
 
 signoff's ``--samples`` refuses 1 and ``--seed 26`` gives seeds 260001 and 260002, so single samples were run by hand from signoff's deck with the seed changed.
+
+These runs used the kit's statistics, one length draw for each merged device. The offset testbench now gives every merged device the statistics of its fingers ("Offset with the mismatch of drawn fingers").
 
 RF mode
 -------
@@ -2305,7 +2307,7 @@ Channel testbench, schematic blocks and the merged view of the extracted core, b
 - The model's noise estimate at tt is 8.39 dB against 8.40, its recombiner part 0.29 against 0.30 (``signoff sim signoff/channel.toml model --corner tt``). The weak-inversion tails add noise current at the sources, and the wider inputs take about as much off the recombiner's input-referred noise.
 - The model's block runs give a recombiner gain of 1.54 at typical_hot, 1.65 at fast_hot_high and 1.49 at fast_hot_low, and model gains of 32.89, 32.57 and 31.83 dB (``signoff sim extra/hot.toml model_sweep``), against 31.71, 29.08 and 28.99 dB before. The 1/sqrt(2) weight from the block runs is 0.707 at tt, against 0.684 before.
 
-At fast_hot_high the channel testbench stops at its start check: the parked ring leaves rail r1 at 0.306 V, over a fifth of the 1.32 V supply (0.068 V at typical_hot, 0.093 V at fast_hot_low, 0.168 V with fast MOS at 1.2 V and 85 C, 0.134 V with typical MOS at 1.32 V and 85 C; transient operating points of the channel deck, run by hand). The node voltages of that operating point show why: in park latch node q5 is held high only by its 0.8u keeper, while park pulls q1 low, and q1 reaches q5 through the two data PMOS of latch 1/5, whose gates q0 and q4 sit low, and their shared clock node u1 (0.67 V). q5 sits at 0.74 V, and the rail buffer puts r1 at 0.31 V. The ring is not mended here, so ``hot:spec:gain`` stays in ``signoff/pending``. Read past that check, the same run gives 32.19 dB (27.03 dB on the earlier recombiner), a 20 MHz ratio of -2.87 dB and S11 of -8.93 dB.
+At fast_hot_high the channel testbench first stopped at its start check, because the parked ring left rail r1 at 0.306 V. That is mended in phase_gen ("Parked ring with fast MOS at 85 C" below), and the channel then gives 32.17 dB there.
 
 Offset
 ~~~~~~
@@ -2343,3 +2345,119 @@ The offset testbench at tt, 30 samples (``signoff sim signoff/channel.toml offse
 The offset row was already missed, and the miss grew. The receive-mode offset is the parked residual of the search, up to one LSB of either sign, plus the shift that receive mode brings, which the switches' draws set and the channel's gain carries to the outputs. The recombiner's new devices draw their own mismatch, which moves the parked offset before the search (9.2 against 5.7 mV on sample 11) and with it the codes and the residual of every sample. Sample by sample the mended figures lie between 0.69 and 1.71 times the earlier ones. The wider inputs alone raised the gain at tt by 5.5% and the mean offset by 9.6%; with the gain brought back the mean lies 3.5% above the earlier one. On sample 11 with the recombiner's mismatch switched off (``mm_ok=0`` on its devices, run by hand) both recombiners find the same codes, and the mended one reads 38.75 against 37.50 mV, 3.3% more, which its 0.7% of weight-1 gain does not explain. The 1/sqrt(2) weight rose by 3.4% (0.684 to 0.707 in the block runs at tt), now that all tails share one finger width, and that would account for it if the receive-mode shift of that sample sits mostly on the odd paths; this was not checked path by path. A correct weight thus carries the odd paths' share of the shift at its full size.
 
 The offset search stopped once on the wider inputs: at tt, sample 30, trap took a too-small step where the Q comparator resolved near its metastable point, 178 ns into the search. The search now runs with gear at the same ``reltol``. Over samples 1 to 29 gear found the same codes as trap on 28, and on sample 22 other codes. A search costs about 20 s of one core either way.
+
+The three devices that mend the parked ring (next section) sit in phase_gen, the first block in netlist order, so every later device draws other numbers for the same seed. On the plain statistics the same testbench then read 30.90 mV at worst with 17 samples above 10 mV and a mean of 13.21 mV, although no device that carries the offset changed (``signoff sim signoff/channel.toml offset --corner tt --samples 30`` on the tree of commit 78b00b8, run by hand). A fixed-seed worst case over 30 samples therefore moves by several mV with each redraw, and the 35.41 against 33.75 mV above is within that spread. The offset testbench now gives merged devices the statistics of their drawn fingers ("Offset with the mismatch of drawn fingers").
+
+Parked ring with fast MOS at 85 C
+---------------------------------
+
+In park both LO buffer inputs are held low, so ck and ckb are both high and every latch of the ring holds its high nodes through its keepers alone. Park pulls q0 low, which leaves latch 0/4 low on both sides, and pulls q1 low to keep latch 1/5 off its metastable point. Both data PMOS of latch 1/5 then conduct (gates q0 and q4 low), and they join q5 to the parked q1 through the shared clock node u1. q5 is held only by its 0.8u keeper, so it settles where the keeper's current passes that path, at a diode level above q1. The rail buffer of r1 is skewed high, and it read that level as low at most corners, but with fast MOS at 1.32 V and 85 C q5 sat at 0.74 V and r1 at 0.306 V, over the start check's fifth of the supply.
+
+The operating points of phase_gen alone (LO inputs at 0 V, park high, run by hand at tt, ff and ss, 1.08 and 1.32 V, -40 and 85 C) give:
+
+.. list-table:: Parked latch 1/5 and rail r1, worst over the twelve corners (schematic, operating point)
+   :header-rows: 1
+
+   * - Circuit
+     - q5 lowest (V)
+     - r1 highest (V)
+     - q1 highest (V)
+   * - keeper alone
+     - 0.640
+     - 0.306
+     - 0.064
+   * - q5 keeper 2.4u
+     - 0.733
+     - 0.051
+     - 0.137
+   * - park-gated 2.4u pull-up on q5
+     - 0.782
+     - 0.024
+     - 0.195
+
+A stronger q5 keeper (2.4u, as on q4) would work in park, but it fights the falling edge of q5 in every LO cycle, and with it the ``phase_gen_4g`` testbench at slow_cold reported the window of path 7 as not two slots long. The fix is therefore a 2.4u PMOS on q5 gated by park through a minimum inverter, which is off while the ring runs. Park holds q5 against the path, so the two halves still fight, and phase_gen draws 0.13 to 0.20 mA more in park (3.35 mA at tt, 1.2 V, 27 C).
+
+``signoff sim signoff/channel.toml phase_gen_4g phase_gen_3g`` on the mended phase_gen moved every timing figure by under 0.2 ps at tt and fast_cold and at every corner at 3 GHz, and ``parked_gates`` is unchanged. At slow_hot the 4 GHz run now finds every pulse, 13 ps wide (setup 39.3 ps, overlap -19.6 ps), where it found pulses 4 and 5 missing before. The pulses at 4 GHz are at the edge of survival there, and why a 2.5 fF drain on q5 tips them was not traced. At slow_cold the 4 GHz pulses are still missing.
+
+The channel testbench at the hot corners (``signoff sim extra/hot.toml channel --corner NAME`` on the tree of commit 78b00b8, schematic blocks and the merged core) now starts parked with r1 under 25 mV at all three:
+
+.. list-table:: Channel at 85 C on the mended ring (schematic, extracted mixer_core)
+   :header-rows: 1
+
+   * - Corner
+     - gain (dB)
+     - gain_20mhz (dB)
+     - s11_inband (dB)
+     - s11_10mhz (dB)
+     - function (dB)
+     - blocker_drop (dB)
+     - start_rail1 (V)
+   * - typical_hot
+     - 31.57
+     - -3.38
+     - -9.07
+     - -6.38
+     - 49.4
+     - 0.09
+     - 0.004
+   * - fast_hot_high
+     - 32.17
+     - -2.89
+     - -8.92
+     - -6.65
+     - 55.1
+     - 0.47
+     - 0.024
+   * - fast_hot_low
+     - 31.28
+     - -3.51
+     - -9.48
+     - -6.36
+     - 52.1
+     - 0.72
+     - 0.007
+
+Offset with the mismatch of drawn fingers
+-----------------------------------------
+
+The kit draws one gate-length error (2 nm) and one width error (4 nm) for each device instance, whatever its fingers and copies, while its threshold and mobility draws scale with 1/sqrt(m w l). The merged core writes each switch as 50 copies of one finger, so the whole switch took one length error, about seven times that of its drawn gates, and the same held for every merged NAND3 gate and driver. ``scripts/finger_stats.py`` now writes, into each run folder of the offset testbench, a copy of the kit's model folder in which only the width and length sigmas of the low-voltage MOS change, to sigma sqrt(ng/m) on the width of one copy and sigma/sqrt(ng m) on the length. Every other file is a link to the kit's own. A device of one finger and one copy, as in the per-finger view, keeps the kit's draws, and the multi-finger devices of the schematic blocks take the statistics of their fingers as well.
+
+The first offset run on the copy gave the plain statistics. Its header includes the kit's bond pad file after the MOS library, and ngspice then took the relative includes inside the copied library from the kit's folder, so the kit's own mismatch file was read. The copy now writes every include as an absolute path. The unit test runs 200 devices of 50 copies with the header's order of includes and checks their current spread against 200 single fingers divided by sqrt(50) (0.736 against 0.734%). It fails on the earlier copy.
+
+Sample 25 of the plain-statistics run (30.90 mV) was split with ``mm_ok=0`` on the blocks after the core. That keeps the draws of phase_gen and the core, which come first, exactly. With mismatch in phase_gen and the core alone the receive-mode shift of Q was -28.9 of -30.4 mV, and with phase_gen alone -5.6 mV (receive runs at the searched codes, by hand).
+
+.. list-table:: Offset over 30 samples at tt, mV (schematic blocks, merged core)
+   :header-rows: 1
+
+   * - Figure
+     - plain statistics, commit 2ff1498
+     - plain statistics, mended ring
+     - fingers' statistics, mended ring
+   * - offset, worst sample
+     - 35.41
+     - 30.90
+     - 16.65
+   * - samples above 10 mV
+     - 21
+     - 17
+     - 5
+   * - mean over the samples
+     - 13.59
+     - 13.21
+     - 6.84
+   * - offset_settle, worst sample
+     - 2.13
+     - 1.93
+     - 2.10
+   * - samples above 0.5 mV
+     - 24
+     - 27
+     - 22
+   * - parked residual
+     - 0.42 to 5.50
+     - 0.49 to 6.05
+     - 0.41 to 4.72
+
+The last column is ``signoff sim signoff/channel.toml offset --corner tt --samples 30`` on the tree of commit 14f2cbc. The row still misses on 5 samples, and the settling row on 22.
+
+``make offset-views`` compares the view with the per-finger core, on which Magic's netlist gives every finger its own instance and so its own draws. On the tree of commit 14f2cbc the per-finger run (``-D core=build/extracted/mixer_core_fingers_cell.spice``, 291 core-minutes against 61 for the merged one, 8 runs at a time) gave 1.28 to 16.17 mV with 4 samples above 10 mV and a mean of 6.51 mV, and ``offset_settle`` 1.95 mV at worst with 13 samples above 0.5 mV. The rms of offset_after_mv is 7.66 mV on the merged view and 7.24 mV on the per-finger view, 1.06 times apart, inside the 1.2 that the target allows. The two views draw different numbers, so their samples were compared only as a whole.

@@ -176,7 +176,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - The offset run gives each merged 50-finger switch one length draw, about seven times the error of its drawn gates. The offset misses on 10 of 30 samples (18.49 mV at worst).
      - serious
      - The offset run gives every merged device whose length or width error moves the offset the statistics of its fingers.
-     - open: ``offset`` row on 30 samples (pending), and a make target that compares that view with the per-finger extraction
+     - ``offset`` row on 30 samples with every merged device carrying its fingers' statistics (``scripts/finger_stats.py``), 16.65 mV at worst with 5 samples above 10 mV (pending, design notes, "Offset with the mismatch of drawn fingers"), and ``make offset-views``, which read an rms of 7.66 mV on that view against 7.24 mV on the per-finger extraction at commit 14f2cbc
    * - D3
      - rf floats while parked, so after park falls the DC block and the banks recharge with a time constant near 20 ns, and the offset outputs still move by up to 0.43 mV a ns in the 30 to 40 ns window.
      - serious
@@ -216,7 +216,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
      - The offset run on one instance a finger adds about 2,170 instances, about 420 core-minutes for 30 samples.
      - serious
      - Merged devices that carry the statistics of their fingers through a copy of the kit's subcircuit made at run time, compared with the per-finger view outside CI.
-     - open: the offset row and the view comparison target
+     - The offset testbench's copy of the kit's model folder, made in each run folder, and ``make offset-views`` outside CI (the merged view took 61 core-minutes for 30 samples and the per-finger view 291)
    * - D11
      - The recovery from low-impedance mode needs about 400 ns of switching, 20 to 30 core-minutes a corner.
      - moderate
@@ -240,7 +240,7 @@ The whole channel was read again once it was built, with the drawn core, the mod
    * - D15
      - Hot with typical or fast MOS, x falls to 0.42 V, the recombiner's tails leave saturation and the gain falls to 26.9 dB.
      - serious
-     - Inputs three times wider, tails at quarter density.
+     - Inputs three times wider, tails at quarter density, q5 held high in park.
      - ``extra/hot.toml`` gain rows
 
 Noted without a change
