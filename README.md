@@ -88,7 +88,7 @@ At 4 GHz the retiming chain of the drawn core brings no whole pulse to every swi
 | setup_slack, hold_slack (ns) | at least 0 | 5.159 (slow), 0.131 (fast) | | | |
 | route_violations | 0 | 0 | | | |
 
-At 85 C with typical and fast MOS, outside CI (`signoff sim extra/hot.toml channel` on the circuits of commit 78b00b8, the channel testbench only), the channel gain is 31.57 dB with typical MOS at 1.2 V, 31.28 dB with fast MOS at 1.08 V and 32.17 dB with fast MOS at 1.32 V, where the parked ring now starts with rail r1 at 24 mV (design notes, "Recombiner gain at 85 C" and "Parked ring with fast MOS at 85 C").
+At 85 C with typical and fast MOS, outside CI (`signoff sim extra/hot.toml channel` on the circuits of commit 78b00b8, schematic blocks with the extracted core, the channel testbench only), the channel gain is 31.57 dB with typical MOS at 1.2 V, 31.28 dB with fast MOS at 1.08 V and 32.17 dB with fast MOS at 1.32 V, where the parked ring now starts with rail r1 at 24 mV (design notes, "Recombiner gain at 85 C" and "Parked ring with fast MOS at 85 C").
 
 The +/-10 MHz tones that read s11_10mhz and s11_10mhz_lsb run at -60 dBm, 20 dB below the others, so that their products leave the specification's figures alone (design notes, "Band-edge tones at -60 dBm"). As the next aim the testbenches also print S11 at +20 MHz (-3.29 dB at tt) and at -20 MHz (-6.60 dB at tt). The model testbench prints the parts of its noise factor at 5 MHz, each relative to the source: at tt the LNA 5.00, the overlap loss 0.47, the recombiner and trim 0.29, the switch resistance 0.09 and harmonic folding 0.06. The block rows (LNA, LO timing, conduction, trim and the switch resistance of the drawn core) are in the datasheet. The channel's dB figures carry about 0.1 dB of numerical spread, the size by which a change of the matrix solver alone moved them at tt (design notes, "Step control with RF mode"). The offset figures carry up to about 1 mV of numerical error, measured against runs at reltol=1e-4 (design notes, "Numerical error of the receive-mode offset").
 
